@@ -35,12 +35,19 @@ build/kouvel_logic_cosim.so: rtl/kouvel_logic_cosim.v $(RTL)
 
 -include tests/logic/logic.mk
 
-test: all
+# pytest for the tests, matplotlib for the sine plot, checked before any long run
+build/python-packages:
+	@mkdir -p build
+	$(PYTHON) -m pip install -q --disable-pip-version-check pytest matplotlib
+	$(PYTHON) -c 'import pytest, matplotlib'
+	@touch $@
+
+test: all build/python-packages
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 	$(MAKE) --no-print-directory test-logic
 
 # The main job: the whole-circuit sine run at typical, then a plot of its codes
-sine: all
+sine: all build/python-packages
 	signoff sim signoff/kouvel.toml sine --corner tt
 	$(PYTHON) -m kouvel.plot_sine build/signoff/kouvel.sim.sine/spec/sine/tt_slow_0/sine.dat doc/sine_tt.png
 

@@ -6,23 +6,23 @@
 .include $ROOT/benches/modulator.inc
 
 * input through 1 kohm a side
-vinp dcp 0 {0.6+0.4*vin_fs}
+vinp dcp 0 pwl(0 0 {tramp} {0.6+0.4*vin_fs})
 rinp dcp vinp 1k
-vinn dcn 0 {0.6-0.4*vin_fs}
+vinn dcn 0 pwl(0 0 {tramp} {0.6-0.4*vin_fs})
 rinn dcn vinn 1k
 
 .tran 2n {t_release+74*tframe}
-.save v(ph1) v(valid) v(irst) v(edge) v(code0) v(code1) v(code2) v(code3) v(code4)
+.save v(ph1) v(trk) v(valid) v(irst) v(edge) v(code0) v(code1) v(code2) v(code3) v(code4)
 + v(dcp) v(dcn) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 
 .control
 run
-linearize
+rusage all
 let vin = v(dcp) - v(dcn)
 let x1 = v(xdut.x1p) - v(xdut.x1n)
 let x2 = v(xdut.x2p) - v(xdut.x2n)
 set wr_singlescale
 set wr_vecnames
-wrdata dc.dat ph1 valid irst edge vin x1 x2 code0 code1 code2 code3 code4
+wrdata dc.dat ph1 trk valid irst edge vin x1 x2 code0 code1 code2 code3 code4
 .endc
 .end

@@ -15,16 +15,18 @@
 .param tckl={1/fckl}
 .param tframe={6*tckl*(1+3*slow)}
 
-* supply ramp, logic supply at once
-vdda vdda 0 pwl(0 0 0.5u {vdd})
+* Supply, references and inputs ramp together from 0 V, so that the operating point at time zero
+* is the unpowered chip with the logic in reset, and ngspice needs no gmin or transient fallback.
+.param tramp=0.5u
+vdda vdda 0 pwl(0 0 {tramp} {vdd})
 vssa vssa 0 0
 
 * references from the chip through 50 ohm
-vrefp refp_s 0 1.0
+vrefp refp_s 0 pwl(0 0 {tramp} 1.0)
 rrefp refp_s vrefp 50
-vrefn refn_s 0 0.2
+vrefn refn_s 0 pwl(0 0 {tramp} 0.2)
 rrefn refn_s vrefn 50
-vcm cm_s 0 0.6
+vcm cm_s 0 pwl(0 0 {tramp} 0.6)
 rcm cm_s vcm 50
 
 * CKL and CKS reach only the logic, so they are digital sources. With init_phase 0 an

@@ -8,23 +8,25 @@
 .include $ROOT/benches/modulator.inc
 
 * input through 1 kohm a side
-vinp sinp 0 sin(0.6 {amplitude} {fin} {t_sine})
+vinp sinp inpcm sin(0 {amplitude} {fin} {t_sine})
+vinpcm inpcm 0 pwl(0 0 {tramp} 0.6)
 rinp sinp vinp 1k
-vinn sinn 0 sin(0.6 {-amplitude} {fin} {t_sine})
+vinn sinn inncm sin(0 {-amplitude} {fin} {t_sine})
+vinncm inncm 0 pwl(0 0 {tramp} 0.6)
 rinn sinn vinn 1k
 
 .tran 2n {t_sine+202*tframe}
-.save v(ph1) v(valid) v(irst) v(edge) v(code0) v(code1) v(code2) v(code3) v(code4)
+.save v(ph1) v(trk) v(valid) v(irst) v(edge) v(code0) v(code1) v(code2) v(code3) v(code4)
 + v(sinp) v(sinn) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 
 .control
 run
-linearize
+rusage all
 let vin = v(sinp) - v(sinn)
 let x1 = v(xdut.x1p) - v(xdut.x1n)
 let x2 = v(xdut.x2p) - v(xdut.x2n)
 set wr_singlescale
 set wr_vecnames
-wrdata sine.dat ph1 valid irst edge vin x1 x2 code0 code1 code2 code3 code4
+wrdata sine.dat ph1 trk valid irst edge vin x1 x2 code0 code1 code2 code3 code4
 .endc
 .end

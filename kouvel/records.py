@@ -12,6 +12,9 @@ CODE_BITS = 5
 # Digital outputs are read this long after PH1 falls, when CODE and VALID are settled.
 READ_DELAY_S = 10e-9
 
+# The integrator outputs are read where the quantizer samples them, at TRK's fall. Reading them
+# at PH1's fall on a resampled grid took in part of phase 2 (design review, L1).
+
 
 class RecordError(ValueError):
     """A record that is missing, truncated or garbled."""
@@ -96,10 +99,15 @@ def falling_edges(time, values, threshold):
     return edges
 
 
+def last_before(edges, instant):
+    earlier = [edge for edge in edges if edge < instant]
+    return earlier[-1] if earlier else None
+
+
 def read_frames(path):
     """One Frame for every PH1 fall, when CODE, DAC and VALID are registered."""
     bits = [f"code{bit}" for bit in range(CODE_BITS)]
-    required = ["time", "ph1", "valid", "irst", "edge", "vin", "x1", "x2"] + bits
+    required = ["time", "ph1", "trk", "valid", "irst", "edge", "vin", "x1", "x2"] + bits
     columns = read_table(path, required)
     time = columns["time"]
 
@@ -107,12 +115,16 @@ def read_frames(path):
     if high < 0.5:
         raise RecordError(f"{path}: PH1 never goes high")
     threshold = high / 2
+    tracking_ends = falling_edges(time, columns["trk"], threshold)
 
     frames = []
     for edge in falling_edges(time, columns["ph1"], threshold):
         read = edge + READ_DELAY_S
         if read > time[-1]:
             break
+        sampled = last_before(tracking_ends, edge)
+        if sampled is None:
+            continue
 
         def logic(name):
             return value_at(time, columns[name], read) > threshold
@@ -125,8 +137,8 @@ def read_frames(path):
             irst=logic("irst"),
             edge=logic("edge"),
             vin=value_at(time, columns["vin"], edge),
-            x1=value_at(time, columns["x1"], edge),
-            x2=value_at(time, columns["x2"], edge),
+            x1=value_at(time, columns["x1"], sampled),
+            x2=value_at(time, columns["x2"], sampled),
         ))
     return frames
 

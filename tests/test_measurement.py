@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 
 sys.path.insert(0, str(ROOT))
-from kouvel import dc_post, records, tracking  # noqa: E402
+from kouvel import dc_post, integrator_fit, records, tracking  # noqa: E402
 
 FREQUENCY = 25e3 / 5e6
 AMPLITUDE = 10 ** (-3 / 20)
@@ -86,17 +86,48 @@ def test_too_short_for_judging():
         tracking.tracking_error_pct([0.0] * 32, [0.0] * 32)
 
 
+def fitted_frames(code_term):
+    """Frames of a first-order loop whose x1 steps carry a known share of the next code change."""
+    frames, x1 = [], 0.0
+    codes = [9, 11, 8, 10, 12, 9, 7, 10, 11, 8, 9, 12, 10, 8, 11, 9, 10, 7, 12, 9]
+    for index, code in enumerate(codes):
+        frames.append(records.Frame(time=index * 200e-9, code=code, valid=True, irst=False, edge=False,
+                                    vin=0.3, x1=x1, x2=0.0))
+        following = codes[(index + 1) % len(codes)]
+        u_steps = 0.3 / records.STEP_V
+        x1 += records.STEP_V * (u_steps - (code - 8.5) + code_term * (following - code))
+    return frames
+
+
+@pytest.mark.parametrize("code_term", [0.0, 0.27, -0.1])
+def test_integrator_fit_known_answer(code_term):
+    gain, term, constant, residual = integrator_fit.fit_steps(fitted_frames(code_term))
+    assert gain == pytest.approx(1.0, abs=1e-9)
+    assert term == pytest.approx(code_term, abs=1e-9)
+    assert residual < 1e-9
+
+
+def test_integrator_fit_needs_frames():
+    with pytest.raises(ValueError):
+        integrator_fit.fit_steps(fitted_frames(0.0)[:5])
+
+
 # records
 
 def write_record(path, frames, vin=0.0, drop_last=0):
-    """A synthetic record: one frame of 200 ns a code, PH1 high for the first 133 ns."""
-    names = ["time", "ph1", "valid", "irst", "edge", "vin", "x1", "x2"] + [f"code{bit}" for bit in range(5)]
+    """A synthetic record: one frame of 200 ns a code, TRK high for the first 33 ns and PH1 for
+    the first 133 ns. The integrator outputs step at PH1's fall, as they do in phase 2."""
+    names = ["time", "ph1", "trk", "valid", "irst", "edge", "vin", "x1", "x2"] + [f"code{bit}" for bit in range(5)]
+    points = ((0, 1.2, 1.2), (33e-9, 1.2, 1.2), (34e-9, 1.2, 0.0), (133e-9, 1.2, 0.0), (134e-9, 0.0, 0.0),
+              (199e-9, 0.0, 0.0))
     rows = []
     for index, (code, irst) in enumerate(frames):
         start = index * 200e-9
-        for offset, ph1 in ((0, 1.2), (133e-9, 1.2), (134e-9, 0.0), (199e-9, 0.0)):
+        for offset, ph1, trk in points:
             bits = [1.2 * ((code >> bit) & 1) for bit in range(5)]
-            rows.append([start + offset, ph1, 0.0 if irst else 1.2, 1.2 if irst else 0.0, 0.0, vin, 0.01, -0.02] + bits)
+            x1, x2 = (0.01, -0.02) if ph1 else (0.05, 0.07)
+            rows.append([start + offset, ph1, trk, 0.0 if irst else 1.2, 1.2 if irst else 0.0, 0.0, vin, x1, x2]
+                        + bits)
     if drop_last:
         rows = rows[:-drop_last]
     with open(path, "w") as handle:
@@ -111,6 +142,14 @@ def test_record_round_trip(tmp_path):
     frames = records.after_reset(records.read_frames(path), 80)
     assert [frame.code for frame in frames[:4]] == [3, 14, 3, 14]
     assert frames[0].vin == pytest.approx(0.2)
+
+
+def test_integrators_read_at_tracking_end(tmp_path):
+    path = tmp_path / "dc.dat"
+    write_record(path, [(8, True)] * 6 + [(9, False)] * 80)
+    frames = records.after_reset(records.read_frames(path), 80)
+    assert [frame.x1 for frame in frames] == pytest.approx([0.01] * 80)
+    assert [frame.x2 for frame in frames] == pytest.approx([-0.02] * 80)
 
 
 def test_truncated_record_fails(tmp_path):

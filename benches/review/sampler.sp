@@ -57,8 +57,9 @@ binn sinn 0 v=0.6-0.4*v(ufs)
 rinp sinp vinp 1k
 rinn sinn vinn 1k
 
-* DAC bits at the nearest code, changing with the input at each frame start
-bcode code 0 v=floor((v(ufs)*17+17)/2+0.5)
+* DAC bits at the nearest code, changing at PH1's fall as the logic's do
+bud ufsd 0 v=ustep*(min(max(floor((time-t0-tph1)/tframe),0),12)-6)
+bcode code 0 v=floor((v(ufsd)*17+17)/2+0.5)
 bd0 d0s 0 v={vddd}*(v(code)>0.5)
 bd1 d1s 0 v={vddd}*(v(code)>1.5)
 bd2 d2s 0 v={vddd}*(v(code)>2.5)

@@ -76,9 +76,22 @@ The tests (measurement code and the logic's testbench):
     make test
 
 CI (`.ci/run`) builds everything, runs `make test`, then `signoff run` on every configuration in
-signoff/. The tools are those of the `chip` machine: ngspice 45 with d_cosim and Verilator,
-xschem, Icarus Verilog, and the IHP SG13G2 PDK under `$PDK_ROOT`. Python 3 needs pytest and
-matplotlib (for the plot).
+signoff/, and prints the time of each. Both make targets install the Python packages they use
+(pytest and matplotlib, from PyPI) before anything long starts.
+
+The tools below must be on the PATH. The versions are those that the recorded runs used.
+
+| tool | version | used for |
+|---|---|---|
+| signoff | 1.6c | sign-off of every configuration in signoff/ |
+| ngspice | 45, with KLU, XSPICE and d_cosim | every testbench |
+| Verilator | 5.046 | the logic inside ngspice (vlnggen) |
+| xschem | 3.4.7 | schematic netlists |
+| Icarus Verilog | 13.0 | the logic testbench |
+| KLayout | 0.30.8 | the quantizer layout script and DRC |
+| Magic, Netgen | 8.3.629, 1.5.321 | extraction and LVS (through signoff) |
+| Python | 3.11 with NumPy | measurement code and tests |
+| IHP SG13G2 PDK | the open PDK under `$PDK_ROOT/ihp-sg13g2` | sg13_lv devices, cap_cmim, rppd |
 
 ## Layout of the repository
 

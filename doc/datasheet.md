@@ -1,8 +1,9 @@
 # Kouvel datasheet
 
 Kouvel converts a differential voltage of up to +-0.8 V (FS, the DAC reference span) into 18-level
-codes at 5 MHz (fast mode) or 1.25 MHz (slow mode). A decimation filter after it, outside this IP,
-gives 80 dB SNDR in a 25 kHz band (6.25 kHz in slow mode). Figures below come from the schematic
+codes at 5 MHz (fast mode) or 1.25 MHz (slow mode), for a decimation filter outside this IP. The
+specification's target is 80 dB SNDR in a 25 kHz band (6.25 kHz in slow mode). That figure is to be
+measured on the real-number model, which is not built yet, so no SNDR is claimed here. Figures below come from the schematic
 through ngspice, with the run named beside each. Noise is not simulated in transient runs, and no
 noise figure is given yet.
 

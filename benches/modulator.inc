@@ -7,6 +7,11 @@
 * stopped with a time step too small at ss_hot, so gear stays.
 .option reltol=1e-3 klu method=gear
 
+* With trtol kept at 7 (xtrtol in the configuration) the time step collapsed at ff_cold 2.5 us
+* after reset release, with Newton stuck on a point. A 1 Tohm shunt on every node, far below any
+* leakage that matters over a frame, lets those runs through.
+.option rshunt=1e12
+
 .include $ROOT/spice/integ1.sp
 .include $ROOT/spice/integ2.sp
 .include $ROOT/spice/kouvel_analog.sp

@@ -6,9 +6,9 @@
 .include $ROOT/benches/modulator.inc
 
 * input through 1 kohm a side
-vinp dcp 0 pwl(0 0 {tramp} {0.6+0.4*vin_fs})
+vinp dcp 0 {0.6+0.4*vin_fs}
 rinp dcp vinp 1k
-vinn dcn 0 pwl(0 0 {tramp} {0.6-0.4*vin_fs})
+vinn dcn 0 {0.6-0.4*vin_fs}
 rinn dcn vinn 1k
 
 .tran 2n {t_release+74*tframe}

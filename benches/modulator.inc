@@ -7,11 +7,6 @@
 * stopped with a time step too small at ss_hot, so gear stays.
 .option reltol=1e-3 klu method=gear
 
-* With trtol kept at 7 (xtrtol in the configuration) the time step collapsed at ff_cold 2.5 us
-* after reset release, with Newton stuck on a point. A 1 Tohm shunt on every node, far below any
-* leakage that matters over a frame, lets those runs through.
-.option rshunt=1e12
-
 .include $ROOT/spice/integ1.sp
 .include $ROOT/spice/integ2.sp
 .include $ROOT/spice/kouvel_analog.sp
@@ -20,18 +15,16 @@
 .param tckl={1/fckl}
 .param tframe={6*tckl*(1+3*slow)}
 
-* Supply, references and inputs ramp together from 0 V, so that the operating point at time zero
-* is the unpowered chip with the logic in reset, and ngspice needs no gmin or transient fallback.
-.param tramp=0.5u
-vdda vdda 0 pwl(0 0 {tramp} {vdd})
+* supply ramp, logic supply at once
+vdda vdda 0 pwl(0 0 0.5u {vdd})
 vssa vssa 0 0
 
 * references from the chip through 50 ohm
-vrefp refp_s 0 pwl(0 0 {tramp} 1.0)
+vrefp refp_s 0 1.0
 rrefp refp_s vrefp 50
-vrefn refn_s 0 pwl(0 0 {tramp} 0.2)
+vrefn refn_s 0 0.2
 rrefn refn_s vrefn 50
-vcm cm_s 0 pwl(0 0 {tramp} 0.6)
+vcm cm_s 0 0.6
 rcm cm_s vcm 50
 
 * CKL and CKS reach only the logic, so they are digital sources. With init_phase 0 an

@@ -8,11 +8,9 @@
 .include $ROOT/benches/modulator.inc
 
 * input through 1 kohm a side
-vinp sinp inpcm sin(0 {amplitude} {fin} {t_sine})
-vinpcm inpcm 0 pwl(0 0 {tramp} 0.6)
+vinp sinp 0 sin(0.6 {amplitude} {fin} {t_sine})
 rinp sinp vinp 1k
-vinn sinn inncm sin(0 {-amplitude} {fin} {t_sine})
-vinncm inncm 0 pwl(0 0 {tramp} 0.6)
+vinn sinn 0 sin(0.6 {-amplitude} {fin} {t_sine})
 rinn sinn vinn 1k
 
 .tran 2n {t_sine+202*tframe}

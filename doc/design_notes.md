@@ -94,3 +94,38 @@ the first four frames carried the start-up and looked like distortion at negativ
 now start 2.4 us before the first level. Note that the whole modulator clocks for 1.3 us before
 reset release, so this start-up is part of its first frames too.
 
+**Keeping trtol at 7 halved a dc run but broke others.** Any XSPICE device makes ngspice lower
+trtol from 7 to 1 for the whole circuit, and the d_cosim logic, its bridges and the clock
+oscillators are XSPICE devices. With `set xtrtol=7` in the configuration's init lines, a dc run at
+tt (fast, -0.75 FS) took 46170 time points and 1213 s against 103816 points and 2242 s (paired
+`signoff sim` runs on 2026-12-23, schematic). All four tt dc runs gave the same mean as at trtol 1
+(0.1838, 0.1838, 0 and 0.1838% of FS). Their codes were identical for 63 frames and then took
+another, equally valid path after a decision close to a threshold. But the tt sine run stopped with
+a time step too small at 19.1 us, and so did a dc run at ff_cold 2.5 us after reset release, Newton
+stuck on one point for 1212 iterations. xtrtol=4 failed the same way. A 1 Tohm shunt on every node
+(`.option rshunt=1e12`) let that ff_cold run through, but a rehearsal of the dc row with the shunt
+and the ramped start below then failed in 6 of its first 11 runs (tt, ss_hot and ss_cold, between
+0.8 and 46 us, three of them reporting node vrefp). The cause is not found, so the whole-circuit
+runs stay at trtol 1, the shunt is not used, and the sine run still takes about 71 minutes.
+
+**x1 and x2 were read partly inside phase 2.** The records were linearized to a 2 ns grid and read
+at PH1's fall, so the next grid point could lie past the non-overlap (design review, L1). The decks
+now write their raw time points and `kouvel.records` reads the integrators at TRK's fall, where the
+quantizer takes them. `python3 -m kouvel.integrator_fit` fits the recorded x1 steps to
+a (u - v) + b (c(n+1) - c(n)). On the tt dc records of the paired runs b is below 0.0001 with a
+residual of 0.0001 step, where the former reading of the same records gives b = 0.005 to 0.006.
+
+**The dc operating point needs gmin stepping or ngspice's transient fallback.** The deck starts
+with the references, VCM and the inputs at their final values and the supply at 0 V, so current
+flows into an unpowered chip through its junctions (VREFP sits at 0.89 V in the initial solution).
+Ramping the supply, references and inputs together from 0 V gave an all-zero operating point with
+no gmin stepping in two short dc runs (tt and ss_cold), but it was rehearsed only together with
+trtol 7 and the node shunt, and that rehearsal failed as described above. The deck keeps its former
+start until the ramp has been run on its own at every corner (signoff/pending, dc-operating-point).
+
+**The sampler bench's scatter is tied to the number of DAC units that change.** At ss_hot, fast
+mode, the error of a level was about +0.03% of FS where no unit changed, about -0.09% where one
+changed and about +0.19% where two changed, and did not follow the input level or the residue.
+A variant whose code rose by exactly one a frame gave a smooth error curve. Moving the bits'
+change from the frame start to PH1's fall, where the logic changes them, left the figures within
+0.01% of FS. The cause is not found yet (see signoff/pending, sampler-scatter).

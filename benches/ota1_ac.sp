@@ -5,9 +5,6 @@ vdda vdda 0 {vdd}
 vssa vssa 0 0
 vcm_src vcm_s 0 0.6
 rcm vcm_s vcm 50
-vcmi_src vcmi_s 0 0.3
-rcmi vcmi_s vcmi 1k
-ccmi vcmi 0 2p
 vrp_src vrp_s 0 1.0
 rrp vrp_s vrefp 50
 crp vrefp 0 20p
@@ -19,9 +16,11 @@ rin vin_s vin 1k
 vhi hi 0 {vdd}
 vlo lo 0 0
 
-* bench bias currents
-ib1 vdda ib1 {5u - 3.75u*slow}
-ib2 vdda ib2 {5u - 3.75u*slow}
+* bias cell with the chip's VCMI decoupling
+* The two copies take IBOTA1 and IBOTA2, which are equal mirrors.
+vslow slowq 0 {slow*vdd}
+xbias vdda vssa slowq ib1 ib2 vssa vcmi bias
+xdci vcmi vssa cap_cmim w=36.46e-6 l=36.46e-6 m=1
 
 * phase 1: Ci1 alone at the virtual ground, C2s on the outputs
 rc11 hi c1_phi1 100
@@ -107,7 +106,8 @@ set num_threads=1
 op
 let ocm_phase1_v = (v(o1p)+v(o1n))/2
 let ocm_phase2_v = (v(o2p)+v(o2n))/2
-print ocm_phase1_v ocm_phase2_v
+let vcmi_v = v(vcmi)
+print ocm_phase1_v ocm_phase2_v vcmi_v
 
 * differential loop, voltage injection
 alter @vz1p[acmag]=0.5

@@ -14,10 +14,12 @@ crp vrefp 0 20p
 vrn vrn0 0 0.2
 rrn vrn0 vrefn 50
 crn vrefn 0 20p
-vcmi vcmi0 0 0.3
-rcmi vcmi0 vcmi 1k
-ccmi vcmi 0 2p
-ib vdda ib {5u-3.75u*slow}
+
+* bias cell with the chip's VCMI decoupling, OTA outputs sunk to ground
+vslow slowq 0 {slow*vdd}
+xbias vdda 0 slowq 0 0 ib vcmi bias
+xdci vcmi 0 cap_cmim w=36.46e-6 l=36.46e-6 m=1
+
 vx x0 0 0.6
 rx1p x0 x1p 1k
 rx1n x0 x1n 1k
@@ -80,6 +82,9 @@ ccmp cmp 0 10f
 
 .control
 save all
+op
+let vcmi_v = v(vcmi)
+print vcmi_v
 alter v1p acmag=1
 alter v1n acmag=1
 alter v1n acphase=180

@@ -1,7 +1,7 @@
 Quantizer memory: the threshold rises by two steps with y 0.05 step below the new one
 
 .param slow=0
-.param tstep={33.333n*(1+3*slow)} tf={6*tstep} tr=0.3n rl=500 tramp=20n ts=30n
+.param tstep={33.333n*(1+3*slow)} tf={6*tstep} tr=0.3n rl=500 tramp=20n ts=1.5u
 .param j1=9 j2=11 j3=10 y=0.1835
 .func lev(i,j) {i < j-1 ? vddd : 0}
 
@@ -16,10 +16,12 @@ crp vrefp 0 20p
 vrn vrn0 0 pwl(0 0 {tramp} 0.2)
 rrn vrn0 vrefn 50
 crn vrefn 0 20p
-vcmi vcmi0 0 pwl(0 0 {tramp} 0.3)
-rcmi vcmi0 vcmi 1k
-ccmi vcmi 0 2p
-ib vdda ib pwl(0 0 {tramp} {5u-3.75u*slow})
+
+* Bias cell with the chip's VCMI decoupling, OTA outputs sunk to ground. The sequence
+* starts 1.5 us after the ramp, when VCMI is within 1% at ss_cold.
+vslow slowq 0 {slow*vdd}
+xbias vdda 0 slowq 0 0 ib vcmi bias
+xdci vcmi 0 cap_cmim w=36.46e-6 l=36.46e-6 m=1
 
 * integrators at zero, input y on the feedforward capacitors
 vx1 x10 0 pwl(0 0 {tramp} 0.6)

@@ -87,6 +87,9 @@ xq vdda 0 ib vcm vcmi vrefp vrefn x1p x1n x2p x2n vinp vinn gff0p gff0n gff1p gf
 + thr0 thr1 thr2 thr3 thr4 thr5 thr6 thr7 thr8 thr9 thr10 thr11 thr12 thr13 thr14 thr15 cmp quantizer
 ccmp cmp 0 10f
 
+* Most of the run is device loading at the clock edges. Raising chgtol from 1e-14 to
+* 1e-13 C halves the time points and moves the offsets by less than 0.01 step.
+.option chgtol=1e-13
 .tran 5n {ts+9*tf+4*tstep}
 .save v(cmp) v(xq.op) v(xq.on)
 
@@ -180,4 +183,5 @@ let offset = (est - tv)/lsb
 let worst = vecmax(abs(offset))
 echo "offsets in steps, T(10) T(12) T(11): $&offset"
 echo "abs_lsb = $&worst"
+rusage all
 .endc

@@ -14,7 +14,7 @@ XSCHEM_HOME := $(abspath build/xschem-home)
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile cells/xschemrc \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all cells logic test sine review clean
+.PHONY: all cells logic test sine review crossings clean
 all: cells logic
 
 cells: $(NETLISTS)
@@ -51,6 +51,20 @@ review: all
 	signoff sim signoff/kouvel.toml q_memory --corner tt,ss_cold --at slow=0,1
 	signoff sim signoff/kouvel.toml q_codes --corner tt,ss_cold
 	signoff sim signoff/kouvel.toml sampler --corner tt,ss_hot --at slow=0,1
+
+# Each block's shortest bench at the crossings of benches/crossings.toml, outside CI.
+# Every bench runs even when an earlier one misses a row; the target fails at the end.
+CROSSINGS := slow_cold,fast_hot_low,ss_bcs,ff_wcs
+CROSS_BENCHES := "ota1_ac" "ota2_ac" "preamp_ac" "startup" "sw_res" "q_latch --at slow=0,1" \
+	"offset --at slow=0 --samples 2"
+crossings: all
+	@failed=0; \
+	for run in $(CROSS_BENCHES); do \
+		set -- $$run; \
+		signoff sim benches/crossings.toml $$run --corner $(CROSSINGS) -j 2 \
+			--out build/crossings/$$1 || failed=1; \
+	done; \
+	exit $$failed
 
 clean:
 	rm -rf build

@@ -46,13 +46,109 @@ C {ipin.sym} -450 40 0 0 {name=p39 lab=D14}
 C {ipin.sym} -450 60 0 0 {name=p40 lab=D15}
 C {iopin.sym} -450 120 0 0 {name=p41 lab=S}
 T {x1 path, weight 2} 0 -340 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 -250 0 0 {name=CK1A model=cap_cmim w=8.12e-6 l=8.12e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 -280 0 0 {name=l1 lab=S}
-C {lab_pin.sym} 0 -220 0 0 {name=l2 lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 100 -250 0 0 {name=CK1B model=cap_cmim w=8.12e-6 l=8.12e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 100 -280 0 0 {name=l3 lab=S}
-C {lab_pin.sym} 100 -220 0 0 {name=l4 lab=B1}
-T {two Cff-sized units make exactly 2 Cff} 130 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -2000 -400 0 0 {name=CK1_0 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -2000 -430 0 0 {name=lCK1_0t lab=S}
+C {lab_pin.sym} -2000 -370 0 0 {name=lCK1_0b lab=B1}
+C {sg13g2_pr/cap_cmim.sym} -1960 -400 0 0 {name=CK1_1 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1960 -430 0 0 {name=lCK1_1t lab=S}
+C {lab_pin.sym} -1960 -370 0 0 {name=lCK1_1b lab=B1}
+C {sg13g2_pr/cap_cmim.sym} -1920 -400 0 0 {name=CK1_2 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1920 -430 0 0 {name=lCK1_2t lab=S}
+C {lab_pin.sym} -1920 -370 0 0 {name=lCK1_2b lab=B1}
+C {sg13g2_pr/cap_cmim.sym} -1880 -400 0 0 {name=CK1_3 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1880 -430 0 0 {name=lCK1_3t lab=S}
+C {lab_pin.sym} -1880 -370 0 0 {name=lCK1_3b lab=B1}
+C {sg13g2_pr/cap_cmim.sym} -1840 -400 0 0 {name=CK1_4 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1840 -430 0 0 {name=lCK1_4t lab=S}
+C {lab_pin.sym} -1840 -370 0 0 {name=lCK1_4b lab=B1}
+C {sg13g2_pr/cap_cmim.sym} -1800 -400 0 0 {name=CK1_5 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1800 -430 0 0 {name=lCK1_5t lab=S}
+C {lab_pin.sym} -1800 -370 0 0 {name=lCK1_5b lab=B1}
+C {sg13g2_pr/cap_cmim.sym} -1760 -400 0 0 {name=CK1_6 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1760 -430 0 0 {name=lCK1_6t lab=S}
+C {lab_pin.sym} -1760 -370 0 0 {name=lCK1_6b lab=B1}
+C {sg13g2_pr/cap_cmim.sym} -1720 -400 0 0 {name=CK1_7 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1720 -430 0 0 {name=lCK1_7t lab=S}
+C {lab_pin.sym} -1720 -370 0 0 {name=lCK1_7b lab=B1}
+C {sg13g2_pr/cap_cmim.sym} -1680 -400 0 0 {name=CK1_8 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1680 -430 0 0 {name=lCK1_8t lab=S}
+C {lab_pin.sym} -1680 -370 0 0 {name=lCK1_8b lab=B1}
+C {sg13g2_pr/cap_cmim.sym} -1640 -400 0 0 {name=CK1_9 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1640 -430 0 0 {name=lCK1_9t lab=S}
+C {lab_pin.sym} -1640 -370 0 0 {name=lCK1_9b lab=B1}
+C {sg13g2_pr/cap_cmim.sym} -1600 -400 0 0 {name=CK1_10 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1600 -430 0 0 {name=lCK1_10t lab=S}
+C {lab_pin.sym} -1600 -370 0 0 {name=lCK1_10b lab=B1}
+C {sg13g2_pr/cap_cmim.sym} -1560 -400 0 0 {name=CK1_11 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1560 -430 0 0 {name=lCK1_11t lab=S}
+C {lab_pin.sym} -1560 -370 0 0 {name=lCK1_11b lab=B1}
+C {sg13g2_pr/cap_cmim.sym} -1520 -400 0 0 {name=CK1_12 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1520 -430 0 0 {name=lCK1_12t lab=S}
+C {lab_pin.sym} -1520 -370 0 0 {name=lCK1_12b lab=B1}
+C {sg13g2_pr/cap_cmim.sym} -1480 -400 0 0 {name=CK1_13 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1480 -430 0 0 {name=lCK1_13t lab=S}
+C {lab_pin.sym} -1480 -370 0 0 {name=lCK1_13b lab=B1}
+C {sg13g2_pr/cap_cmim.sym} -1440 -400 0 0 {name=CK1_14 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1440 -430 0 0 {name=lCK1_14t lab=S}
+C {lab_pin.sym} -1440 -370 0 0 {name=lCK1_14b lab=B1}
+C {sg13g2_pr/cap_cmim.sym} -1400 -400 0 0 {name=CK1_15 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1400 -430 0 0 {name=lCK1_15t lab=S}
+C {lab_pin.sym} -1400 -370 0 0 {name=lCK1_15b lab=B1}
+C {sg13g2_pr/cap_cmim.sym} -1360 -400 0 0 {name=CK1_16 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1360 -430 0 0 {name=lCK1_16t lab=S}
+C {lab_pin.sym} -1360 -370 0 0 {name=lCK1_16b lab=B1}
+C {sg13g2_pr/cap_cmim.sym} -2000 -320 0 0 {name=CK1_17 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -2000 -350 0 0 {name=lCK1_17t lab=S}
+C {lab_pin.sym} -2000 -290 0 0 {name=lCK1_17b lab=B1}
+C {sg13g2_pr/cap_cmim.sym} -1960 -320 0 0 {name=CK1_18 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1960 -350 0 0 {name=lCK1_18t lab=S}
+C {lab_pin.sym} -1960 -290 0 0 {name=lCK1_18b lab=B1}
+C {sg13g2_pr/cap_cmim.sym} -1920 -320 0 0 {name=CK1_19 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1920 -350 0 0 {name=lCK1_19t lab=S}
+C {lab_pin.sym} -1920 -290 0 0 {name=lCK1_19b lab=B1}
+C {sg13g2_pr/cap_cmim.sym} -1880 -320 0 0 {name=CK1_20 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1880 -350 0 0 {name=lCK1_20t lab=S}
+C {lab_pin.sym} -1880 -290 0 0 {name=lCK1_20b lab=B1}
+C {sg13g2_pr/cap_cmim.sym} -1840 -320 0 0 {name=CK1_21 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1840 -350 0 0 {name=lCK1_21t lab=S}
+C {lab_pin.sym} -1840 -290 0 0 {name=lCK1_21b lab=B1}
+C {sg13g2_pr/cap_cmim.sym} -1800 -320 0 0 {name=CK1_22 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1800 -350 0 0 {name=lCK1_22t lab=S}
+C {lab_pin.sym} -1800 -290 0 0 {name=lCK1_22b lab=B1}
+C {sg13g2_pr/cap_cmim.sym} -1760 -320 0 0 {name=CK1_23 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1760 -350 0 0 {name=lCK1_23t lab=S}
+C {lab_pin.sym} -1760 -290 0 0 {name=lCK1_23b lab=B1}
+C {sg13g2_pr/cap_cmim.sym} -1720 -320 0 0 {name=CK1_24 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1720 -350 0 0 {name=lCK1_24t lab=S}
+C {lab_pin.sym} -1720 -290 0 0 {name=lCK1_24b lab=B1}
+C {sg13g2_pr/cap_cmim.sym} -1680 -320 0 0 {name=CK1_25 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1680 -350 0 0 {name=lCK1_25t lab=S}
+C {lab_pin.sym} -1680 -290 0 0 {name=lCK1_25b lab=B1}
+C {sg13g2_pr/cap_cmim.sym} -1640 -320 0 0 {name=CK1_26 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1640 -350 0 0 {name=lCK1_26t lab=S}
+C {lab_pin.sym} -1640 -290 0 0 {name=lCK1_26b lab=B1}
+C {sg13g2_pr/cap_cmim.sym} -1600 -320 0 0 {name=CK1_27 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1600 -350 0 0 {name=lCK1_27t lab=S}
+C {lab_pin.sym} -1600 -290 0 0 {name=lCK1_27b lab=B1}
+C {sg13g2_pr/cap_cmim.sym} -1560 -320 0 0 {name=CK1_28 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1560 -350 0 0 {name=lCK1_28t lab=S}
+C {lab_pin.sym} -1560 -290 0 0 {name=lCK1_28b lab=B1}
+C {sg13g2_pr/cap_cmim.sym} -1520 -320 0 0 {name=CK1_29 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1520 -350 0 0 {name=lCK1_29t lab=S}
+C {lab_pin.sym} -1520 -290 0 0 {name=lCK1_29b lab=B1}
+C {sg13g2_pr/cap_cmim.sym} -1480 -320 0 0 {name=CK1_30 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1480 -350 0 0 {name=lCK1_30t lab=S}
+C {lab_pin.sym} -1480 -290 0 0 {name=lCK1_30b lab=B1}
+C {sg13g2_pr/cap_cmim.sym} -1440 -320 0 0 {name=CK1_31 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1440 -350 0 0 {name=lCK1_31t lab=S}
+C {lab_pin.sym} -1440 -290 0 0 {name=lCK1_31b lab=B1}
+C {sg13g2_pr/cap_cmim.sym} -1400 -320 0 0 {name=CK1_32 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1400 -350 0 0 {name=lCK1_32t lab=S}
+C {lab_pin.sym} -1400 -290 0 0 {name=lCK1_32b lab=B1}
+C {sg13g2_pr/cap_cmim.sym} -1360 -320 0 0 {name=CK1_33 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1360 -350 0 0 {name=lCK1_33t lab=S}
+C {lab_pin.sym} -1360 -290 0 0 {name=lCK1_33b lab=B1}
+T {34 units: weight 2 against the 17 of Cff} -2000 -460 0 0 0.2 0.2 {}
 C {q_tgw.sym} 0 -100 0 0 {name=XT1}
 C {lab_pin.sym} 0 -140 0 0 {name=l5 lab=VDDA}
 C {lab_pin.sym} 0 -60 0 0 {name=l6 lab=VSSA}
@@ -68,10 +164,58 @@ C {lab_pin.sym} 240 -100 0 0 {name=l14 lab=B1}
 C {lab_pin.sym} 160 -120 0 0 {name=l15 lab=APPLY}
 C {lab_pin.sym} 160 -80 0 0 {name=l16 lab=APPLYB}
 T {x2 path, weight 1} 400 -340 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 400 -250 0 0 {name=CK2 model=cap_cmim w=8.12e-6 l=8.12e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 400 -280 0 0 {name=l17 lab=S}
-C {lab_pin.sym} 400 -220 0 0 {name=l18 lab=B2}
-T {equal to Cff} 430 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -2000 -100 0 0 {name=CK2_0 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -2000 -130 0 0 {name=lCK2_0t lab=S}
+C {lab_pin.sym} -2000 -70 0 0 {name=lCK2_0b lab=B2}
+C {sg13g2_pr/cap_cmim.sym} -1960 -100 0 0 {name=CK2_1 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1960 -130 0 0 {name=lCK2_1t lab=S}
+C {lab_pin.sym} -1960 -70 0 0 {name=lCK2_1b lab=B2}
+C {sg13g2_pr/cap_cmim.sym} -1920 -100 0 0 {name=CK2_2 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1920 -130 0 0 {name=lCK2_2t lab=S}
+C {lab_pin.sym} -1920 -70 0 0 {name=lCK2_2b lab=B2}
+C {sg13g2_pr/cap_cmim.sym} -1880 -100 0 0 {name=CK2_3 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1880 -130 0 0 {name=lCK2_3t lab=S}
+C {lab_pin.sym} -1880 -70 0 0 {name=lCK2_3b lab=B2}
+C {sg13g2_pr/cap_cmim.sym} -1840 -100 0 0 {name=CK2_4 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1840 -130 0 0 {name=lCK2_4t lab=S}
+C {lab_pin.sym} -1840 -70 0 0 {name=lCK2_4b lab=B2}
+C {sg13g2_pr/cap_cmim.sym} -1800 -100 0 0 {name=CK2_5 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1800 -130 0 0 {name=lCK2_5t lab=S}
+C {lab_pin.sym} -1800 -70 0 0 {name=lCK2_5b lab=B2}
+C {sg13g2_pr/cap_cmim.sym} -1760 -100 0 0 {name=CK2_6 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1760 -130 0 0 {name=lCK2_6t lab=S}
+C {lab_pin.sym} -1760 -70 0 0 {name=lCK2_6b lab=B2}
+C {sg13g2_pr/cap_cmim.sym} -1720 -100 0 0 {name=CK2_7 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1720 -130 0 0 {name=lCK2_7t lab=S}
+C {lab_pin.sym} -1720 -70 0 0 {name=lCK2_7b lab=B2}
+C {sg13g2_pr/cap_cmim.sym} -1680 -100 0 0 {name=CK2_8 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1680 -130 0 0 {name=lCK2_8t lab=S}
+C {lab_pin.sym} -1680 -70 0 0 {name=lCK2_8b lab=B2}
+C {sg13g2_pr/cap_cmim.sym} -1640 -100 0 0 {name=CK2_9 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1640 -130 0 0 {name=lCK2_9t lab=S}
+C {lab_pin.sym} -1640 -70 0 0 {name=lCK2_9b lab=B2}
+C {sg13g2_pr/cap_cmim.sym} -1600 -100 0 0 {name=CK2_10 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1600 -130 0 0 {name=lCK2_10t lab=S}
+C {lab_pin.sym} -1600 -70 0 0 {name=lCK2_10b lab=B2}
+C {sg13g2_pr/cap_cmim.sym} -1560 -100 0 0 {name=CK2_11 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1560 -130 0 0 {name=lCK2_11t lab=S}
+C {lab_pin.sym} -1560 -70 0 0 {name=lCK2_11b lab=B2}
+C {sg13g2_pr/cap_cmim.sym} -1520 -100 0 0 {name=CK2_12 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1520 -130 0 0 {name=lCK2_12t lab=S}
+C {lab_pin.sym} -1520 -70 0 0 {name=lCK2_12b lab=B2}
+C {sg13g2_pr/cap_cmim.sym} -1480 -100 0 0 {name=CK2_13 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1480 -130 0 0 {name=lCK2_13t lab=S}
+C {lab_pin.sym} -1480 -70 0 0 {name=lCK2_13b lab=B2}
+C {sg13g2_pr/cap_cmim.sym} -1440 -100 0 0 {name=CK2_14 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1440 -130 0 0 {name=lCK2_14t lab=S}
+C {lab_pin.sym} -1440 -70 0 0 {name=lCK2_14b lab=B2}
+C {sg13g2_pr/cap_cmim.sym} -1400 -100 0 0 {name=CK2_15 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1400 -130 0 0 {name=lCK2_15t lab=S}
+C {lab_pin.sym} -1400 -70 0 0 {name=lCK2_15b lab=B2}
+C {sg13g2_pr/cap_cmim.sym} -1360 -100 0 0 {name=CK2_16 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1360 -130 0 0 {name=lCK2_16t lab=S}
+C {lab_pin.sym} -1360 -70 0 0 {name=lCK2_16b lab=B2}
+T {17 units: weight 1, equal to Cff} -2000 -160 0 0 0.2 0.2 {}
 C {q_tgw.sym} 400 -100 0 0 {name=XT2}
 C {lab_pin.sym} 400 -140 0 0 {name=l19 lab=VDDA}
 C {lab_pin.sym} 400 -60 0 0 {name=l20 lab=VSSA}
@@ -87,10 +231,58 @@ C {lab_pin.sym} 640 -100 0 0 {name=l28 lab=B2}
 C {lab_pin.sym} 560 -120 0 0 {name=l29 lab=APPLY}
 C {lab_pin.sym} 560 -80 0 0 {name=l30 lab=APPLYB}
 T {feedforward capacitor 0} 0 20 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 100 0 0 {name=CF0 model=cap_cmim w=8.12e-6 l=8.12e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 70 0 0 {name=l31 lab=T0}
-C {lab_pin.sym} 0 130 0 0 {name=l32 lab=F0}
-T {100.2 fF, 17 threshold units} 30 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -2000 100 0 0 {name=CF0_0 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -2000 70 0 0 {name=lCF0_0t lab=T0}
+C {lab_pin.sym} -2000 130 0 0 {name=lCF0_0b lab=F0}
+C {sg13g2_pr/cap_cmim.sym} -1960 100 0 0 {name=CF0_1 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1960 70 0 0 {name=lCF0_1t lab=T0}
+C {lab_pin.sym} -1960 130 0 0 {name=lCF0_1b lab=F0}
+C {sg13g2_pr/cap_cmim.sym} -1920 100 0 0 {name=CF0_2 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1920 70 0 0 {name=lCF0_2t lab=T0}
+C {lab_pin.sym} -1920 130 0 0 {name=lCF0_2b lab=F0}
+C {sg13g2_pr/cap_cmim.sym} -1880 100 0 0 {name=CF0_3 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1880 70 0 0 {name=lCF0_3t lab=T0}
+C {lab_pin.sym} -1880 130 0 0 {name=lCF0_3b lab=F0}
+C {sg13g2_pr/cap_cmim.sym} -1840 100 0 0 {name=CF0_4 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1840 70 0 0 {name=lCF0_4t lab=T0}
+C {lab_pin.sym} -1840 130 0 0 {name=lCF0_4b lab=F0}
+C {sg13g2_pr/cap_cmim.sym} -1800 100 0 0 {name=CF0_5 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1800 70 0 0 {name=lCF0_5t lab=T0}
+C {lab_pin.sym} -1800 130 0 0 {name=lCF0_5b lab=F0}
+C {sg13g2_pr/cap_cmim.sym} -1760 100 0 0 {name=CF0_6 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1760 70 0 0 {name=lCF0_6t lab=T0}
+C {lab_pin.sym} -1760 130 0 0 {name=lCF0_6b lab=F0}
+C {sg13g2_pr/cap_cmim.sym} -1720 100 0 0 {name=CF0_7 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1720 70 0 0 {name=lCF0_7t lab=T0}
+C {lab_pin.sym} -1720 130 0 0 {name=lCF0_7b lab=F0}
+C {sg13g2_pr/cap_cmim.sym} -1680 100 0 0 {name=CF0_8 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1680 70 0 0 {name=lCF0_8t lab=T0}
+C {lab_pin.sym} -1680 130 0 0 {name=lCF0_8b lab=F0}
+C {sg13g2_pr/cap_cmim.sym} -1640 100 0 0 {name=CF0_9 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1640 70 0 0 {name=lCF0_9t lab=T0}
+C {lab_pin.sym} -1640 130 0 0 {name=lCF0_9b lab=F0}
+C {sg13g2_pr/cap_cmim.sym} -1600 100 0 0 {name=CF0_10 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1600 70 0 0 {name=lCF0_10t lab=T0}
+C {lab_pin.sym} -1600 130 0 0 {name=lCF0_10b lab=F0}
+C {sg13g2_pr/cap_cmim.sym} -1560 100 0 0 {name=CF0_11 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1560 70 0 0 {name=lCF0_11t lab=T0}
+C {lab_pin.sym} -1560 130 0 0 {name=lCF0_11b lab=F0}
+C {sg13g2_pr/cap_cmim.sym} -1520 100 0 0 {name=CF0_12 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1520 70 0 0 {name=lCF0_12t lab=T0}
+C {lab_pin.sym} -1520 130 0 0 {name=lCF0_12b lab=F0}
+C {sg13g2_pr/cap_cmim.sym} -1480 100 0 0 {name=CF0_13 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1480 70 0 0 {name=lCF0_13t lab=T0}
+C {lab_pin.sym} -1480 130 0 0 {name=lCF0_13b lab=F0}
+C {sg13g2_pr/cap_cmim.sym} -1440 100 0 0 {name=CF0_14 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1440 70 0 0 {name=lCF0_14t lab=T0}
+C {lab_pin.sym} -1440 130 0 0 {name=lCF0_14b lab=F0}
+C {sg13g2_pr/cap_cmim.sym} -1400 100 0 0 {name=CF0_15 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1400 70 0 0 {name=lCF0_15t lab=T0}
+C {lab_pin.sym} -1400 130 0 0 {name=lCF0_15b lab=F0}
+C {sg13g2_pr/cap_cmim.sym} -1360 100 0 0 {name=CF0_16 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1360 70 0 0 {name=lCF0_16t lab=T0}
+C {lab_pin.sym} -1360 130 0 0 {name=lCF0_16b lab=F0}
+T {17 units: Cff, 17 threshold steps} -2000 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=MI0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 70 0 0 {name=l33 lab=VIN}
 C {lab_pin.sym} 180 100 0 0 {name=l34 lab=GFF0}
@@ -116,9 +308,58 @@ C {lab_pin.sym} 820 100 0 0 {name=l49 lab=VSSA}
 C {lab_pin.sym} 820 130 0 0 {name=l50 lab=S}
 T {top plate sits near VCMI, so plain NMOS has 0.6 V of drive at ss_cold} 620 30 0 0 0.2 0.2 {}
 T {feedforward capacitor 1} 0 220 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 300 0 0 {name=CF1 model=cap_cmim w=8.12e-6 l=8.12e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 270 0 0 {name=l51 lab=T1}
-C {lab_pin.sym} 0 330 0 0 {name=l52 lab=F1}
+C {sg13g2_pr/cap_cmim.sym} -2000 300 0 0 {name=CF1_0 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -2000 270 0 0 {name=lCF1_0t lab=T1}
+C {lab_pin.sym} -2000 330 0 0 {name=lCF1_0b lab=F1}
+C {sg13g2_pr/cap_cmim.sym} -1960 300 0 0 {name=CF1_1 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1960 270 0 0 {name=lCF1_1t lab=T1}
+C {lab_pin.sym} -1960 330 0 0 {name=lCF1_1b lab=F1}
+C {sg13g2_pr/cap_cmim.sym} -1920 300 0 0 {name=CF1_2 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1920 270 0 0 {name=lCF1_2t lab=T1}
+C {lab_pin.sym} -1920 330 0 0 {name=lCF1_2b lab=F1}
+C {sg13g2_pr/cap_cmim.sym} -1880 300 0 0 {name=CF1_3 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1880 270 0 0 {name=lCF1_3t lab=T1}
+C {lab_pin.sym} -1880 330 0 0 {name=lCF1_3b lab=F1}
+C {sg13g2_pr/cap_cmim.sym} -1840 300 0 0 {name=CF1_4 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1840 270 0 0 {name=lCF1_4t lab=T1}
+C {lab_pin.sym} -1840 330 0 0 {name=lCF1_4b lab=F1}
+C {sg13g2_pr/cap_cmim.sym} -1800 300 0 0 {name=CF1_5 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1800 270 0 0 {name=lCF1_5t lab=T1}
+C {lab_pin.sym} -1800 330 0 0 {name=lCF1_5b lab=F1}
+C {sg13g2_pr/cap_cmim.sym} -1760 300 0 0 {name=CF1_6 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1760 270 0 0 {name=lCF1_6t lab=T1}
+C {lab_pin.sym} -1760 330 0 0 {name=lCF1_6b lab=F1}
+C {sg13g2_pr/cap_cmim.sym} -1720 300 0 0 {name=CF1_7 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1720 270 0 0 {name=lCF1_7t lab=T1}
+C {lab_pin.sym} -1720 330 0 0 {name=lCF1_7b lab=F1}
+C {sg13g2_pr/cap_cmim.sym} -1680 300 0 0 {name=CF1_8 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1680 270 0 0 {name=lCF1_8t lab=T1}
+C {lab_pin.sym} -1680 330 0 0 {name=lCF1_8b lab=F1}
+C {sg13g2_pr/cap_cmim.sym} -1640 300 0 0 {name=CF1_9 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1640 270 0 0 {name=lCF1_9t lab=T1}
+C {lab_pin.sym} -1640 330 0 0 {name=lCF1_9b lab=F1}
+C {sg13g2_pr/cap_cmim.sym} -1600 300 0 0 {name=CF1_10 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1600 270 0 0 {name=lCF1_10t lab=T1}
+C {lab_pin.sym} -1600 330 0 0 {name=lCF1_10b lab=F1}
+C {sg13g2_pr/cap_cmim.sym} -1560 300 0 0 {name=CF1_11 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1560 270 0 0 {name=lCF1_11t lab=T1}
+C {lab_pin.sym} -1560 330 0 0 {name=lCF1_11b lab=F1}
+C {sg13g2_pr/cap_cmim.sym} -1520 300 0 0 {name=CF1_12 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1520 270 0 0 {name=lCF1_12t lab=T1}
+C {lab_pin.sym} -1520 330 0 0 {name=lCF1_12b lab=F1}
+C {sg13g2_pr/cap_cmim.sym} -1480 300 0 0 {name=CF1_13 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1480 270 0 0 {name=lCF1_13t lab=T1}
+C {lab_pin.sym} -1480 330 0 0 {name=lCF1_13b lab=F1}
+C {sg13g2_pr/cap_cmim.sym} -1440 300 0 0 {name=CF1_14 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1440 270 0 0 {name=lCF1_14t lab=T1}
+C {lab_pin.sym} -1440 330 0 0 {name=lCF1_14b lab=F1}
+C {sg13g2_pr/cap_cmim.sym} -1400 300 0 0 {name=CF1_15 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1400 270 0 0 {name=lCF1_15t lab=T1}
+C {lab_pin.sym} -1400 330 0 0 {name=lCF1_15b lab=F1}
+C {sg13g2_pr/cap_cmim.sym} -1360 300 0 0 {name=CF1_16 model=cap_cmim w=1.93e-6 l=1.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1360 270 0 0 {name=lCF1_16t lab=T1}
+C {lab_pin.sym} -1360 330 0 0 {name=lCF1_16b lab=F1}
+T {17 units: Cff, 17 threshold steps} -2000 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 300 0 0 {name=MI1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 270 0 0 {name=l53 lab=VIN}
 C {lab_pin.sym} 180 300 0 0 {name=l54 lab=GFF1}
@@ -148,16 +389,6 @@ C {lab_pin.sym} 980 100 0 0 {name=l72 lab=IOSS}
 C {lab_pin.sym} 1020 100 0 0 {name=l73 lab=VSSA}
 C {lab_pin.sym} 1020 130 0 0 {name=l74 lab=VCMI}
 T {S is held at the same VCMI that the feedforward top plates sample, so the stored u(n-1) does not depend on the offset storage.} 1000 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 300 0 0 {name=CWS model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1000 270 0 0 {name=l75 lab=S}
-C {lab_pin.sym} 1000 330 0 0 {name=l76 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 1100 300 0 0 {name=CWT0 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1100 270 0 0 {name=l77 lab=T0}
-C {lab_pin.sym} 1100 330 0 0 {name=l78 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 1200 300 0 0 {name=CWT1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1200 270 0 0 {name=l79 lab=T1}
-C {lab_pin.sym} 1200 330 0 0 {name=l80 lab=VSSA}
-T {wire load estimates} 1000 360 0 0 0.2 0.2 {}
 T {threshold units} 0 440 0 0 0.3 0.3 {}
 C {q_thunit.sym} 0 520 0 0 {name=XU0}
 C {lab_pin.sym} 0 480 0 0 {name=l81 lab=VDDA}

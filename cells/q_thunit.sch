@@ -24,5 +24,5 @@ C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=CTH model=cap_cmim w=1.93e-6 l=1.93e-
 C {lab_pin.sym} 200 -30 0 0 {name=l9 lab=S}
 C {lab_pin.sym} 200 30 0 0 {name=l10 lab=BOT}
 T {a few kohm is plenty for 5.9 fF} 60 -70 0 0 0.2 0.2 {}
-T {Cff / 17, 3.7 um2 is above the kit's 1.3 um2 minimum} 230 -10 0 0 0.2 0.2 {}
+T {summation unit, Cff / 17: every summation capacitor is built of copies of it; 3.7 um2 is above the kit's 1.3 um2 minimum} 230 -10 0 0 0.2 0.2 {}
 T {Both references are inside the gate swing, so neither device conducts when it should be off.} -200 140 0 0 0.2 0.2 {}

@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-CELLS := bias clkgen bootsw dac_unit ota1 ota2 quantizer
+CELLS := bias clkgen bootsw dac_unit ota1 ota2 quantizer_core quantizer_control
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 RTL := $(wildcard rtl/*.sv)
 PYTHON ?= python3

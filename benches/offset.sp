@@ -1,5 +1,6 @@
 Quantizer offset referred to the modulator input, bisected in the real sequence
 
+.include $ROOT/spice/quantizer.sp
 * supplies and references, ramped together
 .param tstep={33.333n*(1+3*slow)} tf={6*tstep} tr=0.3n rl=500 tramp=20n ts=30n
 .csparam tstep={tstep}

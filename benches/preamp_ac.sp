@@ -1,7 +1,7 @@
 Preamplifier stages in their offset-storage loops: loop gain and phase margin
 
 * The storage loops are inside the quantizer, so its sub-circuits are used here directly.
-.include ../build/cells/quantizer.spice
+.include ../build/cells/quantizer_core.spice
 
 * supplies, references and bias
 vdda vdda 0 {vdd}

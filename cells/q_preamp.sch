@@ -84,17 +84,4 @@ C {lab_pin.sym} 780 -40 0 0 {name=l45 lab=OUTP}
 C {lab_pin.sym} 780 -20 0 0 {name=l46 lab=OUTN}
 C {lab_pin.sym} 780 0 0 0 {name=l47 lab=FB2P}
 C {lab_pin.sym} 780 20 0 0 {name=l48 lab=FB2N}
-C {sg13g2_pr/cap_cpara.sym} -200 200 0 0 {name=CW1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} -200 170 0 0 {name=l49 lab=G1P}
-C {lab_pin.sym} -200 230 0 0 {name=l50 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} -100 200 0 0 {name=CW2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} -100 170 0 0 {name=l51 lab=G1N}
-C {lab_pin.sym} -100 230 0 0 {name=l52 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 400 200 0 0 {name=CW3 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 400 170 0 0 {name=l53 lab=G2P}
-C {lab_pin.sym} 400 230 0 0 {name=l54 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 500 200 0 0 {name=CW4 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 500 170 0 0 {name=l55 lab=G2N}
-C {lab_pin.sym} 500 230 0 0 {name=l56 lab=VSSA}
-T {wire load estimates} -220 260 0 0 0.2 0.2 {}
 T {The storage loops are closed outside, FB1P to O1N and so on, so that a testbench can open them.} -500 200 0 0 0.2 0.2 {}

@@ -1,5 +1,7 @@
 Quantizer decisions through the window search for last codes 3 and 14
 
+.include $ROOT/spice/quantizer.sp
+
 .param slow=0
 .param tstep={33.333n*(1+3*slow)} tf={6*tstep} tr=0.3n rl=500 tramp=20n ts=30n
 .param k=3 c=2 yoff=0 skew=0

@@ -1,6 +1,7 @@
 StrongARM and SR latch resolving 1 mV, delay from LCK to CMP
 
-.include ../../build/cells/quantizer.spice
+.include ../../build/cells/quantizer_core.spice
+.include ../../build/cells/quantizer_control.spice
 
 .param slow=0
 .param tstep={33.333n*(1+3*slow)} tr=0.3n vd=1m

@@ -1,5 +1,7 @@
 Quantizer memory: the threshold rises by two steps with y 0.05 step below the new one
 
+.include $ROOT/spice/quantizer.sp
+
 .param slow=0
 .param tstep={33.333n*(1+3*slow)} tf={6*tstep} tr=0.3n rl=500 tramp=20n ts=30n
 .param j1=9 j2=11 j3=10 y=0.1835

@@ -14,8 +14,8 @@ XSCHEM_HOME := $(abspath build/xschem-home)
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile cells/xschemrc \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all cells logic test sine review clean
-all: cells logic
+.PHONY: all cells logic layout test sine review clean
+all: cells logic layout
 
 cells: $(NETLISTS)
 
@@ -23,6 +23,16 @@ build/cells/%.spice: cells/%.sch $(wildcard cells/*.sch cells/*.sym) cells/xsche
 	@mkdir -p build/cells $(XSCHEM_HOME)/.xschem
 	$(XSCHEM) -o build/cells -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subckt $* in $@"; rm -f $@; exit 1; }
+
+# Drawn quantizer core, from its schematic's netlist and the kit's PCells
+KLAYOUT_PATH ?= $(PDK_ROOT)/$(PDK)/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout: build/gds/quantizer_core.gds
+
+build/gds/quantizer_core.gds: layout/quantizer.py build/cells/quantizer_core.spice
+	@mkdir -p build/gds
+	klayout -zz -r layout/quantizer.py
 
 logic: build/kouvel_logic_cosim.so
 

@@ -1,0 +1,431 @@
+# Drawn quantizer core on the SG13_dev PCells: run with klayout -zz -r from the project's root
+
+import os
+import re
+
+import pya
+
+ROOT = os.getcwd()
+NETLIST = os.path.join(ROOT, 'build/cells/quantizer_core.spice')
+OUTPUT = os.path.join(ROOT, 'build/gds/quantizer_core.gds')
+TOP = 'quantizer_core'
+
+ACTIV, GATPOLY, CONT, NWELL, METAL1, VIA1, METAL2, VIA2, METAL3, VIA3, METAL4, VIA4, METAL5, \
+    TOPVIA1, TOPMETAL1 = [(1, 0), (5, 0), (6, 0), (31, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0),
+                          (49, 0), (50, 0), (66, 0), (67, 0), (125, 0), (126, 0)]
+METAL3_PIN = (30, 2)
+
+# rules used below, um
+VIA = 0.19
+TRACK_PITCH = 0.45
+DEVICE_GAP = 0.6
+WELL_GAP = 1.0
+TM1_WIDTH = 1.64
+UNIT = 1.93
+UNIT_PITCH_X = 4.4
+PLATE_EXTENSION = 1.0
+SECOND_SHIELD = 'VSSA shield'
+UNIT_PITCH_Y = 5.2
+
+
+# Schematic
+
+def read_netlist(path):
+    subckts = {}
+    current = None
+    lines = []
+    for raw in open(path):
+        raw = raw.rstrip('\n')
+        if raw.startswith('+') and lines:
+            lines[-1] += ' ' + raw[1:]
+        elif raw.strip() and not raw.startswith('*'):
+            lines.append(raw)
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == '.subckt':
+            current = {'ports': words[2:], 'items': []}
+            subckts[words[1]] = current
+        elif words[0].lower() == '.ends':
+            current = None
+        elif current is not None:
+            current['items'].append(words)
+    return subckts
+
+
+def flatten(subckts, name, prefix, nets, devices):
+    for words in subckts[name]['items']:
+        params = dict(w.split('=', 1) for w in words[1:] if '=' in w)
+        nodes = [w for w in words[1:] if '=' not in w]
+        model = nodes.pop()
+        path = prefix + words[0]
+
+        def net(node):
+            return nets.get(node, prefix + node)
+        if model in subckts:
+            ports = subckts[model]['ports']
+            flatten(subckts, model, path + '.', {p: net(n) for p, n in zip(ports, nodes)}, devices)
+        else:
+            devices.append({'name': path, 'model': model, 'nodes': [net(n) for n in nodes],
+                            'params': params})
+
+
+def microns(value):
+    scale = {'u': 1.0, 'n': 1e-3}
+    match = re.match(r'([0-9.eE+-]+)([un]?)$', value)
+    number = float(match.group(1))
+    return number * scale[match.group(2)] if match.group(2) else number * 1e6
+
+
+# Drawing helpers
+
+layout = pya.Layout()
+layout.dbu = 0.001
+top = layout.create_cell(TOP)
+library = pya.Library.library_by_name('SG13_dev')
+layers = {}
+
+
+def layer(spec):
+    if spec not in layers:
+        layers[spec] = layout.layer(spec[0], spec[1])
+    return layers[spec]
+
+
+def box(spec, x1, y1, x2, y2):
+    top.shapes(layer(spec)).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def square(spec, x, y, size):
+    box(spec, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def pcell(name, params):
+    declaration = library.layout().pcell_declaration(name)
+    values = [params.get(p.name, p.default) for p in declaration.get_parameters()]
+    return layout.cell(layout.add_pcell_variant(library, declaration.id(), values))
+
+
+def shapes_of(cell, spec):
+    found = []
+    iterator = cell.begin_shapes_rec(layer(spec))
+    while not iterator.at_end():
+        found.append(iterator.shape().dbox.transformed(iterator.dtrans()))
+        iterator.next()
+    return found
+
+
+def place(cell, x, y):
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
+
+
+# Tracks: one Metal3 line a net below the devices, reached by Metal2 (diffusion) and Metal4
+# (gates, capacitors) verticals, so that verticals never cross on their own layer.
+
+track_of = {}
+track_span = {}
+TRACK_TOP = -2.0
+
+# The summing nodes, the feedforward top plates and the preamplifier gates are floating while
+# the comparator decides, so their tracks come first, each between two VSSA shield lines.
+# Unshielded, the neighbouring bottom-plate tracks added up to 60 fF to a 200 fF weight.
+SHIELDED = ['SP', 'SN', 'XSP.T0', 'XSP.T1', 'XSN.T0', 'XSN.T1', 'XP.G1P', 'XP.G1N', 'XP.G2P', 'XP.G2N']
+SHIELD_TRACKS = [2 * index for index in range(len(SHIELDED) + 1)]
+for index, net in enumerate(SHIELDED):
+    track_of[net] = 2 * index + 1
+track_of['VSSA'] = 2 * len(SHIELDED) + 1
+
+
+def track_y(net):
+    if net not in track_of:
+        track_of[net] = max(track_of.values()) + 1
+    return TRACK_TOP - TRACK_PITCH * track_of[net]
+
+
+def note_span(net, x):
+    low, high = track_span.get(net, (x, x))
+    track_span[net] = (min(low, x), max(high, x))
+
+
+def drop_metal2(net, x, y_top):
+    y = track_y(net)
+    box(METAL2, x - 0.1, y - 0.145, x + 0.1, y_top)
+    square(VIA2, x, y, VIA)
+    note_span(net, x)
+
+
+def drop_metal4(net, x, y_top):
+    net = 'VSSA' if net == SECOND_SHIELD else net
+    y = track_y(net)
+    box(METAL4, x - 0.1, y - 0.145, x + 0.1, y_top)
+    square(VIA3, x, y, VIA)
+    note_span(net, x)
+
+
+def contact_stack(x, y):
+    square(VIA1, x, y, VIA)
+    square(METAL2, x, y, 0.4)
+    square(VIA2, x, y, VIA)
+    square(METAL3, x, y, 0.4)
+    square(VIA3, x, y, VIA)
+    square(METAL4, x, y, 0.4)
+
+
+# Transistors: one row above the tracks, diffusion reached at the stripe feet, gates strapped
+# above the fingers
+
+def transistor(kind, x, width, length, fingers, drain, gate, source):
+    cell = pcell(kind, {'w': '%gu' % width, 'l': '%gu' % length, 'ng': str(fingers)})
+    activ = max(shapes_of(cell, ACTIV), key=lambda b: b.width() * b.height())
+    dx = x - activ.left
+    place(cell, dx, 0)
+    height = activ.height()
+    stripes = sorted((b for b in shapes_of(cell, METAL1) if b.height() > 0.5 * height),
+                     key=lambda b: b.left)
+    seen = []
+    for b in stripes:
+        if not any(abs(b.center().x - s) < 0.01 for s in seen):
+            seen.append(b.center().x)
+    for index, center in enumerate(seen):
+        xc = center + dx
+        box(METAL1, xc - 0.105, -0.2, xc + 0.105, 0.29)
+        square(VIA1, xc, 0.145, VIA)
+        drop_metal2(drain if index % 2 == 0 else source, xc, 0.29)
+    fingers_poly = sorted(shapes_of(cell, GATPOLY), key=lambda b: b.left)
+    y_contact = max(height + 0.36, 0.8)
+    first, last = fingers_poly[0], fingers_poly[-1]
+    box(GATPOLY, first.left + dx, height + 0.18, last.right + dx, y_contact + 0.15)
+    xg = first.center().x + dx
+    box(GATPOLY, xg - 0.15, y_contact - 0.15, xg + 0.15, y_contact + 0.15)
+    square(CONT, xg, y_contact, 0.16)
+    square(METAL1, xg, y_contact, 0.31)
+    contact_stack(xg, y_contact)
+    drop_metal4(gate, xg, y_contact + 0.2)
+    return activ.width()
+
+
+def tap(kind, x, net):
+    size = 1.0 if kind == 'ntap1' else 0.78
+    cell = pcell(kind, {'w': '%gu' % size, 'l': '%gu' % size})
+    place(cell, x, 0)
+    xc = x + size / 2
+    square(VIA1, xc, size / 2, VIA)
+    drop_metal2(net, xc, size / 2 + 0.145)
+    return size
+
+
+# Capacitors: units in columns, Metal5 bottom plate and a Metal5 island for the top plate, both
+# reached from Metal4 verticals under the column
+
+def capacitor(x, y, side, top_net, bottom_net, slots, extension):
+    cell = pcell('cmim', {'w': '%gu' % side, 'l': '%gu' % side})
+    place(cell, x, y)
+    half = side / 2
+    island = y + side + 0.81
+    box(METAL5, x - 0.6, y - 0.6, x + side + 0.6 + extension, y + side + 0.6)
+    box(METAL5, x - 0.6, island, x + side + 0.6 + extension, island + 0.62)
+    square(TOPVIA1, x + half, island + 0.31, 0.42)
+    box(TOPMETAL1, x + half - TM1_WIDTH / 2, y + half - TM1_WIDTH / 2,
+        x + half + TM1_WIDTH / 2, island + 0.94)
+    for net, y_via in ((bottom_net, y - 0.3), (top_net, island + 0.31)):
+        xv = x + slots[net]
+        square(VIA4, xv, y_via, VIA)
+        box(METAL4, xv - 0.1, y_via - 0.145, xv + 0.1, y_via + 0.145)
+    return island + 0.94
+
+
+def column_slots(units, side, extension):
+    # VSSA at the column's left edge, bottom-plate verticals, a second VSSA, then top-plate
+    # verticals, so that no top plate runs beside another unit's bottom plate
+    tops = sorted({t for t, _ in units} - {'VSSA'})
+    bottoms = sorted({b for _, b in units} - {'VSSA'})
+    slots = {}
+    for index, net in enumerate(['VSSA'] + bottoms + [SECOND_SHIELD] + tops):
+        slots[net] = -0.45 + 0.45 * index
+    if max(slots.values()) > side + 0.45 + extension:
+        raise ValueError('column holds too many nets: %s' % sorted(slots))
+    return slots
+
+
+def capacitor_column(x, y0, pitch, side, units, extension=0.0):
+    """units: (top, bottom) a row from the bottom"""
+    slots = column_slots(units, side, extension)
+    reach = {}
+    for row, (top_net, bottom_net) in enumerate(units):
+        y = y0 + row * pitch
+        capacitor(x, y, side, top_net, bottom_net, slots, extension)
+        reach[bottom_net] = max(reach.get(bottom_net, 0), y - 0.3)
+        reach[top_net] = max(reach.get(top_net, 0), y + side + 1.12)
+        if row + 1 < len(units):
+            # A VSSA line between the rows, so that a top plate's island sees only its own
+            # bottom plate and every unit carries the same wiring whatever its neighbours.
+            middle = (y + side + 1.43 + y + pitch - 0.6) / 2
+            box(METAL5, x - 0.6, middle - 0.15, x + side + 0.6 + extension, middle + 0.15)
+            square(VIA4, x + slots['VSSA'], middle, VIA)
+    reach['VSSA'] = reach[SECOND_SHIELD] = y + side + 1.12
+    for net, y_top in reach.items():
+        drop_metal4(net, x + slots[net], y_top + 0.145)
+
+
+# Build
+
+subckts = read_netlist(NETLIST)
+devices = []
+flatten(subckts, TOP, '', {p: p for p in subckts[TOP]['ports']}, devices)
+mos = [d for d in devices if d['model'] in ('sg13_lv_nmos', 'sg13_lv_pmos')]
+caps = [d for d in devices if d['model'] == 'cap_cmim']
+
+# input pairs, split into halves and placed A B B A
+pairs = [('XP.X1.XM1', 'XP.X1.XM2'), ('XP.X2.XM1', 'XP.X2.XM2'), ('XL.XM1', 'XL.XM2')]
+paired = {name for pair in pairs for name in pair}
+by_name = {d['name']: d for d in mos}
+
+TAP_SPACING = 12.0
+PSD = (14, 0)
+
+
+def transistor_row(kind, items):
+    """items: (width, length, fingers, drain, gate, source); a tap every TAP_SPACING"""
+    global x
+    tap_kind, tap_net = ('ptap1', 'VSSA') if kind == 'nmos' else ('ntap1', 'VDDA')
+    last_tap = None
+    run = []
+
+    def close_run():
+        # one pSD over the run, so that the PCells' own pSD leave no narrow gaps
+        if kind == 'pmos' and run:
+            box(PSD, run[0][0] - 0.18, -0.3, run[-1][1] + 0.18, max(h for _, _, h in run) + 0.3)
+        run.clear()
+    for width, length, fingers, drain, gate, source in items:
+        if last_tap is None or x - last_tap > TAP_SPACING:
+            close_run()
+            x += tap(tap_kind, x, tap_net) + DEVICE_GAP
+            last_tap = x
+        left = x
+        x += transistor(kind, x, width, length, fingers, drain, gate, source)
+        run.append((left, x, width / fingers))
+        x += DEVICE_GAP
+    close_run()
+
+
+def sizes(device, split=False):
+    p = device['params']
+    fingers = int(p.get('ng', '1'))
+    d, g, s, _ = device['nodes']
+    if split:
+        return (microns(p['w']) / fingers, microns(p['l']), 1, d, g, s)
+    return (microns(p['w']), microns(p['l']), fingers, d, g, s)
+
+
+x = 0.0
+blocks = ['XR', 'XL', 'XP', 'XSN', 'XSP']
+for block in blocks:
+    members = [d for d in mos if d['name'].startswith(block + '.')]
+    nmos = [d for d in members if d['model'] == 'sg13_lv_nmos']
+    pmos = [d for d in members if d['model'] == 'sg13_lv_pmos']
+    for device in members:
+        rail = 'VSSA' if device in nmos else 'VDDA'
+        if device['nodes'][3] != rail:
+            raise ValueError('%s: bulk is not %s' % (device['name'], rail))
+
+    items = []
+    for first, second in pairs:
+        if first.startswith(block + '.'):
+            a, b = by_name[first], by_name[second]
+            items += [sizes(half, split=True) for half in (a, b, b, a)]
+    items += [sizes(d) for d in nmos if d['name'] not in paired]
+    transistor_row('nmos', items)
+
+    if pmos:
+        x += WELL_GAP
+        well_left = x - 0.5
+        transistor_row('pmos', [sizes(d) for d in pmos])
+        tallest = max(microns(d['params']['w']) / int(d['params'].get('ng', '1')) for d in pmos)
+        box(NWELL, well_left, -0.5, x - DEVICE_GAP + 0.5, max(tallest, 1.0) + 0.31)
+        x += WELL_GAP
+
+    if block == 'XP':
+        # offset-storage capacitors beside the preamplifier, one column a stage
+        storage = [d for d in caps if d['name'].startswith('XP.')]
+        side = microns(storage[0]['params']['w'])
+        for stage in ('XCC1', 'XCC2'):
+            members = [tuple(d['nodes']) for d in storage if d['name'].split('.')[-1].startswith(stage)]
+            capacitor_column(x + 0.6, 1.0, side + 3.2, side, members)
+            x += side + 2.4
+        x += 1.0
+
+# Summation units: P and N columns in the order P N N P, thresholds on the middle row. Every
+# group fills point-mirrored slot pairs, so its centroid is the array centre; groups take
+# consecutive pairs from the centre outwards, which keeps each column to a few nets.
+units = {'P': {}, 'N': {}}
+for device in caps:
+    if abs(microns(device['params']['w']) - UNIT) > 0.01:
+        continue
+    side = 'P' if device['name'].startswith('XSP.') else 'N'
+    parts = device['name'].split('.')
+    group = 'TH' if parts[1].startswith('XU') else re.sub(r'_\d+$', '', parts[-1])[1:]
+    units[side].setdefault(group, []).append(tuple(device['nodes']))
+
+COLUMNS = 16
+ROWS = 7
+MIDDLE = ROWS // 2
+DUMMY = ('VSSA', 'VSSA')
+grid = {}
+for side, columns in (('P', [c for c in range(2 * COLUMNS) if c % 4 in (0, 3)]),
+                      ('N', [c for c in range(2 * COLUMNS) if c % 4 in (1, 2)])):
+    thresholds = units[side]['TH']
+    for index, column in enumerate(columns):
+        mirrored = min(index, COLUMNS - 1 - index)
+        grid[(column, MIDDLE)] = thresholds[2 * mirrored + (index >= COLUMNS // 2)]
+    slots = []
+    for index in reversed(range(COLUMNS // 2)):
+        for row in range(ROWS):
+            if row != MIDDLE:
+                slots.append(((columns[index], row), (columns[COLUMNS - 1 - index], ROWS - 1 - row)))
+    queue = []
+    for group in ('CF0', 'CF1', 'CK1', 'CK2'):
+        members = list(units[side][group])
+        while len(members) >= 2:
+            queue.append((members.pop(0), members.pop(0)))
+        if members:
+            queue.append((members.pop(0), DUMMY))
+    if len(queue) > len(slots):
+        raise ValueError('summation array too small')
+    for (first, second), (unit_a, unit_b) in zip(slots, queue):
+        grid[first], grid[second] = unit_a, unit_b
+
+array_x = x + 4.0
+array_y = 1.0
+for column in range(-1, 2 * COLUMNS + 1):
+    cells = []
+    for row in range(-1, ROWS + 1):
+        cells.append(grid.get((column, row), ('VSSA', 'VSSA')))
+    capacitor_column(array_x + (column + 1) * UNIT_PITCH_X, array_y, UNIT_PITCH_Y, UNIT, cells,
+                     PLATE_EXTENSION)
+
+# tracks, shields and port labels
+for net, index in track_of.items():
+    low, high = track_span[net]
+    y = track_y(net)
+    box(METAL3, low - 0.2, y - 0.1, max(high + 0.2, low + 0.6), y + 0.1)
+shield_left = -1.0
+shield_right = max(track_span[net][1] for net in SHIELDED) + 0.4
+for index in SHIELD_TRACKS:
+    y = TRACK_TOP - TRACK_PITCH * index
+    box(METAL3, shield_left - 0.2, y - 0.1, shield_right, y + 0.1)
+    square(VIA2, shield_left, y, VIA)
+box(METAL3, min(shield_left, track_span['VSSA'][0]) - 0.2, track_y('VSSA') - 0.1,
+    track_span['VSSA'][0], track_y('VSSA') + 0.1)
+square(VIA2, shield_left, track_y('VSSA'), VIA)
+box(METAL2, shield_left - 0.1, track_y('VSSA') - 0.145, shield_left + 0.1, TRACK_TOP + 0.145)
+ports = subckts[TOP]['ports']
+for net in ports:
+    if net not in track_of:
+        raise ValueError('port %s has no track' % net)
+    low, _ = track_span[net]
+    y = track_y(net)
+    box(METAL3_PIN, low - 0.2, y - 0.1, low + 0.2, y + 0.1)
+    top.shapes(layer(METAL3_PIN)).insert(pya.DText(net, pya.DTrans(low, y)))
+
+os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+layout.write(OUTPUT)
+print('%s: %d transistors, %d capacitors, %d tracks' % (OUTPUT, len(mos), len(caps), len(track_of)))

@@ -124,21 +124,43 @@ def place(cell, x, y):
 track_of = {}
 track_span = {}
 TRACK_TOP = -2.0
+SHIELD = None
 
-# The summing nodes, the feedforward top plates and the preamplifier gates are floating while
-# the comparator decides, so their tracks come first, each between two VSSA shield lines.
+# The summing nodes, the feedforward top plates and the preamplifier gates float while the
+# comparator decides, so their tracks lie between VSSA shields or quiet rails, with a wide gap.
 # Unshielded, the neighbouring bottom-plate tracks added up to 60 fF to a 200 fF weight.
-SHIELDED = ['SP', 'SN', 'XSP.T0', 'XSP.T1', 'XSN.T0', 'XSN.T1', 'XP.G1P', 'XP.G1N', 'XP.G2P', 'XP.G2N']
-SHIELD_TRACKS = [2 * index for index in range(len(SHIELDED) + 1)]
-for index, net in enumerate(SHIELDED):
-    track_of[net] = 2 * index + 1
-track_of['VSSA'] = 2 * len(SHIELDED) + 1
+# The comparator and the summation have buses of their own, which share only the rails and the
+# summing nodes, so that the preamplifier's outputs stay short (90 fF each on a shared bus).
+SHARED = [SHIELD, 'SP', SHIELD, 'SN', SHIELD, 'VSSA', 'VDDA']
+FIRST = {
+    'comparator': ['XP.G1P', SHIELD, 'XP.G1N', SHIELD, 'XP.G2P', SHIELD, 'XP.G2N', SHIELD,
+                   'OP', SHIELD, 'ON', SHIELD, 'O1P', SHIELD, 'O1N', SHIELD, 'LP', 'LN'],
+    'summer': ['XSP.T0', SHIELD, 'XSP.T1', SHIELD, 'XSN.T0', SHIELD, 'XSN.T1', SHIELD],
+}
+QUIET = {'SP', 'SN', 'XP.G1P', 'XP.G1N', 'XP.G2P', 'XP.G2N', 'XSP.T0', 'XSP.T1', 'XSN.T0', 'XSN.T1',
+         'OP', 'ON', 'O1P', 'O1N'}
+bus = {region: SHARED + entries for region, entries in FIRST.items()}
+region = 'comparator'
+region_of = {}
+
+
+def bus_positions(entries):
+    positions = [TRACK_TOP]
+    for previous, entry in zip(entries, entries[1:]):
+        wide = SHIELD in (previous, entry) or previous in QUIET or entry in QUIET
+        positions.append(positions[-1] - (2 * TRACK_PITCH if wide else TRACK_PITCH))
+    return positions
 
 
 def track_y(net):
     if net not in track_of:
-        track_of[net] = max(track_of.values()) + 1
-    return TRACK_TOP - TRACK_PITCH * track_of[net]
+        if net not in bus[region]:
+            bus[region].append(net)
+        track_of[net] = bus_positions(bus[region])[bus[region].index(net)]
+        region_of[net] = region
+    elif region_of[net] != region and net not in SHARED:
+        raise ValueError('%s runs in both buses' % net)
+    return track_of[net]
 
 
 def note_span(net, x):
@@ -192,9 +214,11 @@ def transistor(kind, x, width, length, fingers, drain, gate, source):
         drop_metal2(drain if index % 2 == 0 else source, xc, 0.29)
     fingers_poly = sorted(shapes_of(cell, GATPOLY), key=lambda b: b.left)
     y_contact = max(height + 0.36, 0.8)
-    first, last = fingers_poly[0], fingers_poly[-1]
-    box(GATPOLY, first.left + dx, height + 0.18, last.right + dx, y_contact + 0.15)
-    xg = first.center().x + dx
+    # The gate contact sits past the last finger, so its Metal4 drop runs in the gap to the
+    # next device instead of over the drain (7 fF of Miller load on the preamplifier input).
+    first = fingers_poly[0]
+    xg = activ.right + dx + DEVICE_GAP / 2
+    box(GATPOLY, first.left + dx, height + 0.18, xg + 0.15, y_contact + 0.15)
     box(GATPOLY, xg - 0.15, y_contact - 0.15, xg + 0.15, y_contact + 0.15)
     square(CONT, xg, y_contact, 0.16)
     square(METAL1, xg, y_contact, 0.31)
@@ -233,22 +257,22 @@ def capacitor(x, y, side, top_net, bottom_net, slots, extension):
     return island + 0.94
 
 
-def column_slots(units, side, extension):
+def column_slots(units, side, extension, pitch=0.45):
     # VSSA at the column's left edge, bottom-plate verticals, a second VSSA, then top-plate
     # verticals, so that no top plate runs beside another unit's bottom plate
     tops = sorted({t for t, _ in units} - {'VSSA'})
     bottoms = sorted({b for _, b in units} - {'VSSA'})
     slots = {}
     for index, net in enumerate(['VSSA'] + bottoms + [SECOND_SHIELD] + tops):
-        slots[net] = -0.45 + 0.45 * index
+        slots[net] = -0.45 + pitch * index
     if max(slots.values()) > side + 0.45 + extension:
         raise ValueError('column holds too many nets: %s' % sorted(slots))
     return slots
 
 
-def capacitor_column(x, y0, pitch, side, units, extension=0.0):
+def capacitor_column(x, y0, pitch, side, units, extension=0.0, spacing=0.45):
     """units: (top, bottom) a row from the bottom"""
-    slots = column_slots(units, side, extension)
+    slots = column_slots(units, side, extension, spacing)
     reach = {}
     for row, (top_net, bottom_net) in enumerate(units):
         y = y0 + row * pitch
@@ -319,6 +343,10 @@ def sizes(device, split=False):
 x = 0.0
 blocks = ['XR', 'XL', 'XP', 'XSN', 'XSP']
 for block in blocks:
+    if block == 'XSN':
+        x += 2.0
+        region = 'summer'
+        summer_left = x - 1.0
     members = [d for d in mos if d['name'].startswith(block + '.')]
     nmos = [d for d in members if d['model'] == 'sg13_lv_nmos']
     pmos = [d for d in members if d['model'] == 'sg13_lv_pmos']
@@ -349,7 +377,7 @@ for block in blocks:
         side = microns(storage[0]['params']['w'])
         for stage in ('XCC1', 'XCC2'):
             members = [tuple(d['nodes']) for d in storage if d['name'].split('.')[-1].startswith(stage)]
-            capacitor_column(x + 0.6, 1.0, side + 3.2, side, members)
+            capacitor_column(x + 0.6, 1.0, side + 3.2, side, members, spacing=1.5)
             x += side + 2.4
         x += 1.0
 
@@ -403,26 +431,32 @@ for column in range(-1, 2 * COLUMNS + 1):
                      PLATE_EXTENSION)
 
 # tracks, shields and port labels
-for net, index in track_of.items():
+for net in track_of:
     low, high = track_span[net]
-    y = track_y(net)
+    y = track_of[net]
     box(METAL3, low - 0.2, y - 0.1, max(high + 0.2, low + 0.6), y + 0.1)
-shield_left = -1.0
-shield_right = max(track_span[net][1] for net in SHIELDED) + 0.4
-for index in SHIELD_TRACKS:
-    y = TRACK_TOP - TRACK_PITCH * index
-    box(METAL3, shield_left - 0.2, y - 0.1, shield_right, y + 0.1)
-    square(VIA2, shield_left, y, VIA)
-box(METAL3, min(shield_left, track_span['VSSA'][0]) - 0.2, track_y('VSSA') - 0.1,
-    track_span['VSSA'][0], track_y('VSSA') + 0.1)
-square(VIA2, shield_left, track_y('VSSA'), VIA)
-box(METAL2, shield_left - 0.1, track_y('VSSA') - 0.145, shield_left + 0.1, TRACK_TOP + 0.145)
+right_end = array_x + (2 * COLUMNS + 3) * UNIT_PITCH_X
+extents = {'comparator': (-1.0, summer_left - 1.0), 'summer': (summer_left, right_end)}
+vssa = track_of['VSSA']
+box(METAL3, -1.2, vssa - 0.1, right_end + 0.2, vssa + 0.1)
+for name, entries in bus.items():
+    positions = bus_positions(entries)
+    left, right = extents[name]
+    joint = -1.0 if name == 'comparator' else right_end
+    shields = [y for entry, y in zip(entries, positions) if entry is SHIELD]
+    for index, y in enumerate(shields):
+        shared = index < SHARED.count(SHIELD)
+        box(METAL3, (-1.2 if shared else left - 0.2), y - 0.1, right_end + 0.2 if shared else right + 0.2,
+            y + 0.1)
+        square(VIA2, joint, y, VIA)
+    square(VIA2, joint, vssa, VIA)
+    box(METAL2, joint - 0.1, min(shields + [vssa]) - 0.145, joint + 0.1, TRACK_TOP + 0.145)
 ports = subckts[TOP]['ports']
 for net in ports:
     if net not in track_of:
         raise ValueError('port %s has no track' % net)
     low, _ = track_span[net]
-    y = track_y(net)
+    y = track_of[net]
     box(METAL3_PIN, low - 0.2, y - 0.1, low + 0.2, y + 0.1)
     top.shapes(layer(METAL3_PIN)).insert(pya.DText(net, pya.DTrans(low, y)))
 

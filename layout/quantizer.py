@@ -24,8 +24,8 @@ TM1_WIDTH = 1.64
 UNIT = 1.93
 UNIT_PITCH_X = 4.4
 PLATE_EXTENSION = 1.0
-SECOND_SHIELD = 'VSSA shield'
 UNIT_PITCH_Y = 5.2
+SECOND_SHIELD = 'VSSA shield'
 
 
 # Schematic
@@ -126,19 +126,21 @@ track_span = {}
 TRACK_TOP = -2.0
 SHIELD = None
 
-# The summing nodes, the feedforward top plates and the preamplifier gates float while the
-# comparator decides, so their tracks lie between VSSA shields or quiet rails, with a wide gap.
-# Unshielded, the neighbouring bottom-plate tracks added up to 60 fF to a 200 fF weight.
+# The summing nodes, the capacitor plates that float at some point of the frame and the
+# preamplifier gates get tracks between VSSA shields or quiet rails, with a wide gap.
+# Unshielded, the neighbouring bottom-plate tracks added up to 60 fF to a 200 fF weight, and
+# 18 fF from TRKE to one side's Ck1 bottom plate gave the comparator half a step of offset.
 # The comparator and the summation have buses of their own, which share only the rails and the
 # summing nodes, so that the preamplifier's outputs stay short (90 fF each on a shared bus).
 SHARED = [SHIELD, 'SP', SHIELD, 'SN', SHIELD, 'VSSA', 'VDDA']
 FIRST = {
     'comparator': ['XP.G1P', SHIELD, 'XP.G1N', SHIELD, 'XP.G2P', SHIELD, 'XP.G2N', SHIELD,
                    'OP', SHIELD, 'ON', SHIELD, 'O1P', SHIELD, 'O1N', SHIELD, 'LP', 'LN'],
-    'summer': ['XSP.T0', SHIELD, 'XSP.T1', SHIELD, 'XSN.T0', SHIELD, 'XSN.T1', SHIELD],
+    'summer': [net for side in ('XSP.', 'XSN.') for plate in ('T0', 'T1', 'B1', 'B2', 'F0', 'F1')
+               for net in (side + plate, SHIELD)],
 }
-QUIET = {'SP', 'SN', 'XP.G1P', 'XP.G1N', 'XP.G2P', 'XP.G2N', 'XSP.T0', 'XSP.T1', 'XSN.T0', 'XSN.T1',
-         'OP', 'ON', 'O1P', 'O1N'}
+QUIET = {'SP', 'SN', 'OP', 'ON', 'O1P', 'O1N'} | {n for n in FIRST['summer'] + FIRST['comparator']
+                                                 if n and n[:3] in ('XSP', 'XSN', 'XP.')}
 bus = {region: SHARED + entries for region, entries in FIRST.items()}
 region = 'comparator'
 region_of = {}

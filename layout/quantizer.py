@@ -134,10 +134,10 @@ SHIELD = None
 # summing nodes, so that the preamplifier's outputs stay short (90 fF each on a shared bus).
 SHARED = [SHIELD, 'SP', SHIELD, 'SN', SHIELD, 'VSSA', 'VDDA']
 FIRST = {
-    'comparator': ['XP.G1P', SHIELD, 'XP.G1N', SHIELD, 'XP.G2P', SHIELD, 'XP.G2N', SHIELD,
+    'comparator': [SHIELD, 'XP.G1P', SHIELD, 'XP.G1N', SHIELD, 'XP.G2P', SHIELD, 'XP.G2N', SHIELD,
                    'OP', SHIELD, 'ON', SHIELD, 'O1P', SHIELD, 'O1N', SHIELD, 'LP', 'LN'],
-    'summer': [net for side in ('XSP.', 'XSN.') for plate in ('T0', 'T1', 'B1', 'B2', 'F0', 'F1')
-               for net in (side + plate, SHIELD)],
+    'summer': [SHIELD] + [net for side in ('XSP.', 'XSN.') for plate in ('T0', 'T1', 'B1', 'B2', 'F0', 'F1')
+                          for net in (side + plate, SHIELD)],
 }
 QUIET = {'SP', 'SN', 'OP', 'ON', 'O1P', 'O1N'} | {n for n in FIRST['summer'] + FIRST['comparator']
                                                  if n and n[:3] in ('XSP', 'XSN', 'XP.')}

@@ -281,27 +281,38 @@ module kouvel_logic (
 
   // CKS period check
   //
-  // cks_count holds the CKL cycles since the last CKS edge, minus one. Periods are not checked
-  // until the speed-change hold ends, because the chip may switch the CKS rate a frame before
-  // or after SLOWQ moves. SYNC_ERR stays set until reset.
-  logic [5:0] cks_count, count_at_edge, count_at_timeout;
-  logic       cks_seen;
+  // cks_count holds the CKL cycles since the last CKS edge, minus one. The chip may move the CKS
+  // rate up to a fast frame before SLOW, so a period that fits the other mode only sets
+  // rate_moved, and it turns into SYNC_ERR at the next edge unless SLOW has moved by then.
+  // Periods are not checked while SLOW's synchronized value differs from SLOWQ, nor in the
+  // speed-change hold. SYNC_ERR stays set until reset or the next speed change.
+  logic [5:0] cks_count, count_at_edge, count_other_mode, count_at_timeout;
+  logic       cks_seen, rate_moved, slow_moving;
 
   assign count_at_edge    = SLOWQ ? 6'd23 : 6'd5;
+  assign count_other_mode = SLOWQ ? 6'd5 : 6'd23;
   assign count_at_timeout = SLOWQ ? 6'd47 : 6'd11;
+  assign slow_moving      = (slow_sync[1] != SLOWQ);
 
   always_ff @(posedge CKL or negedge rst_n)
     if (!rst_n) begin
-      cks_count <= 6'd0;
-      cks_seen  <= 1'b0;
-      SYNC_ERR  <= 1'b0;
-    end else if (speed_settling || speed_change) begin
-      cks_count <= 6'd0;
-      cks_seen  <= 1'b0;
+      cks_count  <= 6'd0;
+      cks_seen   <= 1'b0;
+      rate_moved <= 1'b0;
+      SYNC_ERR   <= 1'b0;
+    end else if (speed_settling || speed_change || slow_moving) begin
+      cks_count  <= 6'd0;
+      cks_seen   <= 1'b0;
+      rate_moved <= 1'b0;
+      if (speed_change) SYNC_ERR <= 1'b0;
     end else if (cks_edge) begin
       cks_count <= 6'd0;
       cks_seen  <= 1'b1;
-      if (cks_seen && cks_count != count_at_edge) SYNC_ERR <= 1'b1;
+      if (rate_moved) SYNC_ERR <= 1'b1;
+      else if (cks_seen && cks_count != count_at_edge) begin
+        if (cks_count == count_other_mode) rate_moved <= 1'b1;
+        else                               SYNC_ERR   <= 1'b1;
+      end
     end else begin
       if (cks_count != 6'd63) cks_count <= cks_count + 6'd1;
       if (cks_count >= count_at_timeout) SYNC_ERR <= 1'b1;

@@ -116,6 +116,28 @@ module tb_kouvel_logic;
     if (VALID && $countones(DAC) != CODE) dac_count++;
   end
 
+  // SYNC_ERR and VALID watch over a speed change
+
+  bit     sync_watch = 1'b0, hold_watch = 1'b0;
+  integer sync_cycles = 0, hold_valid = 0;
+
+  always @(posedge CKL) if (sync_watch && SYNC_ERR) sync_cycles++;
+
+  // CKS rate that follows SLOWQ at the next CKS edge
+
+  bit     follow_slowq = 1'b0;
+  integer follow_period = 6;
+
+  always @(posedge CKS) if (follow_slowq && SLOWQ == (follow_period == 24)) begin
+    cks_period = follow_period;
+    follow_slowq = 1'b0;
+  end
+
+  always @(negedge PH1) if (hold_watch) begin
+    #2;
+    if (VALID) hold_valid++;
+  end
+
   // Sequences
 
   task automatic start(input bit slow_mode);
@@ -394,6 +416,125 @@ module tb_kouvel_logic;
     frame_period(slow_mode ? 24 : 6, {mode, " frame length after CKS switched early"});
   endtask
 
+  // Speed change with the CKS rate moved before or after SLOW, the loop running at a DC input.
+  // CKS first: the rate moves right after a CKS edge and SLOW follows one fast frame later, so
+  // from slow to fast SLOW moves as the first short period ends. SLOW first: the rate moves at
+  // the first CKS edge after SLOWQ.
+
+  task automatic speed_change_order(input bit slow_mode, input bit cks_first, input string mode);
+    integer frame_cycles, edges, full_frames, cut_frames, code, invalid;
+    real    level_sum, mean_level;
+    realtime t0;
+    frame_cycles = slow_mode ? 24 : 6;
+    check(SLOWQ != slow_mode && !IRST && VALID && !SYNC_ERR, {mode, ": running before the change"});
+    sync_cycles = 0;
+    sync_watch = 1'b1;
+
+    @(posedge CKS);
+    if (cks_first) begin
+      cks_period = frame_cycles;
+      repeat (6) @(negedge CKL);
+      SLOW = slow_mode;
+    end else begin
+      repeat (2) @(negedge CKL);
+      SLOW = slow_mode;
+      follow_period = frame_cycles;
+      follow_slowq = 1'b1;
+    end
+
+    edges = 0;
+    while (SLOWQ != slow_mode && edges < 60) begin
+      @(posedge CKL);
+      #1;
+      edges++;
+    end
+    check(SLOWQ == slow_mode && IRST, {mode, ": SLOWQ moves and IRST rises"});
+
+    // hold: whole frames with IRST, at most one frame cut by the new CKS rate
+    hold_valid = 0;
+    hold_watch = 1'b1;
+    full_frames = 0;
+    cut_frames = 0;
+    while (IRST && full_frames + cut_frames < 40) begin
+      t0 = $realtime;
+      @(posedge TRK);
+      #1;
+      if ($realtime - t0 > (frame_cycles - 0.1) * PERIOD) full_frames++;
+      else cut_frames++;
+    end
+    hold_watch = 1'b0;
+    check(full_frames == 16 && cut_frames <= 1,
+          $sformatf("%s: IRST for 16 whole frames (%0d, and %0d cut)", mode, full_frames,
+                    cut_frames));
+    check(hold_valid == 0, $sformatf("%s: VALID low during the hold (%0d codes high)", mode,
+                                     hold_valid));
+
+    // codes after the hold follow the input
+    next_code();
+    check(VALID && !IRST, {mode, ": VALID with the first code after the hold"});
+    repeat (4) next_code();
+    level_sum = 0.0;
+    invalid = 0;
+    for (code = 0; code < 16; code++) begin
+      next_code();
+      level_sum += level(CODE);
+      if (!VALID || IRST) invalid++;
+    end
+    mean_level = level_sum / 16.0;
+    check(invalid == 0 && mean_level > u_offset - 0.25 && mean_level < u_offset + 0.25,
+          $sformatf("%s: 16 codes after the hold, mean level %0.3f steps for %0.3f, %0d invalid",
+                    mode, mean_level, u_offset, invalid));
+    frame_period(frame_cycles, {mode, ": frame length after the change"});
+
+    sync_watch = 1'b0;
+    check(sync_cycles == 0 && !SYNC_ERR,
+          $sformatf("%s: no SYNC_ERR across the change (%0d cycles high)", mode, sync_cycles));
+  endtask
+
+  task automatic speed_change_orders();
+    start(1'b0);
+    x1 = 0.0;
+    x2 = 0.0;
+    frame_index = 0;
+    u_offset = 3.3;
+    u_amplitude = 0.0;
+    u_now = u_offset;
+    y = u_offset;
+    loop_on = 1'b1;
+    wait_running();
+    repeat (8) next_code();
+    speed_change_order(1'b1, 1'b1, "fast to slow, CKS first");
+    speed_change_order(1'b0, 1'b1, "slow to fast, CKS first");
+    speed_change_order(1'b1, 1'b0, "fast to slow, SLOW first");
+    speed_change_order(1'b0, 1'b0, "slow to fast, SLOW first");
+    loop_on = 1'b0;
+  endtask
+
+  // A wrong new period raises SYNC_ERR before SLOWQ moves, and again after the hold
+
+  task automatic sync_wrong_change();
+    integer cycles;
+    start(1'b1);
+    wait_running();
+    repeat (2) @(posedge TRK);
+    @(posedge CKS);
+    cks_period = 7;
+    @(posedge CKS);
+    SLOW = 1'b0;
+    repeat (3) @(posedge CKL);
+    #1;
+    check(SYNC_ERR && SLOWQ, "slow to fast with a 7-cycle CKS: SYNC_ERR before SLOWQ moves");
+    cycles = 0;
+    while ((SLOWQ || IRST) && cycles < 400) begin
+      @(posedge CKL);
+      #1;
+      cycles++;
+    end
+    check(!SYNC_ERR, "SYNC_ERR cleared by the speed change");
+    repeat (3 * 7) @(posedge CKL);
+    check(SYNC_ERR, "SYNC_ERR again for the 7-cycle CKS after the hold");
+  endtask
+
   // SYNC_ERR for a wrong period and for a missing CKS
 
   task automatic sync_period(input bit slow_mode, input integer period, input string what);
@@ -523,6 +664,9 @@ module tb_kouvel_logic;
     frame_waveform(1, "fast after change");
     speed_change_with_cks(1'b1, "fast to slow");
     speed_change_with_cks(1'b0, "slow to fast");
+
+    speed_change_orders();
+    sync_wrong_change();
 
     sync_period(1'b0, 7, "fast, 7-cycle CKS");
     sync_period(1'b0, 5, "fast, 5-cycle CKS");

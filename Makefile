@@ -14,7 +14,7 @@ XSCHEM_HOME := $(abspath build/xschem-home)
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile cells/xschemrc \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all cells logic test sine review clean
+.PHONY: all cells logic test sine review speed-toggle overload clean
 all: cells logic
 
 cells: $(NETLISTS)
@@ -51,6 +51,13 @@ review: all
 	signoff sim signoff/kouvel.toml q_memory --corner tt,ss_cold --at slow=0,1
 	signoff sim signoff/kouvel.toml q_codes --corner tt,ss_cold
 	signoff sim signoff/kouvel.toml sampler --corner tt,ss_hot --at slow=0,1
+
+# Whole-circuit speed toggle and overload recovery at typical
+speed-toggle: all
+	signoff sim signoff/kouvel.toml speed_toggle --corner tt --at slow=0 -j 1 --out build/sim_speed_toggle
+
+overload: all
+	signoff sim signoff/kouvel.toml overload --corner tt --at slow=0 -j 1 --out build/sim_overload
 
 clean:
 	rm -rf build

@@ -1,0 +1,34 @@
+* Kouvel whole modulator: input step from -0.75 to +0.75 FS, overload rule and recovery, fast
+
+* PH1 falls at 58.5 + 6m CKL cycles once the reset frames end, so the step lands in phase 2
+* after the sixth code at -0.75 FS, and 27 codes follow it.
+.param t_rstn=0.508u
+.param t_step={89*tckl}
+.param t_stop={252*tckl}
+.param vin_low=-0.75 vin_high=0.75
+
+.include $ROOT/benches/modulator.inc
+
+* input through 1 kohm a side
+vinp stepp 0 pwl(0 {0.6+0.4*vin_low} {t_step} {0.6+0.4*vin_low} {t_step+1n} {0.6+0.4*vin_high})
+rinp stepp vinp 1k
+vinn stepn 0 pwl(0 {0.6-0.4*vin_low} {t_step} {0.6-0.4*vin_low} {t_step+1n} {0.6-0.4*vin_high})
+rinn stepn vinn 1k
+
+.tran 2n {t_stop}
+.save v(ph1) v(valid) v(irst) v(edge) v(code0) v(code1) v(code2) v(code3) v(code4)
++ v(stepp) v(stepn) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
+
+.control
+set xtrtol=7
+run
+rusage all
+linearize
+let vin = v(stepp) - v(stepn)
+let x1 = v(xdut.x1p) - v(xdut.x1n)
+let x2 = v(xdut.x2p) - v(xdut.x2n)
+set wr_singlescale
+set wr_vecnames
+wrdata overload.dat ph1 valid irst edge vin x1 x2 code0 code1 code2 code3 code4
+.endc
+.end

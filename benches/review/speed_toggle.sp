@@ -1,4 +1,4 @@
-* Kouvel whole modulator: SLOW toggled fast to slow and back at +0.5 FS, CKS moving with it
+* Kouvel whole modulator: SLOW toggled to the other mode and back at +0.5 FS, CKS moving with it
 
 * The harness of modulator.inc, with CKS and SLOW from this deck: its d_osc gives CKS one fixed
 * rate.
@@ -12,14 +12,15 @@
 .param fckl=30e6
 .param tckl={1/fckl}
 
-* CKS edges (in CKL cycles): the rate goes slow right after the common edge at 95 with SLOW
-* rising there, and fast again right after the slow edge at 983 with SLOW falling as the first
-* short period ends at 989. That is the late-SLOW order in which the logic must not flag
-* SYNC_ERR.
+* The deck starts in the mode that slow gives, goes to the other one and comes back. Each
+* change is made at a CKS edge common to both rates (in CKL cycles, fast edges at 5 + 6m and slow
+* ones at 23 + 24m), and the rate moves two cycles after it. Going slow, SLOW rises with the
+* rate. Going fast, SLOW falls only as the first short period ends, four cycles later, which is
+* the order in which the logic must not flag SYNC_ERR.
 .param t_rstn=0.508u
-.param t_cks_slow={97*tckl} t_slow_up={97*tckl}
-.param t_cks_fast={985*tckl} t_slow_down={989*tckl}
-.param t_stop={1213*tckl}
+.param t_rate_1={(slow ? 265 : 97)*tckl} t_slow_1={(slow ? 269 : 97)*tckl}
+.param t_rate_2={(slow ? 505 : 985)*tckl} t_slow_2={(slow ? 505 : 989)*tckl}
+.param t_stop={(slow ? 1386 : 1213)*tckl}
 .param vin_fs=0.5
 
 * supply ramp, logic supply at once
@@ -44,8 +45,8 @@ ackl clock_ctl ckl ckl_source
 * at 23 + 24m CKL cycles), picked by the fast-rate enable
 vcksf cksf_a 0 pulse(0 {vddd} {5*tckl-0.1n} 0.2n 0.2n {tckl-0.2n} {6*tckl})
 vckss ckss_a 0 pulse(0 {vddd} {23*tckl-0.1n} 0.2n 0.2n {tckl-0.2n} {24*tckl})
-vfast fast_a 0 pwl(0 {vddd} {t_cks_slow} {vddd} {t_cks_slow+0.2n} 0
-+ {t_cks_fast} 0 {t_cks_fast+0.2n} {vddd})
+vfast fast_a 0 pwl(0 {(1-slow)*vddd} {t_rate_1} {(1-slow)*vddd} {t_rate_1+0.2n} {slow*vddd}
++ {t_rate_2} {slow*vddd} {t_rate_2+0.2n} {(1-slow)*vddd})
 acksin [cksf_a ckss_a fast_a] [cksf_d ckss_d fast_d] logic_in
 ainvfast fast_d slowrate_d gate_inv
 aandf [cksf_d fast_d] cksf_on gate_and
@@ -56,8 +57,8 @@ aorcks [cksf_on ckss_on] cks gate_or
 .model gate_or d_or(rise_delay=1p fall_delay=1p)
 
 vrstn rstn_a 0 pwl(0 0 {t_rstn} 0 {t_rstn+0.2n} {vddd})
-vslow slow_a 0 pwl(0 0 {t_slow_up} 0 {t_slow_up+0.2n} {vddd} {t_slow_down} {vddd}
-+ {t_slow_down+0.2n} 0)
+vslow slow_a 0 pwl(0 {slow*vddd} {t_slow_1} {slow*vddd} {t_slow_1+0.2n} {(1-slow)*vddd}
++ {t_slow_2} {(1-slow)*vddd} {t_slow_2+0.2n} {slow*vddd})
 aadc [rstn_a slow_a cmp] [rstn slow_d cmp_d] logic_in
 .model logic_in adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p)
 

@@ -54,56 +54,59 @@ def settled(codes, span=200):
     return max(tail) - min(tail) <= 2
 
 
-failures = 0
+def main():
+    failures = []
+
+    def expect(ok, text):
+        print(("ok    " if ok else "FAIL  ") + text)
+        if not ok:
+            failures.append(text)
+
+    # Normal operation: the rule must never fire
+
+    amplitude = 10 ** (-3 / 20) * 8.5
+    for tone, rate in ((25e3, 5e6), (6.25e3, 1.25e6)):
+        u = [amplitude * math.sin(2 * math.pi * tone / rate * n) for n in range(65536)]
+        _, _, fired, edges = run(u)
+        expect(not fired, f"-3 dBFS sine {tone / 1e3:g} kHz at {rate / 1e6:g} MHz, 65536 samples:"
+                          f" {len(fired)} firings, {edges} window-edge codes")
+    for level in (-0.75, 0.0, 0.75):
+        _, _, fired, _ = run([level * 8.5] * 20000)
+        expect(not fired, f"DC {level:+.2f} FS, 20000 samples: {len(fired)} firings")
+
+    # Failing case: rest at u = v = -6.5 steps (code 2), then u = 0
+
+    u = [-6.5] * 200 + [0.0] * 2000
+    codes = run(u, rule=False)[0]
+    expect(not settled(codes), "without the rule the loop cycles: codes "
+           + " ".join(str(c) for c in codes[230:260]))
+    codes, shorted, fired, _ = run(u)
+    recovered = max(n for n in range(len(u)) if shorted[n]) + 1
+    expect(len(fired) == 1 and settled(codes),
+           f"with the rule: fires on sample {fired[0] - 200 if fired else -1} after the step"
+           f" (0 is the first at u = 0), valid codes from sample {recovered - 200}, codes "
+           + " ".join(str(c) for c in codes[198:215]))
+
+    # Steps between DC levels of -8 to +8 steps
+
+    cycles_without, unsettled_with, worst, firing, smallest = 0, 0, 0, 0, 99.0
+    for a in range(-16, 17):
+        for b in range(-16, 17):
+            u = [a / 2] * 100 + [b / 2] * 400
+            cycles_without += not settled(run(u, rule=False)[0])
+            codes, shorted, fired, _ = run(u)
+            unsettled_with += not settled(codes)
+            late = [n for n in range(100, len(u)) if shorted[n]]
+            worst = max(worst, late[-1] + 1 - 100 if late else 0)
+            if fired:
+                firing += 1
+                smallest = min(smallest, abs(b - a) / 2)
+    expect(unsettled_with == 0, f"1089 DC steps: {cycles_without} cycle without the rule,"
+           f" {unsettled_with} with it; valid codes at most {worst} samples after the step")
+    print(f"      the rule fires on {firing} of the steps, the smallest of them {smallest} steps")
+
+    return 1 if failures else 0
 
 
-def expect(ok, text):
-    global failures
-    print(("ok    " if ok else "FAIL  ") + text)
-    failures += not ok
-
-
-# Normal operation: the rule must never fire
-
-amplitude = 10 ** (-3 / 20) * 8.5
-for tone, rate in ((25e3, 5e6), (6.25e3, 1.25e6)):
-    u = [amplitude * math.sin(2 * math.pi * tone / rate * n) for n in range(65536)]
-    _, _, fired, edges = run(u)
-    expect(not fired, f"-3 dBFS sine {tone / 1e3:g} kHz at {rate / 1e6:g} MHz, 65536 samples:"
-                      f" {len(fired)} firings, {edges} window-edge codes")
-for level in (-0.75, 0.0, 0.75):
-    _, _, fired, _ = run([level * 8.5] * 20000)
-    expect(not fired, f"DC {level:+.2f} FS, 20000 samples: {len(fired)} firings")
-
-# Failing case: rest at u = v = -6.5 steps (code 2), then u = 0
-
-u = [-6.5] * 200 + [0.0] * 2000
-codes = run(u, rule=False)[0]
-expect(not settled(codes), "without the rule the loop cycles: codes "
-       + " ".join(str(c) for c in codes[230:260]))
-codes, shorted, fired, _ = run(u)
-recovered = max(n for n in range(len(u)) if shorted[n]) + 1
-expect(len(fired) == 1 and settled(codes),
-       f"with the rule: fires on sample {fired[0] - 200 if fired else -1} after the step"
-       f" (0 is the first at u = 0), valid codes from sample {recovered - 200}, codes "
-       + " ".join(str(c) for c in codes[198:215]))
-
-# Steps between DC levels of -8 to +8 steps
-
-cycles_without, unsettled_with, worst, firing, smallest = 0, 0, 0, 0, 99.0
-for a in range(-16, 17):
-    for b in range(-16, 17):
-        u = [a / 2] * 100 + [b / 2] * 400
-        cycles_without += not settled(run(u, rule=False)[0])
-        codes, shorted, fired, _ = run(u)
-        unsettled_with += not settled(codes)
-        late = [n for n in range(100, len(u)) if shorted[n]]
-        worst = max(worst, late[-1] + 1 - 100 if late else 0)
-        if fired:
-            firing += 1
-            smallest = min(smallest, abs(b - a) / 2)
-expect(unsettled_with == 0, f"1089 DC steps: {cycles_without} cycle without the rule,"
-       f" {unsettled_with} with it; valid codes at most {worst} samples after the step")
-print(f"      the rule fires on {firing} of the steps, the smallest of them {smallest} steps")
-
-sys.exit(1 if failures else 0)
+if __name__ == "__main__":
+    sys.exit(main())

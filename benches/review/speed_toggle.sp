@@ -1,7 +1,7 @@
 * Kouvel whole modulator: SLOW toggled to the other mode and back at +0.5 FS, CKS moving with it
 
-* The harness of modulator.inc, with CKS and SLOW from this deck: its d_osc gives CKS one fixed
-* rate.
+* The harness of modulator.inc is repeated here with CKS and SLOW of the deck's own, because its
+* d_osc gives CKS one fixed rate.
 
 .option reltol=1e-3 klu method=gear
 

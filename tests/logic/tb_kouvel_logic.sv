@@ -123,6 +123,11 @@ module tb_kouvel_logic;
 
   always @(posedge CKL) if (sync_watch && SYNC_ERR) sync_cycles++;
 
+  always @(negedge PH1) if (hold_watch) begin
+    #2;
+    if (VALID) hold_valid++;
+  end
+
   // CKS rate that follows SLOWQ at the next CKS edge
 
   bit     follow_slowq = 1'b0;
@@ -131,11 +136,6 @@ module tb_kouvel_logic;
   always @(posedge CKS) if (follow_slowq && SLOWQ == (follow_period == 24)) begin
     cks_period = follow_period;
     follow_slowq = 1'b0;
-  end
-
-  always @(negedge PH1) if (hold_watch) begin
-    #2;
-    if (VALID) hold_valid++;
   end
 
   // Sequences

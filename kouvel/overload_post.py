@@ -9,7 +9,9 @@ from pathlib import Path
 from kouvel.records import FULL_SCALE_V, LEVELS, RecordError, level_fs, read_frames
 
 SETTLE = 4
-AVERAGED = 16
+# The first integrator swings about 2 steps peak to peak at +0.5 FS, and a mean of N codes can be
+# off by that swing over N, so 32 codes are needed to resolve 1% of FS.
+AVERAGED = 32
 LIMIT_PCT = 1.0
 STEPS_PER_FS = (LEVELS - 1) / 2
 

@@ -9,7 +9,9 @@ from kouvel.records import (FULL_SCALE_V, RecordError, falling_edges, level_fs, 
 
 HOLD_FRAMES = 16
 SETTLE = 4
-AVERAGED = 16
+# The first integrator swings about 2 steps peak to peak at +0.5 FS, and a mean of N codes can be
+# off by that swing over N, so 32 codes are needed to resolve 1% of FS.
+AVERAGED = 32
 LIMIT_PCT = 1.0
 
 CKL_PERIOD_S = 1 / 30e6

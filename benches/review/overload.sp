@@ -1,11 +1,11 @@
 * Kouvel whole modulator: input step from -0.75 to +0.75 FS, overload rule and recovery, fast
 
 * PH1 falls at 58.5 + 6m CKL cycles once the reset frames end, so the step lands in phase 2
-* after the sixth code at -0.75 FS. The 31 codes after it cover the recovery that the loop model
-* predicts, 4 settling codes and 16 averaged ones, with two to spare.
+* after the sixth code at -0.75 FS. The 47 codes after it cover the recovery that the loop model
+* predicts, 4 settling codes and 32 averaged ones, with two to spare.
 .param t_rstn=0.508u
 .param t_step={89*tckl}
-.param t_stop={277*tckl}
+.param t_stop={373*tckl}
 .param vin_low=-0.75 vin_high=0.75
 
 .include $ROOT/benches/modulator.inc

@@ -19,8 +19,8 @@
 * the order in which the logic must not flag SYNC_ERR.
 .param t_rstn=0.508u
 .param t_rate_1={(slow ? 265 : 97)*tckl} t_slow_1={(slow ? 269 : 97)*tckl}
-.param t_rate_2={(slow ? 505 : 985)*tckl} t_slow_2={(slow ? 505 : 989)*tckl}
-.param t_stop={(slow ? 1386 : 1213)*tckl}
+.param t_rate_2={(slow ? 601 : 1369)*tckl} t_slow_2={(slow ? 601 : 1373)*tckl}
+.param t_stop={(slow ? 1867 : 1693)*tckl}
 .param vin_fs=0.5
 
 * supply ramp, logic supply at once

@@ -3,8 +3,10 @@
 * PH1 falls at 58.5 + 6m CKL cycles once the reset frames end, so the step lands in phase 2
 * after the sixth code at -0.75 FS. The 47 codes after it cover the recovery that the loop model
 * predicts, 4 settling codes and 32 averaged ones, with two to spare.
+* With the step at 89 cycles ngspice stopped at 244 cycles with a time step too small, 0.36 ns
+* after LCK rose, so the step is made half a cycle later.
 .param t_rstn=0.508u
-.param t_step={89*tckl}
+.param t_step={89.5*tckl}
 .param t_stop={373*tckl}
 .param vin_low=-0.75 vin_high=0.75
 

@@ -14,7 +14,7 @@ XSCHEM_HOME := $(abspath build/xschem-home)
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile cells/xschemrc \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all cells logic layout test sine review crossings clean
+.PHONY: all cells logic layout test sine review crossings speed-toggle overload clean
 all: cells logic layout
 
 cells: $(NETLISTS)
@@ -82,6 +82,13 @@ crossings: all
 			--out build/crossings/$$1 || failed=1; \
 	done; \
 	exit $$failed
+
+# Whole-circuit speed toggle and overload recovery at typical
+speed-toggle: all
+	signoff sim signoff/kouvel.toml speed_toggle --corner tt --at slow=0 -j 1 --out build/sim_speed_toggle
+
+overload: all
+	signoff sim signoff/kouvel.toml overload --corner tt --at slow=0 -j 1 --out build/sim_overload
 
 clean:
 	rm -rf build

@@ -384,7 +384,7 @@ for block in blocks:
         x += 1.0
 
 # Summation units: P and N columns in the order P N N P, thresholds on the middle row. Every
-# group fills point-mirrored slot pairs, so its centroid is the array centre; groups take
+# group fills point-mirrored slot pairs, so its centroid is the array centre. Groups take
 # consecutive pairs from the centre outwards, which keeps each column to a few nets.
 units = {'P': {}, 'N': {}}
 for device in caps:

@@ -22,8 +22,8 @@ DEVICE_GAP = 0.6
 WELL_GAP = 1.0
 TM1_WIDTH = 1.64
 UNIT = 1.93
-UNIT_PITCH_X = 4.7
-PLATE_EXTENSION = 1.3
+UNIT_PITCH_X = 4.4
+PLATE_EXTENSION = 1.0
 UNIT_PITCH_Y = 5.2
 SECOND_SHIELD = 'VSSA shield'
 
@@ -178,7 +178,7 @@ def drop_metal2(net, x, y_top):
 
 
 def drop_metal4(net, x, y_top):
-    net = 'VSSA' if net.startswith(SECOND_SHIELD) else net
+    net = 'VSSA' if net == SECOND_SHIELD else net
     y = track_y(net)
     box(METAL4, x - 0.1, y - 0.145, x + 0.1, y_top)
     square(VIA3, x, y, VIA)
@@ -260,18 +260,15 @@ def capacitor(x, y, side, top_net, bottom_net, slots, extension):
 
 
 def column_slots(units, side, extension, pitch=0.45):
-    # VSSA at the column's left edge, then bottom-plate verticals and top-plate verticals, each
-    # followed by a VSSA shield. Feedforward bottom plates float while the threshold units
-    # switch, and 8 fF from a threshold unit's bottom plate beside them cost code errors.
+    # VSSA at the column's left edge, bottom-plate verticals, a second VSSA, then top-plate
+    # verticals, so that no top plate runs beside another unit's bottom plate
     tops = sorted({t for t, _ in units} - {'VSSA'})
     bottoms = sorted({b for _, b in units} - {'VSSA'})
-    order = ['VSSA']
-    for index, net in enumerate(bottoms):
-        order += [net, '%s %d' % (SECOND_SHIELD, index)]
-    order += tops
-    slots = {net: -0.45 + pitch * index for index, net in enumerate(order)}
+    slots = {}
+    for index, net in enumerate(['VSSA'] + bottoms + [SECOND_SHIELD] + tops):
+        slots[net] = -0.45 + pitch * index
     if max(slots.values()) > side + 0.45 + extension:
-        raise ValueError('column holds too many nets: %s' % order)
+        raise ValueError('column holds too many nets: %s' % sorted(slots))
     return slots
 
 
@@ -290,9 +287,7 @@ def capacitor_column(x, y0, pitch, side, units, extension=0.0, spacing=0.45):
             middle = (y + side + 1.43 + y + pitch - 0.6) / 2
             box(METAL5, x - 0.6, middle - 0.15, x + side + 0.6 + extension, middle + 0.15)
             square(VIA4, x + slots['VSSA'], middle, VIA)
-    for net in slots:
-        if net.startswith('VSSA'):
-            reach[net] = y + side + 1.12
+    reach['VSSA'] = reach[SECOND_SHIELD] = y + side + 1.12
     for net, y_top in reach.items():
         drop_metal4(net, x + slots[net], y_top + 0.145)
 

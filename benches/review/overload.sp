@@ -19,19 +19,20 @@ vinn stepn 0 pwl(0 {0.6-0.4*vin_low} {t_step} {0.6-0.4*vin_low} {t_step+1n} {0.6
 rinn stepn vinn 1k
 
 .tran 2n {t_stop}
-.save v(ph1) v(valid) v(irst) v(edge) v(code0) v(code1) v(code2) v(code3) v(code4)
+.save v(ph1) v(trk) v(valid) v(irst) v(edge) v(code0) v(code1) v(code2) v(code3) v(code4)
 + v(stepp) v(stepn) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 
+* trtol 7 halves this run, which passed with it. It stopped some dc and sine runs with a time
+* step too small, so the rows stay at trtol 1.
 .control
 set xtrtol=7
 run
 rusage all
-linearize
 let vin = v(stepp) - v(stepn)
 let x1 = v(xdut.x1p) - v(xdut.x1n)
 let x2 = v(xdut.x2p) - v(xdut.x2n)
 set wr_singlescale
 set wr_vecnames
-wrdata overload.dat ph1 valid irst edge vin x1 x2 code0 code1 code2 code3 code4
+wrdata overload.dat ph1 trk valid irst edge vin x1 x2 code0 code1 code2 code3 code4
 .endc
 .end

@@ -137,11 +137,12 @@ rinn dcn vinn 1k
 .save v(ph1) v(trk) v(valid) v(irst) v(edge) v(slowq) v(sync_err) v(code0) v(code1) v(code2)
 + v(code3) v(code4) v(dcp) v(dcn) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 
+* trtol 7 halves this run, which passed with it. It stopped some dc and sine runs with a time
+* step too small, so the rows stay at trtol 1.
 .control
 set xtrtol=7
 run
 rusage all
-linearize
 let vin = v(dcp) - v(dcn)
 let x1 = v(xdut.x1p) - v(xdut.x1n)
 let x2 = v(xdut.x2p) - v(xdut.x2n)

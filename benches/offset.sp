@@ -1,6 +1,10 @@
 Quantizer offset referred to the modulator input, bisected in the real sequence
 
 .include $ROOT/spice/quantizer.sp
+* Own copies of the schematic cells around the drawn core, for the drawn quantizer's configuration.
+* Where signoff supplies these cells it drops the copies.
+.include $ROOT/build/cells/quantizer_control.spice
+.include $ROOT/build/cells/bias.spice
 * supplies and references, ramped together
 .param tstep={33.333n*(1+3*slow)} tf={6*tstep} tr=0.3n rl=500 tramp=20n ts=1.5u
 .csparam tstep={tstep}

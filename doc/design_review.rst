@@ -144,3 +144,91 @@ Second review
        that phase's feedback and load and report the lower margin.
      - ``ota1_ac`` and ``ota2_ac`` at all four corners, both speeds: OTA1 at least 78.7 degrees
        (ff_cold, fast), OTA2 at least 81.1 degrees, common-mode loops at least 83 degrees.
+
+Review of the first transistor landing
+--------------------------------------
+
+The as-built netlists, the logic and the stored dc records were read against the plan. The
+repairs of the same round are listed after the findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The records were linearized to 2 ns and read at PH1's fall, so x1 and x2 took in part of
+       phase 2. At ff_cold (fast, -0.75 FS) a fit gave a recorded x1 step of (u - v) +
+       0.27 (c(n+1) - c(n)).
+     - model_agreement judged on a wrong figure
+     - The decks write raw time points with TRK, and x1 and x2 are read at TRK's fall.
+     - ``tests/test_measurement.py`` (a record whose integrators move at PH1's fall must read the
+       value at TRK's fall) and ``python3 -m kouvel.integrator_fit``. On the four tt dc records of
+       2026-12-23 (schematic) the code term is below 0.0001 with a residual of 0.0001 step, against
+       0.005 to 0.006 with the former reading of the same records. The ff_cold record of the CI
+       run is in doc/verification.md.
+   * - L2
+     - Threshold units were 1.93 um cmim and Cff, Ck1 and Ck2 8.12 um, so their ratios rested on
+       the area and perimeter model and on the wiring each plate got. The offset bench bisected
+       only mid-scale thresholds.
+     - comparator_offset on the extracted quantizer
+     - Every summation capacitor is made of one 1.93 um unit (Cff 17 units, Ck1 34, Ck2 17, a
+       threshold 1), common-centroid with dummies in the drawn core. The offset bench also
+       bisects the outermost thresholds, T(1) and T(17).
+     - On the extracted core the units carry the same wiring within 2%, with Ck1/Cff = 2.005 and
+       Ck2/Cff = 1.0035. ``offset`` at tt, five seeds, schematic: T(1) and T(17) within 0.073
+       step. comparator_offset_drawn on the extracted core is in doc/verification.md.
+   * - L3
+     - Block benches fed an ideal 5 uA (1.25 uA slow) and VCMI = 0.3 V at every corner, whereas
+       the bias cell gives about 3 uA and 0.2 V at ss_cold.
+     - OTA, preamp and offset rows at the extreme corners measured on another circuit
+     - ota1_ac, ota2_ac, preamp_ac, offset and q_memory take their bias and VCMI from the bias
+       cell with the chip's decoupling.
+     - The same rows at every corner in the CI run. Before the CI run, at ss_cold: OTA1 gain
+       72.5 dB (fast), preamp margin 98.3 degrees, memory 0.28% (fast).
+   * - L4
+     - SYNC_ERR latched on an ordinary slow-to-fast change, when CKS moved to 6 cycles before
+       SLOW's synchronizer did.
+     - mode change needs a reset
+     - A period that fits the other mode only arms a flag, which becomes SYNC_ERR at the next
+       CKS edge unless SLOW has moved. Periods are not checked while SLOW's synchronized value
+       and SLOWQ differ, and a speed change clears SYNC_ERR.
+     - ``make test-logic``: CKS moving before and after SLOW in both directions, no SYNC_ERR,
+       IRST for 16 frames with VALID low, codes valid after it, and a wrong period still raising
+       SYNC_ERR (145 checks pass; the former logic fails 6). ``make speed-toggle`` on transistors
+       at tt.
+
+Repairs of the same round:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Case
+     - Fix
+     - Covered by
+   * - ``make sine`` needed matplotlib, which nothing installed, so it failed after its run.
+     - make installs pytest and matplotlib from PyPI and imports both before any long run.
+     - ``.ci/run`` on a clean clone with an empty HOME.
+   * - The README named a machine kind for its tools.
+     - The README lists each tool with its version.
+     - Reading the README.
+   * - The datasheet said that a decimation filter gives 80 dB SNDR, which nothing had measured.
+     - The datasheet gives 80 dB as the specification's target.
+     - Reading the datasheet.
+   * - The dc deck's operating point needs gmin stepping or the transient fallback.
+     - Not fixed. A start that ramps supply, references and inputs together gave a clean
+       operating point but was rehearsed only with trtol 7, which failed.
+     - signoff/pending, dc-operating-point.
+   * - Single sampler levels scatter by up to 0.21% of FS at ss_hot, fast mode.
+     - Not fixed. The error follows the number of DAC units that change between frames. The
+       bits now change at PH1's fall, as in the chip, which did not remove it.
+     - ``sampler`` (make review); signoff/pending, sampler-scatter.
+   * - CI took 97 minutes at ba0b2ca and 179 minutes on a busier machine.
+     - trtol 7 was tried and dropped (design notes). The offset bench runs at chgtol 1e-13, and
+       the configurations run side by side.
+     - The CI run's times in doc/verification.md.

@@ -2,9 +2,9 @@
 
 Kouvel converts a differential voltage of up to +-0.8 V (FS, the DAC reference span) into 18-level
 codes at 5 MHz (fast mode) or 1.25 MHz (slow mode), for a decimation filter outside this IP. The
-specification's target is 80 dB SNDR in a 25 kHz band (6.25 kHz in slow mode). That figure is to be
-measured on the real-number model, which is not built yet, so no SNDR is claimed here. Figures below come from the schematic
-through ngspice, with the run named beside each. Noise is not simulated in transient runs, and no
+specification's target is 80 dB SNDR in a 25 kHz band (6.25 kHz in slow mode). That figure is to
+be measured on the real-number model, which is not built yet, so no SNDR is claimed here. Figures
+below come from the schematic through ngspice, with the run named beside each. Noise is not simulated in transient runs, and no
 noise figure is given yet.
 
 ## Operating conditions
@@ -31,7 +31,7 @@ noise figure is given yet.
 | CODE[4:0] | out | code 0 to 17, level (2 CODE - 17)/17 FS, registered as PH1 falls |
 | VALID | out | CODE is valid (low during reset, speed change and overload recovery) |
 | EDGE | out | the search ended on a window edge, a possible overflow |
-| SYNC_ERR | out | CKS period other than 6 (fast) or 24 (slow) CKL cycles, or no CKS for two frames |
+| SYNC_ERR | out | CKS period other than 6 (fast) or 24 (slow) CKL cycles, or no CKS for two frames; cleared by a speed change or RSTN |
 
 ## Timing
 
@@ -39,7 +39,9 @@ A frame is one sample: six steps of one CKL cycle in fast mode (200 ns) or four 
 mode (800 ns). Steps 0 to 3 are phase 1 (input sampling, then three comparisons) and steps 4 and 5
 are phase 2 (integration). The logic restarts its step counter 1.5 CKL cycles after a CKS rising
 edge. After RSTN rises, IRST keeps the integrators cleared for six whole frames and VALID is low.
-After a change of SLOW, IRST and a low VALID last 16 frames.
+After a change of SLOW, IRST and a low VALID last 16 frames. The CKS rate may change up to one
+fast frame before SLOW: one period of the other mode's length is accepted if SLOW follows before
+the next CKS edge.
 
 ## Performance
 

@@ -2,9 +2,16 @@
 
 Every row of the specification has a testbench in benches/, run by `signoff run
 signoff/kouvel.toml` at the corners of the locked limits (tt, ss_hot, ss_cold, ff_cold) and at both
-speeds where the row asks. All figures come from the schematic (xschem netlists with the kit's
-junction areas and estimated wire loads). Nothing is extracted yet, since the quantizer is not
-drawn. The logic runs as Verilator code inside ngspice through d_cosim.
+speeds where the row asks. The logic runs as Verilator code inside ngspice through d_cosim.
+
+The quantizer's core (preamplifier, latch, offset-storage and summation capacitors with their
+switches) is drawn by layout/quantizer.py. `signoff run signoff/quantizer.toml` checks its DRC
+and LVS and runs comparator_offset_drawn on its extracted netlist, with the sequencer, threshold
+gating and bias beside it as schematics. The modulator's rows in signoff/kouvel.toml still
+simulate the core's schematic, because the extracted core does not decide correctly yet
+(signoff/pending, quantizer-layout). Every other block is simulated as its schematic with the kit's
+junction areas. The quantizer core's schematic no longer carries estimated wire loads, the other
+blocks do.
 
 ## Testbenches of the rows
 
@@ -15,7 +22,7 @@ drawn. The logic runs as Verilator code inside ngspice through d_cosim.
 | power | power_fast, power_slow | whole modulator, mean power of VDDA and the three references over 5 frames after reset release |
 | ota1_ac, ota2_ac | ota1_gain, ota1_pm, ota1_cm_pm, ota2_pm, ota2_cm_pm | OTA with its integrator network in phase 1 and in phase 2, Middlebrook double injection, the lower margin of the two phases |
 | preamp_ac | preamp_storage_pm | each preamp stage in its offset-storage loop, the worse margin |
-| offset | comparator_offset | quantizer in its real sequence, 30 mismatch seeds a corner, the three comparisons bisected in turn, worst kept in steps at the input |
+| offset | comparator_offset, comparator_offset_drawn | quantizer in its real sequence, 30 mismatch seeds a corner, five comparisons bisected in turn (T(10), T(12) and T(11) on the path from code 9, T(1) and T(17) on the paths from codes 0 and 17), worst kept in steps at the input |
 | startup | bias_startup | bias block and its loads from a 0 to VDD supply ramp, time from the 90% point until every output is within 5% |
 
 The whole-circuit testbenches share benches/modulator.inc. The input comes through 1 kohm a side
@@ -25,18 +32,52 @@ nothing else. Every logic output that reaches the analog top level goes through 
 0.3 ns edges and 1 kohm. These testbenches run at reltol 1e-3 with KLU (see the design notes), the block testbenches at
 reltol 1e-4. Both use gear integration.
 
+The whole-circuit decks write their raw time points, and `kouvel.records` reads x1 and x2 at
+TRK's fall, where the quantizer takes them, and the codes 10 ns after PH1's fall. The block
+testbenches (ota1_ac, ota2_ac, preamp_ac, offset, q_memory) take their bias currents and VCMI from
+the bias cell with the chip's VCMI decoupling, so they follow the bias over corners (about 3 uA
+and 0.20 V at ss_cold, 6.6 uA and 0.36 V at ff and 85 C). The offset testbench runs with chgtol
+1e-13, which halves its time points. A paired run of five seeds at tt moved no offset by more than
+0.005 step, against a final bisection bracket of 0.08 step.
+
 ## Design-review testbenches
 
-`make review` runs them. They print figures that no locked row holds. The results below are
+`make review` runs the first five. They print figures that no locked row holds. The results are
 `signoff sim` runs of these testbenches on the schematic on 2026-12-23, at the corners named.
+`make speed-toggle` and `make overload` run whole-circuit testbenches at tt, and `make crossings`
+runs each block's shortest testbench at the crossings of benches/crossings.toml.
 
 | testbench | what it shows | result |
 |---|---|---|
 | sw_res | resistance of the boosted unit switch and of a 1u/2u transmission gate over 0.2 to 1.0 V | at ss_cold at most 2.05 kohm and 23.5 kohm; the boosted gate keeps 0.93 V over its source |
 | q_latch | StrongARM and SR latch with a 1 mV input, delay from LCK to CMP | resolves at ss_cold, 1.74 ns |
-| q_memory | preamp memory after a 2-step threshold change | at most 0.34% at LCK (ss_cold, fast), limit 1% |
-| q_codes | the three decisions with x1, x2 and u held, last codes 3 and 14, IOS 0.5 ns late and early | no error at tt and ss_cold |
-| sampler | charge of one sample against input level through integ1, the DAC at the nearest code | see the design review, case S3 |
+| q_memory | preamp memory after a 2-step threshold change, bias from the bias cell | at most 0.28% at LCK (ss_cold, fast), limit 1% |
+| q_codes | the three decisions with x1, x2 and u held, last codes 3 and 14, IOS 0.5 ns late and early | no error at tt on the schematic with the one-unit summation capacitors; 13 wrong codes at tt on the extracted core (239 s and 447 s of CPU) |
+| sampler | charge of one sample against input level through integ1, the DAC at the nearest code | -88 dBc fitted third harmonic at ss_hot, fast; the scatter of single levels is open (design notes) |
+| speed_toggle | fast to slow with CKS moving with SLOW, then slow to fast with CKS moving 4 CKL cycles before SLOW, at +0.5 FS | IRST for 16 whole frames with VALID low after each change, SYNC_ERR never set, mean of 32 codes within 0.37% (slow) and 0.74% (fast) of the input; 23.6 CPU minutes, run at trtol 7 |
+| overload | a step from -0.75 to +0.75 FS at tt, fast mode | the overload rule fires at sample 2 and VALID returns at sample 9, both as tests/logic/loop_model.py predicts; the mean of 32 codes afterwards equals the input's level; 10.7 CPU minutes, run at trtol 7 |
+
+The speed_toggle and overload runs wrote records linearized to 2 ns. Their decks now write raw
+time points with TRK, as the row testbenches do, and were not rerun since.
+
+### Crossings
+
+`make crossings` at commit 0a31615 (before the quantizer was split and drawn), schematic, two
+offset seeds a corner. slow_cold equals the locked ss_cold corner.
+
+| testbench, figure | slow_cold | ff, 85 C, 1.08 V | ss, 85 C, 1.08 V, bcs passives | ff, -40 C, 1.32 V, wcs passives |
+|---|---|---|---|---|
+| ota1_ac gain (dB), fast / slow | 72.5 / 76.8 | 52.4 / 70.8 (misses 55) | 57.1 / 72.7 | 75.8 / 79.0 |
+| ota1_ac margin (degrees), fast / slow | 87.3 / 89.2 | 77.1 / 78.5 | 82.3 / 83.2 | 81.4 / 82.6 |
+| ota2_ac margin (degrees), fast / slow | 84.2 / 85.8 | 79.6 / 82.5 | 80.8 / 83.5 | 82.4 / 84.5 |
+| preamp_ac margin (degrees), fast / slow | 98.3 / 102.0 | 109.0 / 110.1 | 105.1 / 107.7 | 106.9 / 107.1 |
+| startup settling (us), fast / slow | 0.19 / 0.25 | 0.20 / 0.25 | 0.27 / 0.32 | 0.59 / 0.60 |
+| q_latch delay (ns), every case resolves | 1.74 | 0.79 | 1.33 | 0.51 |
+| offset (steps), two seeds | 0.053 to 0.078 | 0.132 to 0.136 | 0.099 to 0.102 | 0.032 to 0.061 |
+
+At ff, 85 C and 1.08 V OTA1's PMOS output cascodes leave saturation, so its gain misses the
+specification's 55 dB in fast mode. That case is listed in signoff/pending (crossing-ota1-gain).
+The common-mode loops keep at least 82 degrees at every crossing.
 
 ## Simulation time
 

@@ -27,6 +27,12 @@ the rule never fires on a -3 dBFS sine (65536 samples, both speeds) or on DC inp
 fires on input steps of 1.5 steps (0.18 FS) or more, which costs about seven invalid codes. Three
 or four successive edges instead of two left cycling cases, so two was kept.
 
+**SYNC_ERR latched on an ordinary slow-to-fast change.** The period was checked against SLOWQ
+while SLOW's two-flop synchronizer still lagged a CKS rate that the system may move a fast frame
+earlier. A period of the other mode's length now only arms a flag, which becomes SYNC_ERR at the
+next CKS edge unless SLOW has moved, and a speed change clears SYNC_ERR. SLOW must therefore follow
+a rate change within one fast frame.
+
 ## OTAs and bias
 
 **OTA1 gain stopped at 50 to 55 dB.** sg13_lv_nmos reaches a gm/gds of only 25 to 45 even at
@@ -66,6 +72,40 @@ point by interpolation rather than by a raw voltage difference.
 **The offset bench cost 16 s a bisection step.** A fresh transient for every step was far over
 budget for 120 runs a row. The bench now runs one transient, stopped and resumed, in which the
 three bisections take turns frame by frame. It still takes 73 to 85 s of CPU a run.
+
+**The summation ratios rested on two cap sizes.** Threshold units were 1.93 um and Cff, Ck1 and
+Ck2 8.12 um, so wiring on the small plates moved T(j) in proportion to its distance from neutral.
+Every summation capacitor is now made of one 1.93 um unit (5.9 fF): Cff 17 units, Ck1 34, Ck2 17
+and a threshold 1. The nominal weights are unchanged, and Cff's mismatch grows from 0.123% to
+0.126%.
+
+**Bus wiring coupled the plates and the preamp.** The first drawn core ran one Metal3 track per
+net at minimum spacing, which put 60 fF from Ck1's bottom-plate track on the summing node and
+72 fF of Miller capacitance across the first preamp stage. Quiet nets now have VSSA shield tracks,
+and the comparator and the summation have separate buses.
+
+**Threshold units varied by 10% with their neighbours.** VSSA verticals at the column edges and
+between the top-plate and bottom-plate groups, with a Metal5 VSSA line between rows, brought the
+spread to 2% on the extracted core.
+
+**TRKE coupling gave 0.6 step of offset.** The TRKE track lay beside one side's Ck1 bottom-plate
+track (18 fF). TRKE falls about when IOSS does, so every decision read 1. Removing groups of
+extracted capacitors from a copy of the deck found it (0.18 step without the Ck bottom-plate
+capacitors, 0.016 without any). Every Ck and Cff plate track is now shielded.
+
+**The extracted core still decides wrongly.** Cff's bottom plates float while threshold units
+switch beside them, and 8 fF from those units gives 13 wrong codes in q_codes at tt, with
+thresholds far from neutral off by 0.5 step or more. A VSSA shield beside every bottom-plate
+vertical cut that to 7 but moved an offset sample to 0.32 step, so it was taken out. The summing
+node carries about 400 fF a side (230 fF of it to VSSA), which shrinks a modulator step at the
+preamp input from about 16 mV to about 12 mV (estimated from the extracted capacitances, not
+simulated). The core is one long row of devices above a bus, and a compact, symmetric placement
+is the fix that remains.
+
+**Quantizer testbenches need the supply ramp.** With DC supplies the quantizer deck's operating
+point failed through gmin and source stepping into the transient fallback, because nodes behind
+open switches float. The supplies ramp, and the sequence starts after 1.5 us, once VCMI (2 pF
+behind the bias cell) has settled to 1%.
 
 ## Modulator
 
@@ -129,3 +169,18 @@ changed and about +0.19% where two changed, and did not follow the input level o
 A variant whose code rose by exactly one a frame gave a smooth error curve. Moving the bits'
 change from the frame start to PH1's fall, where the logic changes them, left the figures within
 0.01% of FS. The cause is not found yet (see signoff/pending, sampler-scatter).
+
+**A 16-code mean could not resolve 1% of FS after a speed change.** At +0.5 FS the first
+integrator swung from -1.24 to +0.89 steps on transistors, more than the loop model shows, and a
+mean of 16 codes missed by 1.47% of FS in the speed-toggle run. The speed-toggle and overload
+testbenches average 32 codes.
+
+**The overload run stopped with a time step too small.** At tt with trtol 7 it stopped 0.36 ns
+after LCK rose, on a latch decision during ordinary tracking after the recovery. The input step
+now comes half a CKL cycle later, which let the run through. This is a workaround, and the cause
+is the same open one as for the dc and sine runs at trtol 7.
+
+**OTA1 lost gain at ff, 85 C, 1.08 V.** Its PMOS output cascodes are in triode there, with 0.12 V
+from source to drain, while the sources take 0.36 V. The gain is 52.4 dB in fast mode. The pcas
+generator should split the headroom more evenly at 1.08 V. It is not resized yet
+(signoff/pending, crossing-ota1-gain).

@@ -98,10 +98,11 @@ The tools below must be on the PATH. The versions are those that the recorded ru
 | folder | contents |
 |---|---|
 | cells/ | leaf blocks as xschem schematics, netlisted by make into build/cells |
-| spice/ | the levels above them: integ1, integ2, kouvel_analog |
+| layout/ | the KLayout script that draws the quantizer core into build/gds (never committed), and its picture script |
+| spice/ | the levels above them: integ1, integ2, quantizer, kouvel_analog |
 | rtl/ | kouvel_logic in SystemVerilog and its d_cosim wrapper |
 | benches/ | ngspice testbenches, one for each row of the specification, and design-review benches in benches/review |
 | kouvel/ | measurement code that reads the bench records |
 | tests/ | tests of the measurement code, the logic testbench, test inputs in tests/cases |
-| signoff/ | the signoff configuration, the locked limits and the pending list |
+| signoff/ | the signoff configurations (kouvel for the modulator, quantizer for the drawn core), the locked limits and the pending list |
 | doc/ | datasheet, design review, design notes, verification record |

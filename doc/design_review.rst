@@ -181,7 +181,7 @@ repairs of the same round are listed after the findings.
        bisects the outermost thresholds, T(1) and T(17).
      - On the extracted core the units carry the same wiring within 2%, with Ck1/Cff = 2.005 and
        Ck2/Cff = 1.0035. ``offset`` at tt, five seeds, schematic: T(1) and T(17) within 0.073
-       step. comparator_offset_drawn on the extracted core is in doc/verification.md.
+       step. comparator_offset_drawn on the extracted core: 0.32 to 0.79 step over 30 seeds at tt, not met (signoff/pending).
    * - L3
      - Block benches fed an ideal 5 uA (1.25 uA slow) and VCMI = 0.3 V at every corner, whereas
        the bias cell gives about 3 uA and 0.2 V at ss_cold.

@@ -81,24 +81,33 @@ The common-mode loops keep at least 82 degrees at every crossing.
 
 ## Simulation time
 
-The time of one whole-circuit sample was read from the dc runs of the CI run on 2026-12-23
-(`signoff run signoff/kouvel.toml` at commit ba0b2ca, schematic), as the time from a run's deck
-to its record. Each run is one ngspice thread, and eight ran at once on the eight cores.
+Device loading takes about 91% of a whole-circuit run (`rusage all`, which the dc and sine decks
+print). A tt dc run in fast mode takes about 104000 time points, of which 28% are rejected, and 3.6
+Newton iterations a point, with 3049 circuit equations. In slow mode a frame has 24 CKL cycles
+instead of 6, and every digital event is a breakpoint of the analog solver, so a slow frame costs
+about 1.3 times a fast one.
 
-| mode | corner | run | time a sample |
+ngspice lowers trtol from 7 to 1 for the whole circuit because of the XSPICE devices. Paired runs
+on 2026-12-23 (`signoff sim signoff/kouvel.toml dc --corner tt` and the sine, schematic, one
+ngspice thread each on a shared machine) compared the default with `set xtrtol=7`:
+
+| run | trtol 1: points, analysis time | trtol 7: points, analysis time | figures |
 |---|---|---|---|
-| fast (5 MHz) | tt | dc, vin_fs = -0.75, 84.5 frames in 1737 s | 20.6 s |
-| fast (5 MHz) | ss_hot | dc, vin_fs = -0.75, 84.5 frames in 1669 s | 19.8 s |
-| slow (1.25 MHz) | tt | dc, vin_fs = -0.75, 82.6 frames in 1996 s | 24.2 s |
-| slow (1.25 MHz) | ss_hot | dc, vin_fs = -0.75, 82.6 frames in 1935 s | 23.4 s |
+| dc, fast, -0.75 FS | 103816, 2242 s | 46170, 1213 s | mean error 0.1838% of FS in both; x1 peak 1.0158 and 1.0083 steps |
+| dc, fast, +0.75 FS | 103792, 2267 s | 45883, 1174 s | mean error 0.1838% in both; x1 peak 1.1144 and 1.0083 steps |
+| dc, slow, -0.75 FS | 128675, 2718 s | 71387, 1542 s | mean error 0 in both; x1 peak 1.0046 and 1.0059 steps |
+| dc, slow, +0.75 FS | 128637, 2772 s | 71301, 1562 s | mean error 0.1838% in both; x1 peak 1.0046 and 1.0059 steps |
+| sine, tt | ran to the end: 1.6211% of FS, x1 peak 0.9422 steps | stopped with a time step too small at 19.1 us | |
 
-A slow sample has four times the CKL cycles of a fast one but costs only about 20% more, since
-CKL is a digital source and most of the time steps sit on the quantizer's and the clock
-generator's edges, which are the same in number. The whole-circuit rows therefore cost about
-16 runs of 28 to 35 minutes for dc_accuracy and one run of 71 minutes for the sine, and the
-whole `signoff run` took 95 minutes on eight cores, over the 45 minutes aimed at.
-To keep the CI run near its budget the dc testbench settles 8 codes after reset release instead
-of 16, and RSTN rises 0.5 us after the supply ramp starts.
+The codes of the paired dc runs were identical for 63 frames and then took another, equally
+valid path. A rehearsal of the whole dc row at trtol 7 with a 1 Tohm node shunt stopped in 6 of its
+first 11 runs, so trtol 7 was not adopted (design notes). The whole-circuit rows therefore cost
+what they did before: about 30 minutes a dc run and 71 minutes for the sine, which is one thread
+and sets the floor of CI's wall time.
+
+The offset testbench takes 34000 iterations and about a minute of one core a run on the
+schematic at chgtol 1e-13, against 44000 iterations and 73 s with three comparisons at the
+default chgtol. On the extracted core a run takes about 142 s.
 
 ## Notes from the CI run
 

@@ -119,7 +119,10 @@ code is judged. It is still worth a deck that gives the logic outputs a defined 
 ## What is not verified yet
 
 The items of signoff/pending are not built or not met. In short: the real-number model and its
-rows, the logic's signoff bench, reset test and OpenROAD flow, the drawn quantizer with its
-extraction, the four planted faults, the 30-seed dc run for OTA1's offset, a run that toggles
-SLOW, the corner crossings outside CI, and a .noise estimate. OTA offset, swing and overload
-recovery were not simulated on their own.
+rows, the logic's signoff bench, reset test and OpenROAD flow, the modulator's rows on the
+extracted quantizer core (which still decides wrongly and misses comparator_offset_drawn), the
+planted faults that need the model and the logic bench, the 30-seed dc run for OTA1's offset,
+OTA1's gain at ff, 85 C and 1.08 V, a clean operating point of the whole-circuit decks, the
+sampler's scatter, and a .noise estimate. The slow-start variant of the speed-toggle testbench,
+the crossings with the drawn core and the logic's synthesis after the speed-change fix through
+the flow were not run. OTA offset and swing were not simulated on their own.

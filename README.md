@@ -22,7 +22,10 @@ quantizer needs a single StrongARM latch.
 
 ## Results
 
-The table is spec/table.md of `signoff run signoff/kouvel.toml` in the CI run of 2026-12-23 at commit ba0b2ca, on the schematic (no block is extracted yet). Rows that are not met or not built stand in signoff/pending with their reasons.
+The modulator's table is spec/table.md of `signoff run signoff/kouvel.toml` in the CI run of
+2026-12-23 at commit ba0b2ca, on the schematic, before the quantizer was drawn and before the
+changes recorded in doc/design_notes.md since. Rows that are not met or not built stand in
+signoff/pending with their reasons.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -54,10 +57,20 @@ The table is spec/table.md of `signoff run signoff/kouvel.toml` in the CI run of
 | The on-chip-variation derate that the flow's timing applied, early and late | at least 5 |  | % |  |  |  | not measured |
 | Routed with no violation: the detailed router's count after the last iteration | at most 0 |  |  |  |  |  | not measured |
 
-The dc_accuracy and comparator_offset rows name the extracted quantizer, which is not drawn yet,
-so they were met on its schematic. In that run the power testbench averaged 10 frames; it now
-averages 5 to save CI time. The plot below is written by `make sine` (kouvel/plot_sine.py) and
-shows the codes of that run's sine against the input.
+The dc_accuracy and comparator_offset rows name the extracted quantizer. They were met on its
+schematic, and they still run on it, because the drawn core does not decide correctly on its
+extracted netlist yet. The drawn core's own configuration, signoff/quantizer.toml, gave zero DRC
+errors and an LVS match in a run of .ci/run on 2026-12-23 at commit b853a83 (clean clone, empty
+HOME), and this table for its row on the extracted netlist:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Transistors, extracted quantizer alone, 30 fixed-seed mismatch runs: comparator offset referred to the modulator input, untrimmed | at most 0.25 | 0.79009 | quantizer steps | tt slow=0 sample 20 | 0.32 | 0.79009 | missed |
+
+The plot below is written by `make sine` (kouvel/plot_sine.py) and shows the codes of the ba0b2ca
+run's sine against the input. The second picture is the drawn quantizer core (layout/picture.py).
+
+![The drawn quantizer core](doc/quantizer_layout.png)
 
 ![Codes of the tt sine run against the input](doc/sine_tt.png)
 

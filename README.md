@@ -67,8 +67,9 @@ HOME), and this table for its row on the extracted netlist:
 |---|---|---|---|---|---|---|---|
 | Transistors, extracted quantizer alone, 30 fixed-seed mismatch runs: comparator offset referred to the modulator input, untrimmed | at most 0.25 | 0.79009 | quantizer steps | tt slow=0 sample 20 | 0.32 | 0.79009 | missed |
 
-The plot below is written by `make sine` (kouvel/plot_sine.py) and shows the codes of the ba0b2ca
-run's sine against the input. The second picture is the drawn quantizer core (layout/picture.py).
+The first picture below is the drawn quantizer core (layout/picture.py). The plot after it is
+written by `make sine` (kouvel/plot_sine.py) and shows the codes of the ba0b2ca run's sine against
+the input.
 
 ![The drawn quantizer core](doc/quantizer_layout.png)
 

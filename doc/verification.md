@@ -105,6 +105,15 @@ first 11 runs, so trtol 7 was not adopted (design notes). The whole-circuit rows
 what they did before: about 30 minutes a dc run and 71 minutes for the sine, which is one thread
 and sets the floor of CI's wall time.
 
+A run of .ci/run at commit b853a83 on 2026-12-23 (clean clone, empty HOME, eight cores, both
+configurations side by side) shows where CI's time goes. signoff/quantizer.toml ended SIGNOFF
+OPEN after 26 minutes: 30 offset runs on the extracted core at about 142 s each alone, slower while
+they shared the cores. For signoff/kouvel.toml a fast dc run took about 35 minutes of one core and a
+slow one about 45, and the sine more than 78 minutes. With the offset row's 120 runs the modulator
+needs about 880 CPU minutes and the drawn core about 100, which is over 120 minutes of wall time
+on eight cores. That run had not ended when this was written, so its verdict and its exact time
+are not recorded here.
+
 The offset testbench takes 34000 iterations and about a minute of one core a run on the
 schematic at chgtol 1e-13, against 44000 iterations and 73 s with three comparisons at the
 default chgtol. On the extracted core a run takes about 142 s.

@@ -117,9 +117,8 @@ xq vdda 0 ib vcm vcmi vrefp vrefn x1p x1n x2p x2n vinp vinn gff0p gff0n gff1p gf
 + thr0 thr1 thr2 thr3 thr4 thr5 thr6 thr7 thr8 thr9 thr10 thr11 thr12 thr13 thr14 thr15 cmp quantizer
 ccmp cmp 0 10f
 
-* Most of the run is device loading at the clock edges. Raising chgtol from 1e-14 to
-* 1e-13 C halves the time points and moves the offsets by less than 0.01 step.
-.option chgtol=1e-13
+* chgtol stays at its default. 1e-13 C halved the time points, but two of the 30 tt seeds then
+* stopped with a time step too small near 4 us.
 .tran 5n {ts+15*tf+4*tstep}
 .save v(cmp) v(xq.op) v(xq.on)
 

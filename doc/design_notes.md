@@ -184,3 +184,8 @@ is the same open one as for the dc and sine runs at trtol 7.
 from source to drain, while the sources take 0.36 V. The gain is 52.4 dB in fast mode. The pcas
 generator should split the headroom more evenly at 1.08 V. It is not resized yet
 (signoff/pending, crossing-ota1-gain).
+
+**The offset testbench stopped at chgtol 1e-13.** Raising chgtol halved the offset testbench's time
+points, and five seeds at tt and ss_cold ran through. In the run of .ci/run at b853a83, seeds 19
+and 26 at tt stopped with a time step too small near 4 us, with node vcm named. The testbench is
+back at the default chgtol, which costs more CPU time in CI.

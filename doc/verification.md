@@ -36,9 +36,10 @@ The whole-circuit decks write their raw time points, and `kouvel.records` reads 
 TRK's fall, where the quantizer takes them, and the codes 10 ns after PH1's fall. The block
 testbenches (ota1_ac, ota2_ac, preamp_ac, offset, q_memory) take their bias currents and VCMI from
 the bias cell with the chip's VCMI decoupling, so they follow the bias over corners (about 3 uA
-and 0.20 V at ss_cold, 6.6 uA and 0.36 V at ff and 85 C). The offset testbench runs with chgtol
-1e-13, which halves its time points. A paired run of five seeds at tt moved no offset by more than
-0.005 step, against a final bisection bracket of 0.08 step.
+and 0.20 V at ss_cold, 6.6 uA and 0.36 V at ff and 85 C). The offset testbench runs at the
+default chgtol. At 1e-13 it took half the time points and a paired run of five seeds at tt moved no
+offset by more than 0.005 step, but in the run of .ci/run at b853a83 seeds 19 and 26 at tt stopped
+with a time step too small, so that setting was taken out after that run.
 
 ## Design-review testbenches
 
@@ -114,9 +115,10 @@ needs about 880 CPU minutes and the drawn core about 100, which is over 120 minu
 on eight cores. That run had not ended when this was written, so its verdict and its exact time
 are not recorded here.
 
-The offset testbench takes 34000 iterations and about a minute of one core a run on the
-schematic at chgtol 1e-13, against 44000 iterations and 73 s with three comparisons at the
-default chgtol. On the extracted core a run takes about 142 s.
+With three comparisons the offset testbench took 44000 iterations and 73 s a run at the default
+chgtol. With five comparisons at chgtol 1e-13 it took 34000 iterations and about a minute on the
+schematic and 142 s on the extracted core. At the default chgtol it costs more again, and that
+cost was not measured before this was written.
 
 ## Notes from the CI run
 

@@ -229,6 +229,7 @@ Repairs of the same round:
        bits now change at PH1's fall, as in the chip, which did not remove it.
      - ``sampler`` (make review); signoff/pending, sampler-scatter.
    * - CI took 97 minutes at ba0b2ca and 179 minutes on a busier machine.
-     - trtol 7 was tried and dropped (design notes). The offset bench runs at chgtol 1e-13, and
-       the configurations run side by side.
+     - trtol 7 and an offset bench at chgtol 1e-13 were tried and dropped (design notes). The
+       configurations run side by side. Not fixed: the run at b853a83 needs more than 120
+       minutes.
      - The CI run's times in doc/verification.md.

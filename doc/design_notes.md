@@ -186,6 +186,7 @@ generator should split the headroom more evenly at 1.08 V. It is not resized yet
 (signoff/pending, crossing-ota1-gain).
 
 **The offset testbench stopped at chgtol 1e-13.** Raising chgtol halved the offset testbench's time
-points, and five seeds at tt and ss_cold ran through. In the run of .ci/run at b853a83, seeds 19
-and 26 at tt stopped with a time step too small near 4 us, with node vcm named. The testbench is
+points, and five seeds at tt and ss_cold ran through. In the run of .ci/run at b853a83, eight
+seeds stopped with a time step too small (19 and 26 at tt near 4 us, with node vcm named, and
+six at ff_cold). The testbench is
 back at the default chgtol, which costs more CPU time in CI.

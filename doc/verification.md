@@ -38,8 +38,8 @@ testbenches (ota1_ac, ota2_ac, preamp_ac, offset, q_memory) take their bias curr
 the bias cell with the chip's VCMI decoupling, so they follow the bias over corners (about 3 uA
 and 0.20 V at ss_cold, 6.6 uA and 0.36 V at ff and 85 C). The offset testbench runs at the
 default chgtol. At 1e-13 it took half the time points and a paired run of five seeds at tt moved no
-offset by more than 0.005 step, but in the run of .ci/run at b853a83 seeds 19 and 26 at tt stopped
-with a time step too small, so that setting was taken out after that run.
+offset by more than 0.005 step, but in the run of .ci/run at b853a83 eight seeds (two at tt, six at
+ff_cold) stopped with a time step too small, so that setting was taken out after that run.
 
 ## Design-review testbenches
 

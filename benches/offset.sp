@@ -7,10 +7,14 @@ Quantizer offset referred to the modulator input, bisected in the real sequence
 .include $ROOT/build/cells/bias.spice
 * supplies and references, ramped together
 .param tstep={33.333n*(1+3*slow)} tf={6*tstep} tr=0.3n rl=500 tramp=20n ts=1.5u
+* Two bisection rounds for each of the five thresholds, then a frame to read the last. A third
+* round moved the figure by at most 0.008 step in paired runs and cost half as much again.
+.param rounds=2
 .csparam tstep={tstep}
 .csparam tf={tf}
 .csparam ts={ts}
 .csparam vddd={vddd}
+.csparam rounds={rounds}
 vdda vdda 0 pwl(0 0 {tramp} {vdd})
 vvcm vcm0 0 pwl(0 0 {tramp} 0.6)
 rvcm vcm0 vcm 50
@@ -117,9 +121,10 @@ xq vdda 0 ib vcm vcmi vrefp vrefn x1p x1n x2p x2n vinp vinn gff0p gff0n gff1p gf
 + thr0 thr1 thr2 thr3 thr4 thr5 thr6 thr7 thr8 thr9 thr10 thr11 thr12 thr13 thr14 thr15 cmp quantizer
 ccmp cmp 0 10f
 
-* chgtol stays at its default. 1e-13 C halved the time points, but two of the 30 tt seeds then
-* stopped with a time step too small near 4 us.
-.tran 5n {ts+15*tf+4*tstep}
+* The tolerances stay at the configuration's. chgtol 1e-13, reltol 1e-3 and trapezoidal
+* integration each cut the time points, and each stopped some seeds with a time step too small
+* at a latch decision (doc/design_notes.md).
+.tran 5n {ts+5*rounds*tf+4*tstep}
 .save v(cmp) v(xq.op) v(xq.on)
 
 * Five bisections take turns frame by frame, each on the search path of the real logic:
@@ -140,11 +145,11 @@ compose units2 values 11 11 11 1 15
 compose units3 values 10 10 10 0 16
 let lo = tv - 0.32*lsb
 let hi = tv + 0.32*lsb
-let vlo = vector(5)*0
-let vhi = vector(5)*0
-let plo = vector(5)*0
-let phi = vector(5)*0
-let rounds = 3
+* the last two bisection points of each threshold: input and latch input
+let ua = vector(5)*0
+let va = vector(5)*0
+let ub = vector(5)*0
+let vb = vector(5)*0
 let frames = nc*rounds + 1
 let f = 1
 while f < frames
@@ -181,14 +186,14 @@ while f <= frames
     let i = floor(n - mean(after)*n + 0.5)
     let latchin = v(xq.on)[$&i] - v(xq.op)[$&i]
     let m = (lo[$&c] + hi[$&c])/2
+    let ua[$&c] = ub[$&c]
+    let va[$&c] = vb[$&c]
+    let ub[$&c] = m
+    let vb[$&c] = latchin
     if decision > vddd/2
       let hi[$&c] = m
-      let vhi[$&c] = latchin
-      let phi[$&c] = 1
     else
       let lo[$&c] = m
-      let vlo[$&c] = latchin
-      let plo[$&c] = 1
     end
   end
   if f < frames - 1
@@ -212,20 +217,21 @@ while f <= frames
   let f = f + 1
 end
 
-* Within the last bracket, whose ends gave opposite decisions, the flip is placed where the
-* latch input crosses zero. A bracket still on its first edge means the flip lies outside
-* it: report that edge.
+* The flip is placed where the latch input crosses zero on the line through the last two
+* bisection points: between them when their decisions differ, beyond the second when they
+* agree (the preamplifier is linear over the 0.32-step search range). A flip outside the
+* search range reports its edge.
 let start = 0.32*lsb
-let est = (lo + hi)/2
+let est = ub
 let k = 0
 while k < nc
-  if plo[$&k] * phi[$&k] > 0
-    let est[$&k] = lo[$&k] + (hi[$&k] - lo[$&k])*vlo[$&k]/(vlo[$&k] - vhi[$&k])
+  if abs(vb[$&k] - va[$&k]) > 1e-9
+    let est[$&k] = ub[$&k] - vb[$&k]*(ub[$&k] - ua[$&k])/(vb[$&k] - va[$&k])
   end
-  if lo[$&k] <= tv[$&k] - start + 1e-9
+  if est[$&k] < tv[$&k] - start
     let est[$&k] = tv[$&k] - start
   end
-  if hi[$&k] >= tv[$&k] + start - 1e-9
+  if est[$&k] > tv[$&k] + start
     let est[$&k] = tv[$&k] + start
   end
   let k = k + 1

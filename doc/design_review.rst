@@ -181,7 +181,7 @@ repairs of the same round are listed after the findings.
        bisects the outermost thresholds, T(1) and T(17).
      - On the extracted core the units carry the same wiring within 2%, with Ck1/Cff = 2.005 and
        Ck2/Cff = 1.0035. ``offset`` at tt, five seeds, schematic: T(1) and T(17) within 0.073
-       step. comparator_offset_drawn on the extracted core: 0.32 to 0.79 step over 30 seeds at tt, not met (signoff/pending).
+       step. comparator_offset_drawn on the extracted core: 0.32 to 0.79 step over 30 seeds at tt with three bisection rounds (run at b853a83); with two rounds the search reaches its 0.32-step edge in 29 of 30 seeds (run at 86df007); not met (signoff/pending).
    * - L3
      - Block benches fed an ideal 5 uA (1.25 uA slow) and VCMI = 0.3 V at every corner, whereas
        the bias cell gives about 3 uA and 0.2 V at ss_cold.
@@ -228,8 +228,13 @@ Repairs of the same round:
      - Not fixed. The error follows the number of DAC units that change between frames. The
        bits now change at PH1's fall, as in the chip, which did not remove it.
      - ``sampler`` (make review); signoff/pending, sampler-scatter.
-   * - CI took 97 minutes at ba0b2ca and 179 minutes on a busier machine.
-     - trtol 7 and an offset bench at chgtol 1e-13 were tried and dropped (design notes). The
-       configurations run side by side. Not fixed: the run at b853a83 needs more than 120
-       minutes.
-     - The CI run's times in doc/verification.md.
+   * - CI took 97 minutes at ba0b2ca and 179 minutes on a busier machine, and the CI run of the
+       next round ended at its 120-minute limit.
+     - trtol 7 and 3, a 100 ps maximum step, trapezoidal integration, chgtol 1e-13 and reltol
+       1e-3 were tried and each stopped runs with a time step too small, so none is used (design
+       notes). The configurations run one after the other, so the sine run never shares a core.
+       The offset testbench bisects in two rounds (31% fewer iterations, figures within 0.008
+       step of three rounds), and the dc testbench ends one frame after its last code. Not
+       fixed: the run of .ci/run at 86df007 took 134 minutes for about 1015 CPU minutes, which
+       no order of the runs brings under 120 on eight cores.
+     - The run's times, per testbench, in doc/verification.md.

@@ -22,25 +22,26 @@ quantizer needs a single StrongARM latch.
 
 ## Results
 
-The modulator's table is spec/table.md of `signoff run signoff/kouvel.toml` in the CI run of
-2026-12-23 at commit ba0b2ca, on the schematic, before the quantizer was drawn and before the
-changes recorded in doc/design_notes.md since. Rows that are not met or not built stand in
-signoff/pending with their reasons.
+The modulator's table is spec/table.md of `signoff run signoff/kouvel.toml` in a run of .ci/run
+on 2026-12-23 and 24 at commit 86df007 (clean clone, empty HOME, eight cores), on the schematic.
+That run took 134 minutes, more than CI's 120 (doc/verification.md), and both configurations
+ended SIGNOFF OPEN. Rows that are not met or not built stand in signoff/pending with their
+reasons.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Transistors, schematic, typical, fast mode: a -3 dBFS, 25 kHz sine for 200 sampling cycles; a 16-code boxcar, aligned for its delay, follows the input | at most 3 | 1.6208 | % of FS, largest deviation | tt slow=0 | 1.6208 | 1.6208 | met on the schematic |
+| Transistors, schematic, typical, fast mode: a -3 dBFS, 25 kHz sine for 200 sampling cycles; a 16-code boxcar, aligned for its delay, follows the input | at most 3 | 1.6211 | % of FS, largest deviation | tt slow=0 | 1.6211 | 1.6211 | met on the schematic |
 | Transistors, extracted quantizer, every corner, both speeds: for DC inputs of -0.75 and +0.75 FS the mean of 64 codes lies within 1% of FS of the input | at most 1 | 0.1838 | % of FS | tt slow=0 vin_fs=-0.75 | 0 | 0.1838 | met on the schematic |
-| Transistors, extracted quantizer, 30 fixed-seed mismatch runs per corner: comparator offset referred to the modulator input, untrimmed | at most 0.25 | 0.14759 | quantizer steps | ff_cold slow=0 sample 8 | 0.0034362 | 0.14759 | met on the schematic |
-| Transistors, schematic, every corner, both speeds: the first OTA with its integrator load | at least 55 | 60.191 | dB | ss_hot slow=0 | 60.191 | 79.179 | met on the schematic |
-| Transistors, schematic, every corner, both speeds: the first OTA with its integrator load, differential loop | at least 60 | 78.669 | degrees | ff_cold slow=0 | 78.669 | 90.263 | met on the schematic |
-| Stability of the first OTA's switched-capacitor common-mode loop, in its integrating phase | at least 45 | 88.467 | degrees | tt slow=1 | 88.467 | 92.552 | met on the schematic |
-| Stability of the second OTA with its integrator load, differential loop | at least 60 | 81.051 | degrees | ff_cold slow=0 | 81.051 | 85.286 | met on the schematic |
-| Stability of the second OTA's switched-capacitor common-mode loop, in its integrating phase | at least 45 | 83.267 | degrees | ss_cold slow=1 | 83.267 | 86.496 | met on the schematic |
-| Stability of each preamplifier stage in its offset-storage loop, the worse of the two | at least 45 | 94.035 | degrees | ss_cold slow=0 | 94.035 | 108.14 | met |
+| Transistors, extracted quantizer, 30 fixed-seed mismatch runs per corner: comparator offset referred to the modulator input, untrimmed | at most 0.25 | 0.15782 | quantizer steps | ff_cold slow=0 sample 25 | 0.037655 | 0.15782 | met on the schematic |
+| Transistors, schematic, every corner, both speeds: the first OTA with its integrator load | at least 55 | 60.853 | dB | ss_hot slow=0 | 60.853 | 78.966 | met on the schematic |
+| Transistors, schematic, every corner, both speeds: the first OTA with its integrator load, differential loop | at least 60 | 78.622 | degrees | ff_cold slow=0 | 78.622 | 89.189 | met on the schematic |
+| Stability of the first OTA's switched-capacitor common-mode loop, in its integrating phase | at least 45 | 88.447 | degrees | tt slow=1 | 88.447 | 92.905 | met on the schematic |
+| Stability of the second OTA with its integrator load, differential loop | at least 60 | 80.902 | degrees | ff_cold slow=0 | 80.902 | 85.787 | met on the schematic |
+| Stability of the second OTA's switched-capacitor common-mode loop, in its integrating phase | at least 45 | 82.82 | degrees | ss_cold slow=0 | 82.82 | 87.166 | met on the schematic |
+| Stability of each preamplifier stage in its offset-storage loop, the worse of the two | at least 45 | 98.5 | degrees | ss_cold slow=0 | 98.5 | 108.47 | met on the schematic |
 | The self-biased current reference starts from a supply ramp: time from the supply's 90% point until every bias current is within 5% of its final value | at most 10 | 0.43852 | us | ff_cold slow=1 | 0.19399 | 0.43852 | met on the schematic |
-| Transistors, schematic, typical: analog power (analog supply and references, logic excluded), fast mode | at most 550 | 235.61 | uW | tt slow=0 | 235.61 | 235.61 | met on the schematic |
-| Transistors, schematic, typical: analog power (analog supply and references, logic excluded), slow mode | at most 200 | 71.494 | uW | tt slow=1 | 71.494 | 71.494 | met on the schematic |
+| Transistors, schematic, typical: analog power (analog supply and references, logic excluded), fast mode | at most 550 | 235.73 | uW | tt slow=0 | 235.73 | 235.73 | met on the schematic |
+| Transistors, schematic, typical: analog power (analog supply and references, logic excluded), slow mode | at most 200 | 71.503 | uW | tt slow=1 | 71.503 | 71.503 | met on the schematic |
 | Model, slow corner at 85 C, -3 dBFS input, data-weighted averaging on: peak SNDR in the 25 kHz band, each of 5 fixed-seed mismatch draws (comparator offset and DAC units from ngspice) | at least 80 |  | dB |  |  |  | not measured |
 | Model, slow corner at 85 C, -3 dBFS input, data-weighted averaging on: peak SNDR in the 6.25 kHz band, each of 5 fixed-seed mismatch draws (comparator offset and DAC units from ngspice) | at least 80 |  | dB |  |  |  | not measured |
 | The model's first-integrator peak against the transistor sine run's, same corner and stimulus | at most 20 |  | % |  |  |  | not measured |
@@ -59,13 +60,14 @@ signoff/pending with their reasons.
 
 The dc_accuracy and comparator_offset rows name the extracted quantizer. They were met on its
 schematic, and they still run on it, because the drawn core does not decide correctly on its
-extracted netlist yet. The drawn core's own configuration, signoff/quantizer.toml, gave zero DRC
-errors and an LVS match in a run of .ci/run on 2026-12-23 at commit b853a83 (clean clone, empty
-HOME), and this table for its row on the extracted netlist:
+extracted netlist yet. The drawn core's own configuration, signoff/quantizer.toml,
+gave zero DRC errors and an LVS match in the same run, and this table for its row on the
+extracted netlist (the offset testbench's search reached its +-0.32-step edge in 29 of 30 seeds
+and one seed gave no value; signoff/pending):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Transistors, extracted quantizer alone, 30 fixed-seed mismatch runs: comparator offset referred to the modulator input, untrimmed | at most 0.25 | 0.79009 | quantizer steps | tt slow=0 sample 20 | 0.32 | 0.79009 | missed |
+| Transistors, extracted quantizer alone, 30 fixed-seed mismatch runs: comparator offset referred to the modulator input, untrimmed | at most 0.25 |  | quantizer steps |  |  |  | not measured |
 
 The first picture below is the drawn quantizer core (layout/picture.py). The plot after it is
 written by `make sine` (kouvel/plot_sine.py) and shows the codes of the ba0b2ca run's sine against
@@ -90,7 +92,8 @@ The tests (measurement code and the logic's testbench):
     make test
 
 CI (`.ci/run`) builds everything, runs `make test`, then `signoff run` on every configuration in
-signoff/, and prints the time of each. Both make targets install the Python packages they use
+signoff/, one after the other on every core, and prints signoff's lines as they come and the time
+of each configuration. Both make targets install the Python packages they use
 (pytest and matplotlib, from PyPI) before anything long starts.
 
 The tools below must be on the PATH. The versions are those that the recorded runs used.

@@ -188,5 +188,62 @@ generator should split the headroom more evenly at 1.08 V. It is not resized yet
 **The offset testbench stopped at chgtol 1e-13.** Raising chgtol halved the offset testbench's time
 points, and five seeds at tt and ss_cold ran through. In the run of .ci/run at b853a83, eight
 seeds stopped with a time step too small (19 and 26 at tt near 4 us, with node vcm named, and
-six at ff_cold). The testbench is
-back at the default chgtol, which costs more CPU time in CI.
+six at ff_cold). The testbench is back at the default chgtol, which costs more CPU time in CI.
+
+**The offset testbench cost about 175 s a run with five thresholds.** At the default chgtol a tt
+run took 72000 Newton iterations (signoff sim at tt, two seeds, 2026-12-23), so the offset row's
+120 runs alone needed about 350 CPU minutes. The testbench now bisects each threshold twice, not
+three times, and places the flip on the line through the last two bisection points: between them
+where their decisions differ, beyond the second where they agree. That is 11 frames instead of
+16 and 50000 iterations. In paired runs with seeds 1 and 2 at tt, ss_cold and ff_cold the 30
+threshold offsets moved by at most 0.008 step (0.0858 to 0.0778 for T(17) at tt, seed 2), and the
+worst of each run by at most 0.008 (doc/verification.md).
+
+**Looser time-step control stops runs at random.** Each setting below was tried on a case that
+had stopped before, one ngspice thread, schematic, on 2026-12-23, run by hand from signoff's run
+folders (scratch runs):
+- dc at ff_cold, fast, -0.75 FS, xtrtol 7: stopped at 9.35 us with a time step too small and no
+  node named, 1.7 ns after a CKL rising edge, where PH2 rises and the bootstrapped switches and
+  the clock generator switch. With itl4 40 and with gmin 1e-10 it stopped at the same time
+  point, so neither Newton's iteration limit nor gmin is the cause; a step that the truncation
+  estimate keeps shrinking is. With a 100 ps maximum step it stopped at 7.30 us, after 82500 time
+  points (more than the whole run takes at trtol 1). At xtrtol 3 it stopped at 3.35 us, and with
+  trapezoidal integration at xtrtol 7 at 4.22 us. With the poly resistors (bias cell and the OTAs'
+  common-mode filters) replaced by ideal resistors of the nominal sheet value it ran through at
+  xtrtol 3 and at xtrtol 7 (50146 time points against about 104000 at trtol 1); with the MIM
+  capacitors replaced by ideal ones instead it stopped at 7.55 us.
+- offset at ff_cold, seed 20002, chgtol 1e-13: stopped at 2.35015 us, on an LCK rising edge,
+  with Newton failing at VCM. The same with gmin 1e-10, itl4 40, rshunt 1e12, KLU, pivrel 0.1, and
+  with VCM 10 mohm from its source. It ran through with trapezoidal integration, with backward
+  Euler (maxord 1), with the bias cell's resistors ideal, and with a copy of the kit's rppd
+  subcircuit under another name, which has the corner's resistance without the mismatch draw.
+- offset at the default chgtol with reltol 1e-3 (2.4 times fewer CPU seconds at tt): one of two
+  seeds stopped at ss_cold (at 32 ns, in the supply ramp) and one of two at ff_cold. With
+  trapezoidal integration (about 1.5 times fewer): 2 of the first 24 ff_cold seeds stopped.
+
+That a small change of one resistor's value moves the stop away says that which run stops
+depends on the exact sequence of time steps rather than on one device, and that the default
+settings only make a stop rare: no run at trtol 1 with the configuration's tolerances has
+stopped in a CI run so far. The cause is not found. The whole-circuit testbenches stay at trtol 1
+and the offset testbench at the configuration's tolerances, so the whole-circuit rows cost what
+they did.
+
+**CI's two configurations shared the cores.** .ci/run ran signoff/kouvel.toml and
+signoff/quantizer.toml side by side, each on every core, so that for most of the run two
+simulations shared each core and the sine run, the longest single run, advanced at about half
+speed. The configurations now run one after the other, each on every core, the drawn quantizer
+first.
+
+**The offset testbench missed one of its stops.** In the run of .ci/run at 86df007, seed 10 of
+the drawn core's offset row (extracted, tt) gave no value: ngspice did not halt at the
+`stop when time = ...` of its fourth frame (2.25 us), ran on to the next stop, and the search
+read decisions one frame late until an index fell off the end of the record. ngspice halts when
+the time point equals the stop time within 3 units in the last place, and sets a breakpoint
+there; which arithmetic left that time point further off is not found. The other 29 seeds and
+the earlier CI runs stopped at every frame. Not fixed; listed with the row in signoff/pending.
+
+**CI does not fit its 120 minutes.** The run of .ci/run at 86df007 took 134 minutes for about
+1015 CPU minutes (doc/verification.md): 570 for the 16 dc runs, 237 for the offset row's 120
+runs, 109 for the drawn core's 30 extracted offset runs, 83 for the sine and 13 for power. Eight
+cores cannot do that work in 120 minutes in any order. Halving the whole-circuit runs needs
+trtol 7, which stops runs at random (above). Not fixed; doc/design_review.rst.

@@ -22,7 +22,7 @@ blocks do.
 | power | power_fast, power_slow | whole modulator, mean power of VDDA and the three references over 5 frames after reset release |
 | ota1_ac, ota2_ac | ota1_gain, ota1_pm, ota1_cm_pm, ota2_pm, ota2_cm_pm | OTA with its integrator network in phase 1 and in phase 2, Middlebrook double injection, the lower margin of the two phases |
 | preamp_ac | preamp_storage_pm | each preamp stage in its offset-storage loop, the worse margin |
-| offset | comparator_offset, comparator_offset_drawn | quantizer in its real sequence, 30 mismatch seeds a corner, five comparisons bisected in turn (T(10), T(12) and T(11) on the path from code 9, T(1) and T(17) on the paths from codes 0 and 17), worst kept in steps at the input |
+| offset | comparator_offset, comparator_offset_drawn | quantizer in its real sequence, 30 mismatch seeds a corner, five comparisons bisected in turn, two rounds each (T(10), T(12) and T(11) on the path from code 9, T(1) and T(17) on the paths from codes 0 and 17), the flip on the line through the last two points, worst kept in steps at the input |
 | startup | bias_startup | bias block and its loads from a 0 to VDD supply ramp, time from the 90% point until every output is within 5% |
 
 The whole-circuit testbenches share benches/modulator.inc. The input comes through 1 kohm a side
@@ -37,9 +37,24 @@ TRK's fall, where the quantizer takes them, and the codes 10 ns after PH1's fall
 testbenches (ota1_ac, ota2_ac, preamp_ac, offset, q_memory) take their bias currents and VCMI from
 the bias cell with the chip's VCMI decoupling, so they follow the bias over corners (about 3 uA
 and 0.20 V at ss_cold, 6.6 uA and 0.36 V at ff and 85 C). The offset testbench runs at the
-default chgtol. At 1e-13 it took half the time points and a paired run of five seeds at tt moved no
-offset by more than 0.005 step, but in the run of .ci/run at b853a83 eight seeds (two at tt, six at
-ff_cold) stopped with a time step too small, so that setting was taken out after that run.
+configuration's tolerances. chgtol 1e-13, reltol 1e-3 and trapezoidal integration each made it
+cheaper and each stopped some seeds with a time step too small (design notes).
+
+The offset testbench bisects each threshold in two rounds from a bracket of +-0.32 step and
+places the flip where the line through the last two points crosses zero. Paired runs against
+three rounds (`signoff sim signoff/kouvel.toml offset --samples 2`, seeds 1 and 2, schematic,
+2026-12-23), worst threshold of each run in steps:
+
+| corner, seed | three rounds | two rounds | largest change of one threshold |
+|---|---|---|---|
+| tt, 1 | 0.0693 | 0.0670 | 0.0023 |
+| tt, 2 | 0.0858 | 0.0778 | 0.0080 |
+| ss_cold, 1 | 0.0618 | 0.0668 | 0.0082 |
+| ss_cold, 2 | 0.0812 | 0.0846 | 0.0046 |
+| ff_cold, 1 | 0.0701 | 0.0729 | 0.0028 |
+| ff_cold, 2 | 0.1028 | 0.0985 | 0.0043 |
+
+A run takes about 50000 Newton iterations with two rounds against 72000 with three.
 
 ## Design-review testbenches
 
@@ -102,23 +117,38 @@ ngspice thread each on a shared machine) compared the default with `set xtrtol=7
 
 The codes of the paired dc runs were identical for 63 frames and then took another, equally
 valid path. A rehearsal of the whole dc row at trtol 7 with a 1 Tohm node shunt stopped in 6 of its
-first 11 runs, so trtol 7 was not adopted (design notes). The whole-circuit rows therefore cost
-what they did before: about 30 minutes a dc run and 71 minutes for the sine, which is one thread
-and sets the floor of CI's wall time.
+first 11 runs, and further settings tried since also stopped runs (design notes), so trtol 7 was
+not adopted. The whole-circuit rows therefore cost what they did before: 31 to 41 minutes a dc
+run and 83 minutes for the sine in the run at 86df007 below.
 
-A run of .ci/run at commit b853a83 on 2026-12-23 (clean clone, empty HOME, eight cores, both
-configurations side by side) shows where CI's time goes. signoff/quantizer.toml ended SIGNOFF
-OPEN after 26 minutes: 30 offset runs on the extracted core at about 142 s each alone, slower while
-they shared the cores. For signoff/kouvel.toml a fast dc run took about 35 minutes of one core and a
-slow one about 45, and the sine more than 78 minutes. With the offset row's 120 runs the modulator
-needs about 880 CPU minutes and the drawn core about 100, which is over 120 minutes of wall time
-on eight cores. That run had not ended when this was written, so its verdict and its exact time
-are not recorded here.
+A run of .ci/run at commit b853a83 (both configurations side by side on every core) had not ended
+after more than 120 minutes, and the CI run of the same work ended at CI's limit. From commit
+86df007 on, .ci/run runs the configurations one after the other, each on every core.
 
-With three comparisons the offset testbench took 44000 iterations and 73 s a run at the default
-chgtol. With five comparisons at chgtol 1e-13 it took 34000 iterations and about a minute on the
-schematic and 142 s on the extracted core. At the default chgtol it costs more again, and that
-cost was not measured before this was written.
+The run of .ci/run at 86df007 (2026-12-23 23:29 to 2026-12-24 01:43, clean clone, empty HOME,
+eight cores, nothing else running) took 8039 s, 134 minutes: build and tests 3 minutes,
+signoff/quantizer.toml 903 s, signoff/kouvel.toml 7098 s. Both ended SIGNOFF OPEN. CPU minutes
+of each testbench are ngspice's elapsed time summed over the runs, one thread a run on a core of
+its own:
+
+| configuration, testbench | runs | CPU minutes | one run |
+|---|---|---|---|
+| kouvel, dc | 16 | 570 | 31 to 35 minutes fast, 36 to 41 slow |
+| kouvel, offset (two rounds, schematic) | 120 | 237 | 1.6 to 2.7 minutes |
+| kouvel, sine | 1 | 83 | 83 minutes |
+| kouvel, power | 2 | 13 | 6 and 7 minutes |
+| kouvel, ota1_ac, ota2_ac, preamp_ac, startup, the planted fault | 40 | about 2 | seconds |
+| quantizer, offset (two rounds, extracted core) | 30 | 109 | 3.2 to 4.2 minutes |
+
+That is about 1015 CPU minutes, so on eight cores no order of the runs finishes in less than
+about 127 minutes, and CI's 120 minutes are out of reach with every locked row on transistors at
+the settings that have not stopped a run. The modulator's configuration kept 7.7 cores busy on
+average. A machine with fewer cores takes proportionally longer. The levers tried and why each
+was dropped are in the design notes (time-step control, tolerances, integration method).
+
+The offset testbench took 44000 Newton iterations a run with three comparisons and three
+rounds, 72000 with five comparisons and three rounds, and takes 50000 with five comparisons and
+two rounds.
 
 ## Notes from the CI run
 

@@ -8,7 +8,7 @@ Quantizer offset referred to the modulator input, bisected in the real sequence
 * supplies and references, ramped together
 .param tstep={33.333n*(1+3*slow)} tf={6*tstep} tr=0.3n rl=500 tramp=20n ts=1.5u
 * Two bisection rounds for each of the five thresholds, then a frame to read the last. A third
-* round moved the figure by at most 0.008 step in paired runs and cost half as much again.
+* round moved no threshold by more than 0.008 step in paired runs and took 44% more iterations.
 .param rounds=2
 .csparam tstep={tstep}
 .csparam tf={tf}
@@ -219,8 +219,9 @@ end
 
 * The flip is placed where the latch input crosses zero on the line through the last two
 * bisection points: between them when their decisions differ, beyond the second when they
-* agree (the preamplifier is linear over the 0.32-step search range). A flip outside the
-* search range reports its edge.
+* agree. Both take the latch input as linear in the input over the search range; the paired
+* runs against three rounds tested only flips between the points. A flip outside the search
+* range reports its edge.
 let start = 0.32*lsb
 let est = ub
 let k = 0

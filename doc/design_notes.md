@@ -194,7 +194,8 @@ six at ff_cold). The testbench is back at the default chgtol, which costs more C
 run took 72000 Newton iterations (signoff sim at tt, two seeds, 2026-12-23), so the offset row's
 120 runs alone needed about 350 CPU minutes. The testbench now bisects each threshold twice, not
 three times, and places the flip on the line through the last two bisection points: between them
-where their decisions differ, beyond the second where they agree. That is 11 frames instead of
+where their decisions differ, beyond the second where they agree (a case that the paired runs
+did not reach, as every flip lay between the points). That is 11 frames instead of
 16 and 50000 iterations. In paired runs with seeds 1 and 2 at tt, ss_cold and ff_cold the 30
 threshold offsets moved by at most 0.008 step (0.0858 to 0.0778 for T(17) at tt, seed 2), and the
 worst of each run by at most 0.008 (doc/verification.md).
@@ -205,13 +206,13 @@ folders (scratch runs):
 - dc at ff_cold, fast, -0.75 FS, xtrtol 7: stopped at 9.35 us with a time step too small and no
   node named, 1.7 ns after a CKL rising edge, where PH2 rises and the bootstrapped switches and
   the clock generator switch. With itl4 40 and with gmin 1e-10 it stopped at the same time
-  point, so neither Newton's iteration limit nor gmin is the cause; a step that the truncation
-  estimate keeps shrinking is. With a 100 ps maximum step it stopped at 7.30 us, after 82500 time
-  points (more than the whole run takes at trtol 1). At xtrtol 3 it stopped at 3.35 us, and with
+  point, so neither Newton's iteration limit nor gmin is the cause; the missing node name points
+  to a step that the truncation estimate keeps shrinking. With a 100 ps maximum step it stopped at
+  7.30 us, after 82500 time points (the whole run takes about 105600 at trtol 1). At xtrtol 3 it stopped at 3.35 us, and with
   trapezoidal integration at xtrtol 7 at 4.22 us. With the poly resistors (bias cell and the OTAs'
   common-mode filters) replaced by ideal resistors of the nominal sheet value it ran through at
-  xtrtol 3 and at xtrtol 7 (50146 time points against about 104000 at trtol 1); with the MIM
-  capacitors replaced by ideal ones instead it stopped at 7.55 us.
+  xtrtol 3 and at xtrtol 7 (50146 time points against about 105600 at trtol 1); with the MIM
+  capacitors replaced by ideal ones instead it stopped at 7.55 us at xtrtol 3.
 - offset at ff_cold, seed 20002, chgtol 1e-13: stopped at 2.35015 us, on an LCK rising edge,
   with Newton failing at VCM. The same with gmin 1e-10, itl4 40, rshunt 1e12, KLU, pivrel 0.1, and
   with VCM 10 mohm from its source. It ran through with trapezoidal integration, with backward
@@ -237,9 +238,9 @@ first.
 **The offset testbench missed one of its stops.** In the run of .ci/run at 86df007, seed 10 of
 the drawn core's offset row (extracted, tt) gave no value: ngspice did not halt at the
 `stop when time = ...` of its fourth frame (2.25 us), ran on to the next stop, and the search
-read decisions one frame late until an index fell off the end of the record. ngspice halts when
-the time point equals the stop time within 3 units in the last place, and sets a breakpoint
-there; which arithmetic left that time point further off is not found. The other 29 seeds and
+read decisions one frame late until an index fell off the end of the record. In ngspice's public
+source a stop on time halts where the time point equals the stop time within 3 units in the last
+place, and a breakpoint is set there; why no time point came that close here is not found. The other 29 seeds and
 the earlier CI runs stopped at every frame. Not fixed; listed with the row in signoff/pending.
 
 **CI does not fit its 120 minutes.** The run of .ci/run at 86df007 took 134 minutes for about

@@ -133,10 +133,10 @@ its own:
 
 | configuration, testbench | runs | CPU minutes | one run |
 |---|---|---|---|
-| kouvel, dc | 16 | 570 | 31 to 35 minutes fast, 36 to 41 slow |
+| kouvel, dc (schematic) | 16 | 570 | 31 to 35 minutes fast, 36 to 41 slow |
 | kouvel, offset (two rounds, schematic) | 120 | 237 | 1.6 to 2.7 minutes |
-| kouvel, sine | 1 | 83 | 83 minutes |
-| kouvel, power | 2 | 13 | 6 and 7 minutes |
+| kouvel, sine (schematic) | 1 | 83 | 83 minutes |
+| kouvel, power (schematic) | 2 | 13 | 6 and 7 minutes |
 | kouvel, ota1_ac, ota2_ac, preamp_ac, startup, the planted fault | 40 | about 2 | seconds |
 | quantizer, offset (two rounds, extracted core) | 30 | 109 | 3.2 to 4.2 minutes |
 

@@ -92,8 +92,8 @@ The tests (measurement code and the logic's testbench):
     make test
 
 CI (`.ci/run`) builds everything, runs `make test`, then `signoff run` on every configuration in
-signoff/, one after the other on every core, and prints signoff's lines as they come and the time
-of each configuration. Both make targets install the Python packages they use
+signoff/, one after the other on every core, and prints each configuration's report and time, and
+every ten minutes how many simulation runs of each testbench have started and ended. Both make targets install the Python packages they use
 (pytest and matplotlib, from PyPI) before anything long starts.
 
 The tools below must be on the PATH. The versions are those that the recorded runs used.

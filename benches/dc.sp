@@ -1,4 +1,4 @@
-* Kouvel whole modulator: DC input of vin_fs, 8 settling and 64 averaged codes after reset release
+* Kouvel whole modulator: DC input of vin_fs, 2 settling and 64 averaged codes after reset release
 
 .param t_rstn=0.508u
 
@@ -10,9 +10,9 @@ rinp dcp vinp 1k
 vinn dcn 0 {0.6-0.4*vin_fs}
 rinn dcn vinn 1k
 
-* IRST spans six whole frames from the first CKS edge after RSTN, so the codes start at most
-* seven frames after RSTN; the 72 codes that kouvel.dc_post reads follow, and one frame is spare.
-.tran 2n {t_rstn+80*tframe}
+* IRST spans six whole frames from the first CKS edge after RSTN, so the first code comes 7.2
+* frames after RSTN and the 66th, the last that kouvel.dc_post reads, 72.2 frames after it.
+.tran 2n {t_rstn+73*tframe} 0 {tmax}
 .save v(ph1) v(trk) v(valid) v(irst) v(edge) v(code0) v(code1) v(code2) v(code3) v(code4)
 + v(dcp) v(dcn) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 

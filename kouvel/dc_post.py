@@ -1,10 +1,15 @@
-"""Figures of the whole-circuit dc bench: mean of 64 codes after 8 settling codes."""
+"""Figures of the whole-circuit dc bench: mean of 64 codes after 2 settling codes.
+
+From reset the codes follow a DC input at once: in the run of .ci/run at 86df007 the mean of 64
+codes moved by at most one code in 64 (0.18% of FS) when it started anywhere from the first to the
+ninth code after reset release, at every corner and speed.
+"""
 
 import sys
 
 from kouvel.records import RecordError, bench_frames, levels_and_inputs, print_peaks
 
-SETTLE = 8
+SETTLE = 2
 AVERAGED = 64
 
 

@@ -9,9 +9,8 @@ import sys
 
 import numpy
 
+from kouvel.dc_post import AVERAGED, SETTLE
 from kouvel.records import STEP_V, RecordError, after_reset, read_frames
-
-SETTLE = 8
 
 
 def fit_steps(frames):
@@ -31,7 +30,7 @@ def fit_steps(frames):
 
 def main(record):
     try:
-        frames = after_reset(read_frames(record), 72)[SETTLE:]
+        frames = after_reset(read_frames(record), SETTLE + AVERAGED)[SETTLE:]
     except RecordError as error:
         print(f"record: {error}", file=sys.stderr)
         return 1

@@ -10,8 +10,7 @@
 * Largest time step. Between the clock edges the circuit settles smoothly and the truncation
 * estimate allows more than the 2 ns of the .tran step, which had set the step there; the edges
 * (every 16.7 ns, digital events that each time step must meet) and the truncation estimate still
-* set it everywhere else. The decks give it as .tran's fourth value. The configuration sets trtol
-* to 2 for these decks (signoff/kouvel.toml, doc/design_notes.md).
+* set it everywhere else. The decks give it as .tran's fourth value.
 .param tmax=10n
 
 .include $ROOT/spice/integ1.sp

@@ -7,12 +7,6 @@
 * stopped with a time step too small at ss_hot, so gear stays.
 .option reltol=1e-3 klu method=gear
 
-* Largest time step. Between the clock edges the circuit settles smoothly and the truncation
-* estimate allows more than the 2 ns of the .tran step, which had set the step there; the edges
-* (every 16.7 ns, digital events that each time step must meet) and the truncation estimate still
-* set it everywhere else. The decks give it as .tran's fourth value.
-.param tmax=10n
-
 .include $ROOT/spice/integ1.sp
 .include $ROOT/spice/integ2.sp
 .include $ROOT/spice/kouvel_analog.sp

@@ -11,7 +11,7 @@ rinp dcp vinp 1k
 vinn dcn 0 0.59
 rinn dcn vinn 1k
 
-.tran 2n {t_release+8*tframe} 0 {tmax}
+.tran 2n {t_release+8*tframe}
 .save i(vdda) i(vrefp) i(vrefn) i(vcm)
 
 * Power delivered by the analog supply and the three references; the logic's bridges are

@@ -13,7 +13,7 @@ rinp sinp vinp 1k
 vinn sinn 0 sin(0.6 {-amplitude} {fin} {t_sine})
 rinn sinn vinn 1k
 
-.tran 2n {t_sine+202*tframe} 0 {tmax}
+.tran 2n {t_sine+202*tframe}
 .save v(ph1) v(trk) v(valid) v(irst) v(edge) v(code0) v(code1) v(code2) v(code3) v(code4)
 + v(sinp) v(sinn) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 

@@ -18,7 +18,7 @@ rinp stepp vinp 1k
 vinn stepn 0 pwl(0 {0.6-0.4*vin_low} {t_step} {0.6-0.4*vin_low} {t_step+1n} {0.6-0.4*vin_high})
 rinn stepn vinn 1k
 
-.tran 2n {t_stop} 0 {tmax}
+.tran 2n {t_stop}
 .save v(ph1) v(trk) v(valid) v(irst) v(edge) v(code0) v(code1) v(code2) v(code3) v(code4)
 + v(stepp) v(stepn) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 

@@ -133,7 +133,7 @@ rinp dcp vinp 1k
 vinn dcn 0 {0.6-0.4*vin_fs}
 rinn dcn vinn 1k
 
-.tran 2n {t_stop} 0 {tmax}
+.tran 2n {t_stop}
 .save v(ph1) v(trk) v(valid) v(irst) v(edge) v(slowq) v(sync_err) v(code0) v(code1) v(code2)
 + v(code3) v(code4) v(dcp) v(dcn) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 

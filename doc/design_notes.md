@@ -241,7 +241,49 @@ the drawn core's offset row (extracted, tt) gave no value: ngspice did not halt 
 read decisions one frame late until an index fell off the end of the record. In ngspice's public
 source a stop on time halts where the time point equals the stop time within 3 units in the last
 place, and a breakpoint is set there; why no time point came that close here is not found. The other 29 seeds and
-the earlier CI runs stopped at every frame. Not fixed; listed with the row in signoff/pending.
+the earlier CI runs stopped at every frame. In the run of .ci/run at 87cc443, with the KLU
+solver for the drawn core (below), every seed stopped at every frame and gave a value. KLU changes
+the round-off, not the rule of the stop, so the cause is still not found; the row stays in
+signoff/pending.
+
+**trtol 2 stopped 2 of 9 dc runs.** Eight scratch runs on 2026-12-24 (eight at once, one
+ngspice thread each, from the run folders of the run at 86df007) tried the dc case that had
+stopped at trtol 7 and 3 (ff_cold, fast, -0.75 FS). It ran through at xtrtol 2 with reltol 1e-3
+(82522 time points, 1702 s) and at xtrtol 7 with reltol 3e-4 (79788, 1685 s), against 105634
+and 2054 s at trtol 1, with the same mean (0% of FS) and an x1 peak of 1.0038 steps against
+1.0030. At xtrtol 7 with reltol 1e-4 five dc runs and the sine had not ended after 32 minutes,
+where trtol 1 takes 32 to 40 minutes for those dc runs, so that setting saves little at best;
+they were stopped. A rehearsal of .ci/run at eb2afbb then had xtrtol 2
+with a 10 ns largest step and two settling codes: of the first nine dc runs, ss_hot, fast,
+-0.75 FS stopped at 10.35 us with a time step too small at node vrefp, and ss_cold, slow,
+-0.75 FS at 0.235 us, inside the supply ramp, with no node named. The seven others took 27%
+(fast) and 34% (slow) fewer Newton iterations than at trtol 1 in the run at 86df007; the same
+step and settling changes at trtol 1 (run at 87cc443) take 8% and 18% fewer, so trtol 2 alone
+saves about a fifth. Repeating a stopped run at trtol 1 does not pay at that rate: if 2 runs in 9
+stop half way, a run costs on average about 0.8 of a trtol-1 run, about what trtol 2 saves. The
+rehearsal was stopped and trtol stays 1.
+
+**Where a whole-circuit run's time goes.** `perf` on a dc run at tt (trtol 1, 2026-12-24) put
+59% of the samples in the PSP103 model's evaluation (the kit's psp103.osdi), 15% in the pow, log
+and exp that it calls and 8% in its Jacobian and right-hand-side loads; `rusage all` gives about
+5% to the matrix factorization and solve. The modulator has 795 MOS transistors (quantizer core
+156, quantizer control 198, first integrator with its DAC units 249, clock generator 68), so a
+run costs its Newton iterations times an evaluation of every transistor, and only fewer time
+points or iterations make it cheaper.
+
+**The machine's speed moved by half between runs.** The load time of one Newton iteration of
+the dc deck at tt, fast, +0.75 FS was 4.1 ms in an earlier run of .ci/run, 4.9 ms in the run at
+86df007 and 6.3 ms in the run at 87cc443 (started 2026-12-24 06:01), and 5.0 ms in the scratch
+runs of 04:18 at ff_cold, each with eight runs on eight cores and nothing else running (steal
+time near zero in the last). CPU minutes in
+doc/verification.md are therefore given with the run that measured them, and the iteration counts
+are the figures that compare settings.
+
+**The drawn core's offset runs spent 29% factoring.** On the extracted core the default solver
+(Sparse 1.3) took 70 of 242 s of a tt offset run in factoring the matrix that the extracted
+capacitors fill, against 5% on the schematic. With KLU the factorization took 27 s and the run
+218 s, with the same time points and the same figure (run of .ci/run at 87cc443, seed 1), so the
+drawn quantizer's configuration uses KLU. The modulator's offset runs stay on the default solver.
 
 **CI does not fit its 120 minutes.** The run of .ci/run at 86df007 took 134 minutes for about
 1015 CPU minutes (doc/verification.md): 570 for the 16 dc runs, 237 for the offset row's 120

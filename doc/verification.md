@@ -18,7 +18,7 @@ blocks do.
 | testbench | rows | circuit and method |
 |---|---|---|
 | sine | sine_tracking, model_agreement | whole modulator, -3 dBFS 25 kHz sine from zero phase at reset release, 200 codes; `kouvel.sine_post` takes the 16-code boxcar against the input interpolated 7.5 codes earlier, judged from code 32 |
-| dc | dc_accuracy | whole modulator, DC input of vin_fs, the mean of 64 codes after 8 settling codes; also prints the EDGE count and the x1 and x2 peaks |
+| dc | dc_accuracy | whole modulator, DC input of vin_fs, the mean of 64 codes after 2 settling codes; also prints the EDGE count and the x1 and x2 peaks |
 | power | power_fast, power_slow | whole modulator, mean power of VDDA and the three references over 5 frames after reset release |
 | ota1_ac, ota2_ac | ota1_gain, ota1_pm, ota1_cm_pm, ota2_pm, ota2_cm_pm | OTA with its integrator network in phase 1 and in phase 2, Middlebrook double injection, the lower margin of the two phases |
 | preamp_ac | preamp_storage_pm | each preamp stage in its offset-storage loop, the worse margin |
@@ -29,8 +29,9 @@ The whole-circuit testbenches share benches/modulator.inc. The input comes throu
 and VREFP, VREFN and VCM through 50 ohm. The supply ramps in 0.5 us and RSTN rises at 0.508 us, away
 from a CKL rising edge. CKL and CKS are digital oscillators into the logic, because they reach
 nothing else. Every logic output that reaches the analog top level goes through a bridge with
-0.3 ns edges and 1 kohm. These testbenches run at reltol 1e-3 with KLU (see the design notes), the block testbenches at
-reltol 1e-4. Both use gear integration.
+0.3 ns edges and 1 kohm. These testbenches run at reltol 1e-3 with KLU and a largest time step
+of 10 ns (see the design notes), the block testbenches at reltol 1e-4. Both use gear
+integration. The drawn quantizer's configuration runs its offset testbench with KLU.
 
 The whole-circuit decks write their raw time points, and `kouvel.records` reads x1 and x2 at
 TRK's fall, where the quantizer takes them, and the codes 10 ns after PH1's fall. The block
@@ -99,7 +100,7 @@ The common-mode loops keep at least 82 degrees at every crossing.
 
 Device loading takes about 91% of a whole-circuit run (`rusage all`, which the dc and sine decks
 print). A tt dc run in fast mode takes about 104000 time points, of which 28% are rejected, and 3.6
-Newton iterations a point, with 3049 circuit equations. In slow mode a frame has 24 CKL cycles
+Newton iterations a point, with 3209 circuit equations (run at 86df007). In slow mode a frame has 24 CKL cycles
 instead of 6, and every digital event is a breakpoint of the analog solver, so a slow frame costs
 about 1.3 times a fast one.
 
@@ -149,6 +150,29 @@ was dropped are in the design notes (time-step control, tolerances, integration 
 The offset testbench took 44000 Newton iterations a run with three comparisons and three
 rounds, 72000 with five comparisons and three rounds, and takes 50000 with five comparisons and
 two rounds.
+
+### Iterations, and the machine's speed
+
+The CI run of 8638dc1 (2026-12-24, about 02:12 to its limit at about 04:12, on this machine: its
+run folders were left in /tmp) ended every dc, sine and offset run of the modulator and was
+stopped while its two power runs were running. Its CPU minutes: quantizer offset 102, dc 502 (27.5 to 35.9
+a run), sine 74, offset 220. The same work took 570 and 83 minutes of dc and sine in the run at
+86df007, because the load time of one Newton iteration moved between runs: 4.1 ms in that CI run,
+4.9 ms at 86df007 and 6.3 ms at 87cc443 for the dc deck at tt, fast, +0.75 FS, each with eight
+runs on eight cores. Newton iterations, which do not depend on the machine, compare the settings:
+
+| setting (run) | dc tt fast +0.75 FS | dc tt slow +0.75 FS | result |
+|---|---|---|---|
+| trtol 1, 8 settling codes, 2 ns largest step (86df007) | 364722 | 415535 | every run ran through |
+| trtol 1, 2 settling codes, 10 ns largest step (87cc443) | 333914 | 341428 | RUN87_DC |
+| trtol 2, 2 settling codes, 10 ns largest step (eb2afbb) | 264599 | 274986 | 2 of the first 9 dc runs stopped; rehearsal stopped |
+
+The shorter record accounts for the fast runs' 8%, and the largest step for another 10% in slow
+mode, where 18 of a frame's 24 CKL cycles are quiet. The drawn core's offset runs with KLU took
+48950 iterations and 218 s at tt, seed 1, against 48182 and 242 s with the default solver at
+86df007.
+
+RUN87_TABLE
 
 ## Notes from the CI run
 

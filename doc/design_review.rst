@@ -235,9 +235,9 @@ Repairs of the same round:
        notes). The configurations run one after the other, so the sine run never shares a core.
        The offset testbench bisects in two rounds (31% fewer iterations, figures within 0.008
        step of three rounds), and the dc testbench ends one frame after its last code. The dc
-       testbench now reads 2 settling codes instead of 8 and the whole-circuit decks take steps
-       of up to 10 ns (8% fewer Newton iterations fast, 18% slow), and the drawn core's offset
-       runs use KLU. trtol 2 stopped 2 of 9 dc runs and is not used. Not fixed: the run of
+       testbench now reads 2 settling codes instead of 8 (9% fewer frames, on the same time
+       steps as before) and the drawn core's offset runs use KLU. trtol 2 stopped 2 of 9 dc
+       runs and a 10 ns largest step stopped one; neither is used. Not fixed: the run of
        .ci/run at 86df007 took 134 minutes for about 1015 CPU minutes, the CI run of 8638dc1
        reached its limit with only the two power runs left, and about 80% of a run's time is
        the kit's PSP model. The locked rows need a decision on CI's time or on the number of

@@ -29,9 +29,8 @@ The whole-circuit testbenches share benches/modulator.inc. The input comes throu
 and VREFP, VREFN and VCM through 50 ohm. The supply ramps in 0.5 us and RSTN rises at 0.508 us, away
 from a CKL rising edge. CKL and CKS are digital oscillators into the logic, because they reach
 nothing else. Every logic output that reaches the analog top level goes through a bridge with
-0.3 ns edges and 1 kohm. These testbenches run at reltol 1e-3 with KLU and a largest time step
-of 10 ns (see the design notes), the block testbenches at reltol 1e-4. Both use gear
-integration. The drawn quantizer's configuration runs its offset testbench with KLU.
+0.3 ns edges and 1 kohm. These testbenches run at reltol 1e-3 with KLU and trtol 1 (see the
+design notes), the block testbenches at reltol 1e-4. Both use gear integration. The drawn quantizer's configuration runs its offset testbench with KLU.
 
 The whole-circuit decks write their raw time points, and `kouvel.records` reads x1 and x2 at
 TRK's fall, where the quantizer takes them, and the codes 10 ns after PH1's fall. The block
@@ -164,15 +163,27 @@ runs on eight cores. Newton iterations, which do not depend on the machine, comp
 | setting (run) | dc tt fast +0.75 FS | dc tt slow +0.75 FS | result |
 |---|---|---|---|
 | trtol 1, 8 settling codes, 2 ns largest step (86df007) | 364722 | 415535 | every run ran through |
-| trtol 1, 2 settling codes, 10 ns largest step (87cc443) | 333914 | 341428 | RUN87_DC |
+| trtol 1, 2 settling codes, 10 ns largest step (87cc443) | 333914 | 341428 | ff_cold, fast, -0.75 FS stopped at 1.62 us; rehearsal stopped |
 | trtol 2, 2 settling codes, 10 ns largest step (eb2afbb) | 264599 | 274986 | 2 of the first 9 dc runs stopped; rehearsal stopped |
 
 The shorter record accounts for the fast runs' 8%, and the largest step for another 10% in slow
-mode, where 18 of a frame's 24 CKL cycles are quiet. The drawn core's offset runs with KLU took
-48950 iterations and 218 s at tt, seed 1, against 48182 and 242 s with the default solver at
-86df007.
+mode, where 18 of a frame's 24 CKL cycles are quiet. Both looser settings stopped runs, so the
+decks keep trtol 1 and the 2 ns step, and the dc testbench's shorter record (66 codes instead of
+72) is the one change to the whole-circuit runs: it takes the same time steps as before up to its
+new end, 9% fewer frames. The drawn core's offset runs with KLU took
+48950 iterations and 218 s at tt, seed 1 (run at 87cc443), against 48182 and 242 s with the
+default solver (rehearsal at eb2afbb).
 
-RUN87_TABLE
+What CI's work costs at 55d1dbc, in the CPU minutes of the CI run of 8638dc1 (the fastest
+machine state seen): the drawn core's offset row about 92 (102 less KLU's tenth), dc about 458
+(502 less the 9% fewer frames), sine 74, offset 220, power about 13 (not ended in that run; 13 at
+86df007) and the block testbenches about 2, in all about 860 CPU minutes: at least 107 minutes
+on eight cores, after 3 minutes of build and tests. That CI run needed about 5 minutes more than
+its 120; the two changes take about 7 minutes off, so the same machine state would end near 118
+minutes, and the machine state of the run at 87cc443 (6.3 ms an iteration) near 150. CI's 120
+minutes thus hold only on the fastest machine state seen, and its aim of 30 minutes is out of
+reach with every locked row on transistors at settings that have not stopped a run. These
+figures are estimates from the runs named; .ci/run was not run in full at 55d1dbc.
 
 ## Notes from the CI run
 

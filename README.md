@@ -26,7 +26,10 @@ The modulator's table is spec/table.md of `signoff run signoff/kouvel.toml` in a
 on 2026-12-23 and 24 at commit 86df007 (clean clone, empty HOME, eight cores), on the schematic.
 That run took 134 minutes, more than CI's 120 (doc/verification.md), and both configurations
 ended SIGNOFF OPEN. Rows that are not met or not built stand in signoff/pending with their
-reasons.
+reasons. Since 55d1dbc the dc testbench reads 2 settling codes instead of 8; its row, run alone
+at 55d1dbc with `signoff sim signoff/kouvel.toml dc` on the schematic, gave at most 0.1838% of FS
+(ss_hot, fast), on the same time steps as before (doc/verification.md). .ci/run was not run in
+full at that commit.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

@@ -185,6 +185,12 @@ minutes thus hold only on the fastest machine state seen, and its aim of 30 minu
 reach with every locked row on transistors at settings that have not stopped a run. These
 figures are estimates from the runs named; .ci/run was not run in full at 55d1dbc.
 
+The dc row was run at 55d1dbc on its own (`signoff sim signoff/kouvel.toml dc`, schematic,
+2026-12-24 07:05 to 08:13, eight runs at once): all 16 runs ran through, and each record is the
+CI run of 8638dc1's record line for line up to the new end. dc_accuracy was at most 0.1838% of FS
+(ss_hot, fast, both inputs; 0 elsewhere), in 488 CPU minutes (25 to 36 a run) at that time's
+machine speed.
+
 ## Notes from the CI run
 
 signoff noted for the dc testbench that an operating point converged only by ngspice's transient

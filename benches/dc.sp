@@ -10,9 +10,10 @@ rinp dcp vinp 1k
 vinn dcn 0 {0.6-0.4*vin_fs}
 rinn dcn vinn 1k
 
-* IRST spans six whole frames from the first CKS edge after RSTN, so the first code comes 7.2
-* frames after RSTN and the 66th, the last that kouvel.dc_post reads, 72.2 frames after it. The
-* largest time step stays at the 2 ns that .tran gives it: 10 ns stopped a run (design notes).
+* IRST spans six whole frames from the first CKS edge after RSTN, so the first code comes 7.05
+* (slow) to 7.21 (fast) frames after RSTN and the 66th, the last that kouvel.dc_post reads, at
+* most 72.21 frames after it (run at 86df007). The largest time step stays at the 2 ns that
+* .tran gives it: 10 ns stopped a run (design notes).
 .tran 2n {t_rstn+73*tframe}
 .save v(ph1) v(trk) v(valid) v(irst) v(edge) v(code0) v(code1) v(code2) v(code3) v(code4)
 + v(dcp) v(dcn) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)

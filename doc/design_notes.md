@@ -241,8 +241,9 @@ the drawn core's offset row (extracted, tt) gave no value: ngspice did not halt 
 read decisions one frame late until an index fell off the end of the record. In ngspice's public
 source a stop on time halts where the time point equals the stop time within 3 units in the last
 place, and a breakpoint is set there; why no time point came that close here is not found. The other 29 seeds and
-the earlier CI runs stopped at every frame. In the run of .ci/run at 87cc443, with the KLU
-solver for the drawn core (below), every seed stopped at every frame and gave a value. KLU changes
+the earlier CI runs stopped at every frame. In the rehearsal of .ci/run at 87cc443, whose
+quantizer configuration ended, with the KLU solver for the drawn core (below), every seed stopped
+at every frame and gave a value. KLU changes
 the round-off, not the rule of the stop, so the cause is still not found; the row stays in
 signoff/pending.
 
@@ -259,19 +260,20 @@ with a 10 ns largest step and two settling codes: of the first nine dc runs, ss_
 -0.75 FS at 0.235 us, inside the supply ramp, with no node named. The seven others took 27%
 (fast) and 34% (slow) fewer Newton iterations than at trtol 1 in the run at 86df007; the same
 step and settling changes at trtol 1 (run at 87cc443) take 8% and 18% fewer, so trtol 2 alone
-saves about a fifth. Repeating a stopped run at trtol 1 does not pay at that rate: if 2 runs in 9
-stop half way, a run costs on average about 0.8 of a trtol-1 run, about what trtol 2 saves. The
-rehearsal was stopped and trtol stays 1.
+saves about a fifth. Repeating a stopped run at trtol 1 would hardly pay at that rate: if 2 runs
+in 9 stop half way, a run costs on average about 0.93 of a trtol-1 run (0.78 x 0.8 + 0.22 x 1.4),
+and a late stop makes one run 1.4 times as long, which lengthens CI's last wave. The rehearsal
+was stopped and trtol stays 1.
 
 **A 10 ns largest step stopped a dc run at trtol 1.** The whole-circuit decks had taken the
 2 ns of their .tran step as the largest step, and between clock edges the step sat at that
-limit. With 10 ns (run of .ci/run at 87cc443, trtol 1, two settling codes), slow runs needed 10%
+limit. With 10 ns (rehearsal of .ci/run at 87cc443, trtol 1, two settling codes), slow runs needed 10%
 fewer Newton iterations beyond the shorter record and fast runs none, but the dc run at ff_cold,
 fast, -0.75 FS stopped at 1.62 us with a time step too small at node vrefp, so that rehearsal
 was stopped too. The decks are back at 2 ns. Their step sequence is then the one of every earlier
 run up to the dc record's new end, where none of them stopped.
 
-**Where a whole-circuit run's time goes.** `perf` on a dc run at tt (trtol 1, 2026-12-24) put
+**Where a whole-circuit run's time goes.** `perf` on a scratch dc run at tt (trtol 1, 2026-12-24) put
 59% of the samples in the PSP103 model's evaluation (the kit's psp103.osdi), 15% in the pow, log
 and exp that it calls and 8% in its Jacobian and right-hand-side loads; `rusage all` gives about
 5% to the matrix factorization and solve. The modulator has 795 MOS transistors (quantizer core
@@ -281,7 +283,7 @@ points or iterations make it cheaper.
 
 **The machine's speed moved by half between runs.** The load time of one Newton iteration of
 the dc deck at tt, fast, +0.75 FS was 4.1 ms in the CI run of 8638dc1, 4.9 ms in the run at
-86df007 and 6.3 ms in the run at 87cc443 (started 2026-12-24 06:01, nothing else running, steal
+86df007 and 6.3 ms in the rehearsal at 87cc443 (started 2026-12-24 06:01, nothing else running, steal
 time near zero), and 5.0 ms at ff_cold in the scratch runs of 04:18, each with eight runs on
 eight cores. CPU minutes in doc/verification.md are therefore given with the run that measured
 them, and iteration counts compare settings.
@@ -290,7 +292,7 @@ them, and iteration counts compare settings.
 (Sparse 1.3) took 70 of 242 s of a tt offset run (seed 1, rehearsal at eb2afbb) in factoring the
 matrix that the extracted capacitors fill, against 5% on the schematic. With KLU the
 factorization took 27 s and the run 218 s, with nearly the same time points (13345 against
-13355) and the same figure (run at 87cc443), so the drawn quantizer's configuration uses KLU.
+13355) and the same figure (rehearsal at 87cc443), so the drawn quantizer's configuration uses KLU.
 The modulator's offset runs stay on the default solver.
 
 **CI does not fit its 120 minutes.** The run of .ci/run at 86df007 took 134 minutes for about
@@ -299,8 +301,8 @@ runs, 109 for the drawn core's 30 extracted offset runs, 83 for the sine and 13 
 cores cannot do that work in 120 minutes in any order. Halving the whole-circuit runs needs
 trtol 7, which stops runs at random (above). The CI run of 8638dc1, on a faster machine state,
 reached its limit with only the two power runs left. Two settling codes instead of eight in
-the dc testbench and KLU on the drawn core take about 7 minutes off that, which would end near 118 minutes in
-the same state and near 150 in the slowest state seen (doc/verification.md). trtol 2 and a 10 ns
+the dc testbench and KLU on the drawn core take about 7 minutes off that, which would end near
+118 minutes in the same state and near 150 in the slowest state seen (doc/verification.md). trtol 2 and a 10 ns
 largest step, each tried in a rehearsal, stopped runs. About 80% of a run is the kit's PSP model.
 Not fixed: the locked rows need a decision on CI's time or on the number of transistor runs;
 doc/design_review.rst.

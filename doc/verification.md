@@ -157,21 +157,21 @@ run folders were left in /tmp) ended every dc, sine and offset run of the modula
 stopped while its two power runs were running. Its CPU minutes: quantizer offset 102, dc 502 (27.5 to 35.9
 a run), sine 74, offset 220. The same work took 570 and 83 minutes of dc and sine in the run at
 86df007, because the load time of one Newton iteration moved between runs: 4.1 ms in that CI run,
-4.9 ms at 86df007 and 6.3 ms at 87cc443 for the dc deck at tt, fast, +0.75 FS, each with eight
+4.9 ms at 86df007 and 6.3 ms in the rehearsal at 87cc443 for the dc deck at tt, fast, +0.75 FS, each with eight
 runs on eight cores. Newton iterations, which do not depend on the machine, compare the settings:
 
 | setting (run) | dc tt fast +0.75 FS | dc tt slow +0.75 FS | result |
 |---|---|---|---|
 | trtol 1, 8 settling codes, 2 ns largest step (86df007) | 364722 | 415535 | every run ran through |
-| trtol 1, 2 settling codes, 10 ns largest step (87cc443) | 333914 | 341428 | ff_cold, fast, -0.75 FS stopped at 1.62 us; rehearsal stopped |
-| trtol 2, 2 settling codes, 10 ns largest step (eb2afbb) | 264599 | 274986 | 2 of the first 9 dc runs stopped; rehearsal stopped |
+| trtol 1, 2 settling codes, 10 ns largest step (rehearsal at 87cc443) | 333914 | 341428 | ff_cold, fast, -0.75 FS stopped at 1.62 us; rehearsal stopped |
+| trtol 2, 2 settling codes, 10 ns largest step (rehearsal at eb2afbb) | 264599 | 274986 | 2 of the first 9 dc runs stopped; rehearsal stopped |
 
 The shorter record accounts for the fast runs' 8%, and the largest step for another 10% in slow
 mode, where 18 of a frame's 24 CKL cycles are quiet. Both looser settings stopped runs, so the
 decks keep trtol 1 and the 2 ns step, and the dc testbench's shorter record (66 codes instead of
 72) is the one change to the whole-circuit runs: it takes the same time steps as before up to its
 new end, 9% fewer frames. The drawn core's offset runs with KLU took
-48950 iterations and 218 s at tt, seed 1 (run at 87cc443), against 48182 and 242 s with the
+48950 iterations and 218 s at tt, seed 1 (rehearsal at 87cc443), against 48182 and 242 s with the
 default solver (rehearsal at eb2afbb).
 
 What CI's work costs at 55d1dbc, in the CPU minutes of the CI run of 8638dc1 (the fastest
@@ -180,7 +180,7 @@ machine state seen): the drawn core's offset row about 92 (102 less KLU's tenth)
 86df007) and the block testbenches about 2, in all about 860 CPU minutes: at least 107 minutes
 on eight cores, after 3 minutes of build and tests. That CI run needed about 5 minutes more than
 its 120; the two changes take about 7 minutes off, so the same machine state would end near 118
-minutes, and the machine state of the run at 87cc443 (6.3 ms an iteration) near 150. CI's 120
+minutes, and the machine state of the rehearsal at 87cc443 (6.3 ms an iteration) near 150. CI's 120
 minutes thus hold only on the fastest machine state seen, and its aim of 30 minutes is out of
 reach with every locked row on transistors at settings that have not stopped a run. These
 figures are estimates from the runs named; .ci/run was not run in full at 55d1dbc.

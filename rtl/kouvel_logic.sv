@@ -86,7 +86,7 @@ module kouvel_logic (
 
   logic [2:0] step, step_next;
   logic [1:0] tick, tick_next, last_tick;
-  logic       step_end, frame_start, frame_counted, first_frame;
+  logic       step_end, frame_start, frame_cut, frame_counted, first_frame;
 
   assign last_tick = SLOWQ ? 2'd3 : 2'd0;
   assign step_end  = (tick == last_tick);
@@ -107,7 +107,8 @@ module kouvel_logic (
 
   // A CKS edge that cuts a frame short starts a frame that the hold counter does not count,
   // so IRST always spans whole frames even when the first CKS edge after reset is late.
-  assign frame_counted = frame_start && (!cks_edge || (step == 3'd5 && step_end));
+  assign frame_cut     = cks_edge && !(step == 3'd5 && step_end);
+  assign frame_counted = frame_start && !frame_cut;
 
   // SLOWQ is loaded only at a frame start, so a frame never mixes the two step lengths.
   logic speed_change;
@@ -254,8 +255,9 @@ module kouvel_logic (
   // Hold counter, IRST and VALID
   //
   // hold is the number of frames still to be held with IRST high, the coming one included.
+  // We drop VALID at once on a frame that CKS cuts short, since its search or its integration
+  // is lost, and it comes back with the next whole search.
   logic [4:0] hold, hold_next;
-  logic       speed_settling;
 
   always_comb begin
     hold_next = hold;
@@ -266,17 +268,15 @@ module kouvel_logic (
 
   always_ff @(posedge CKL or negedge rst_n)
     if (!rst_n) begin
-      hold           <= RESET_FRAMES;
-      IRST           <= 1'b1;
-      VALID          <= 1'b0;
-      speed_settling <= 1'b0;
+      hold  <= RESET_FRAMES;
+      IRST  <= 1'b1;
+      VALID <= 1'b0;
     end else begin
       hold <= hold_next;
-      if (frame_counted)            IRST <= (hold != 5'd0);
-      if (speed_change || overload) IRST <= 1'b1;
-      if (code_load)                VALID <= !IRST && !overload;
-      if (speed_change)                       speed_settling <= 1'b1;
-      else if (frame_counted && hold == 5'd0) speed_settling <= 1'b0;
+      if (frame_counted)             IRST <= (hold != 5'd0);
+      if (speed_change || overload)  IRST <= 1'b1;
+      if (code_load)                 VALID <= !IRST && !overload;
+      if (speed_change || frame_cut) VALID <= 1'b0;
     end
 
   // CKS period check
@@ -284,14 +284,16 @@ module kouvel_logic (
   // cks_count holds the CKL cycles since the last CKS edge, minus one. The chip may move the CKS
   // rate up to a fast frame before SLOW, so a period that fits the other mode only sets
   // rate_moved, and it turns into SYNC_ERR at the next edge unless SLOW has moved by then.
-  // Periods are not checked while SLOW's synchronized value differs from SLOWQ, nor in the
-  // speed-change hold. SYNC_ERR stays set until reset or the next speed change.
+  // Periods are not checked while SLOW's synchronized value differs from SLOWQ. The rate may
+  // also follow SLOW one period late, so the first edge after a speed change only sets the
+  // phase, and until it comes the timeout is the slow one (rate_open). From that edge on the
+  // check runs as usual, in the hold too. SYNC_ERR stays set until reset.
   logic [5:0] cks_count, count_at_edge, count_other_mode, count_at_timeout;
-  logic       cks_seen, rate_moved, slow_moving;
+  logic       cks_seen, rate_moved, rate_open, slow_moving;
 
   assign count_at_edge    = SLOWQ ? 6'd23 : 6'd5;
   assign count_other_mode = SLOWQ ? 6'd5 : 6'd23;
-  assign count_at_timeout = SLOWQ ? 6'd47 : 6'd11;
+  assign count_at_timeout = (SLOWQ || rate_open) ? 6'd47 : 6'd11;
   assign slow_moving      = (slow_sync[1] != SLOWQ);
 
   always_ff @(posedge CKL or negedge rst_n)
@@ -299,15 +301,17 @@ module kouvel_logic (
       cks_count  <= 6'd0;
       cks_seen   <= 1'b0;
       rate_moved <= 1'b0;
+      rate_open  <= 1'b0;
       SYNC_ERR   <= 1'b0;
-    end else if (speed_settling || speed_change || slow_moving) begin
+    end else if (speed_change || slow_moving) begin
       cks_count  <= 6'd0;
       cks_seen   <= 1'b0;
       rate_moved <= 1'b0;
-      if (speed_change) SYNC_ERR <= 1'b0;
+      if (speed_change) rate_open <= 1'b1;
     end else if (cks_edge) begin
       cks_count <= 6'd0;
       cks_seen  <= 1'b1;
+      rate_open <= 1'b0;
       if (rate_moved) SYNC_ERR <= 1'b1;
       else if (cks_seen && cks_count != count_at_edge) begin
         if (cks_count == count_other_mode) rate_moved <= 1'b1;

@@ -510,10 +510,19 @@ module tb_kouvel_logic;
     loop_on = 1'b0;
   endtask
 
-  // A wrong new period raises SYNC_ERR before SLOWQ moves, and again after the hold
+  // RSTN clears SYNC_ERR at once
+
+  task automatic sync_reset(input string mode);
+    @(negedge CKL);
+    RSTN = 1'b0;
+    #1;
+    check(!SYNC_ERR, {mode, ": SYNC_ERR cleared by RSTN"});
+  endtask
+
+  // A wrong new period raises SYNC_ERR before SLOWQ moves, and the speed change keeps it
 
   task automatic sync_wrong_change();
-    integer cycles;
+    integer cycles, dropped;
     start(1'b1);
     wait_running();
     repeat (2) @(posedge TRK);
@@ -525,14 +534,90 @@ module tb_kouvel_logic;
     #1;
     check(SYNC_ERR && SLOWQ, "slow to fast with a 7-cycle CKS: SYNC_ERR before SLOWQ moves");
     cycles = 0;
-    while ((SLOWQ || IRST) && cycles < 400) begin
+    dropped = 0;
+    while ((SLOWQ || IRST || cycles < 3 * 7) && cycles < 400) begin
+      @(posedge CKL);
+      #1;
+      if (!SYNC_ERR) dropped++;
+      cycles++;
+    end
+    check(!SLOWQ && !IRST && dropped == 0,
+          $sformatf("slow to fast with a 7-cycle CKS: SYNC_ERR kept (%0d cycles low)", dropped));
+    sync_reset("slow to fast with a 7-cycle CKS");
+  endtask
+
+  // SLOW moves while CKS keeps the old rate. VALID must fall as SLOWQ moves and never stand
+  // over a stale code, and SYNC_ERR must rise within three periods of the old rate and hold.
+
+  task automatic rate_kept(input bit slow_mode, input string mode);
+    integer old_cycles, cycles, since_code, sync_at, dropped, irst_valid, stale_valid;
+    bit     ph1_before;
+    old_cycles = slow_mode ? 6 : 24;
+    start(!slow_mode);
+    wait_running();
+    repeat (4) next_code();
+    check(!SYNC_ERR, {mode, ": no SYNC_ERR before SLOW moves"});
+
+    @(posedge CKS);
+    repeat (2) @(negedge CKL);
+    SLOW = slow_mode;
+    cycles = 0;
+    while (SLOWQ != slow_mode && cycles < 60) begin
       @(posedge CKL);
       #1;
       cycles++;
     end
-    check(!SYNC_ERR, "SYNC_ERR cleared by the speed change");
-    repeat (3 * 7) @(posedge CKL);
-    check(SYNC_ERR, "SYNC_ERR again for the 7-cycle CKS after the hold");
+    check(SLOWQ == slow_mode && IRST && !VALID, {mode, ": VALID falls as SLOWQ moves"});
+
+    since_code = 0;
+    sync_at = -1;
+    dropped = 0;
+    irst_valid = 0;
+    stale_valid = 0;
+    ph1_before = PH1;
+    for (cycles = 1; cycles <= 20 * 24; cycles++) begin
+      @(posedge CKL);
+      #1;
+      since_code = (ph1_before && !PH1) ? 0 : since_code + 1;
+      ph1_before = PH1;
+      if (VALID && IRST) irst_valid++;
+      if (VALID && since_code > 25) stale_valid++;
+      if (SYNC_ERR && sync_at < 0) sync_at = cycles;
+      if (!SYNC_ERR && sync_at >= 0) dropped++;
+    end
+    $display("  %s: SYNC_ERR %0d cycles after SLOWQ moves", mode, sync_at);
+    check(sync_at > 0 && sync_at <= 3 * old_cycles,
+          $sformatf("%s: SYNC_ERR %0d cycles after SLOWQ moves", mode, sync_at));
+    check(dropped == 0, $sformatf("%s: SYNC_ERR held (%0d cycles low)", mode, dropped));
+    check(irst_valid == 0 && stale_valid == 0,
+          $sformatf("%s: VALID low with IRST (%0d cycles) and over stale codes (%0d cycles)",
+                    mode, irst_valid, stale_valid));
+    sync_reset(mode);
+  endtask
+
+  // A CKS edge that cuts a frame drops VALID until the next whole search
+
+  task automatic cut_frame();
+    logic [4:0] code_before;
+    realtime    t0;
+    start(1'b1);
+    wait_running();
+    repeat (2) next_code();
+    @(posedge TRK);
+    t0 = $realtime;
+    code_before = CODE;
+    // one 10-cycle period, whose edge is seen in step 2 before the search ends
+    cks_period = 10;
+    @(posedge CKS);
+    cks_period = 24;
+    @(posedge TRK);
+    #1;
+    check(($realtime - t0) > 9.9 * PERIOD && ($realtime - t0) < 10.1 * PERIOD,
+          "slow frame restarted by CKS after 10 cycles");
+    check(!VALID && CODE == code_before && SYNC_ERR,
+          "slow frame cut in step 2: VALID falls, CODE kept, SYNC_ERR");
+    next_code();
+    check(VALID && !IRST, "VALID again with the first whole search after the cut");
   endtask
 
   // SYNC_ERR for a wrong period and for a missing CKS
@@ -667,6 +752,9 @@ module tb_kouvel_logic;
 
     speed_change_orders();
     sync_wrong_change();
+    rate_kept(1'b1, "SLOW set, CKS left at 6 cycles");
+    rate_kept(1'b0, "SLOW cleared, CKS left at 24 cycles");
+    cut_frame();
 
     sync_period(1'b0, 7, "fast, 7-cycle CKS");
     sync_period(1'b0, 5, "fast, 5-cycle CKS");

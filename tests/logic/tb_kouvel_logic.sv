@@ -417,11 +417,12 @@ module tb_kouvel_logic;
   endtask
 
   // Speed change with the CKS rate moved before or after SLOW, the loop running at a DC input.
-  // CKS first: the rate moves right after a CKS edge and SLOW follows one fast frame later, so
-  // from slow to fast SLOW moves as the first short period ends. SLOW first: the rate moves at
-  // the first CKS edge after SLOWQ.
+  // SLOW moves slow_delay CKL falling edges after a CKS edge. CKS first: the rate moves right
+  // after that edge, so with a delay of 6 from slow to fast SLOW moves as the first short period
+  // ends. SLOW first: the rate moves at the first CKS edge after SLOWQ.
 
-  task automatic speed_change_order(input bit slow_mode, input bit cks_first, input string mode);
+  task automatic speed_change_order(input bit slow_mode, input bit cks_first,
+                                    input integer slow_delay, input string mode);
     integer frame_cycles, edges, full_frames, cut_frames, code, invalid;
     real    level_sum, mean_level;
     realtime t0;
@@ -433,10 +434,10 @@ module tb_kouvel_logic;
     @(posedge CKS);
     if (cks_first) begin
       cks_period = frame_cycles;
-      repeat (6) @(negedge CKL);
+      repeat (slow_delay) @(negedge CKL);
       SLOW = slow_mode;
     end else begin
-      repeat (2) @(negedge CKL);
+      repeat (slow_delay) @(negedge CKL);
       SLOW = slow_mode;
       follow_period = frame_cycles;
       follow_slowq = 1'b1;
@@ -492,6 +493,7 @@ module tb_kouvel_logic;
   endtask
 
   task automatic speed_change_orders();
+    integer delay;
     start(1'b0);
     x1 = 0.0;
     x2 = 0.0;
@@ -503,10 +505,17 @@ module tb_kouvel_logic;
     loop_on = 1'b1;
     wait_running();
     repeat (8) next_code();
-    speed_change_order(1'b1, 1'b1, "fast to slow, CKS first");
-    speed_change_order(1'b0, 1'b1, "slow to fast, CKS first");
-    speed_change_order(1'b1, 1'b0, "fast to slow, SLOW first");
-    speed_change_order(1'b0, 1'b0, "slow to fast, SLOW first");
+    for (delay = 0; delay <= 6; delay++) begin
+      speed_change_order(1'b1, 1'b1, delay, $sformatf("fast to slow, CKS first, SLOW at %0d",
+                                                      delay));
+      speed_change_order(1'b0, 1'b1, delay, $sformatf("slow to fast, CKS first, SLOW at %0d",
+                                                      delay));
+    end
+    for (delay = 0; delay <= 23; delay++) begin
+      speed_change_order(1'b1, 1'b0, delay % 6, $sformatf("fast to slow, SLOW first at %0d",
+                                                          delay % 6));
+      speed_change_order(1'b0, 1'b0, delay, $sformatf("slow to fast, SLOW first at %0d", delay));
+    end
     loop_on = 1'b0;
   endtask
 

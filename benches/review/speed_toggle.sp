@@ -8,6 +8,7 @@
 .include $ROOT/spice/integ1.sp
 .include $ROOT/spice/integ2.sp
 .include $ROOT/spice/kouvel_analog.sp
+.include $ROOT/spice/quantizer.sp
 
 .param fckl=30e6
 .param tckl={1/fckl}

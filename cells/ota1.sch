@@ -49,12 +49,12 @@ C {devices/lab_pin.sym} 780 -600 0 0 {name=l18 lab=pcas}
 C {devices/lab_pin.sym} 820 -570 0 0 {name=l19 lab=pcas}
 C {devices/lab_pin.sym} 820 -600 0 0 {name=l20 lab=VDDA}
 T {cascode replica} 760 -540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -600 0 0 {name=MPC1 l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -600 0 0 {name=MPC1 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -630 0 0 {name=l21 lab=VDDA}
 C {devices/lab_pin.sym} 980 -600 0 0 {name=l22 lab=pcas}
 C {devices/lab_pin.sym} 1020 -570 0 0 {name=l23 lab=py}
 C {devices/lab_pin.sym} 1020 -600 0 0 {name=l24 lab=VDDA}
-T {triode, sets source headroom} 960 -540 0 0 0.2 0.2 {}
+T {triode, 0.25 V on MP5 at ff 85 C 1.08 V} 960 -540 0 0 0.2 0.2 {}
 
 T {Input pair and PMOS sources} 0 -440 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MT l=1u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}

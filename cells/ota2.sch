@@ -185,11 +185,13 @@ C {sg13g2_pr/cap_cmim.sym} 800 600 0 0 {name=CS2 model=cap_cmim w=4.1u l=4.1u m=
 C {devices/lab_pin.sym} 800 570 0 0 {name=l101 lab=a2}
 C {devices/lab_pin.sym} 800 630 0 0 {name=l102 lab=b2}
 T {Cs, 25 fF} 760 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1000 600 0 0 {name=R1 w=0.5e-6 l=4e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 600 0 0 {name=MR1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1000 570 0 0 {name=l103 lab=cmfb}
+C {devices/lab_pin.sym} 960 600 0 0 {name=l103g lab=VDDA}
 C {devices/lab_pin.sym} 1000 630 0 0 {name=l104 lab=cmfbg}
-T {Splits the control node so that a testbench can open the CM loop.
-About 2 kohm against the sink gates is a pole above 1 GHz.} 960 660 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1000 600 0 0 {name=l104b lab=VSSA}
+T {Always on. Splits the control node so that a testbench can open the CM loop.
+A poly resistor here, with no current through it, stopped transient runs at trtol 7.} 960 660 0 0 0.2 0.2 {}
 
 T {Cs across outputs and control node in phase 1} 0 760 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=MSA1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -41,7 +41,7 @@ build/kouvel_logic_cosim.so: rtl/kouvel_logic_cosim.v $(RTL)
 	cd build/vlnggen && ngspice -b -- vlnggen --top-module kouvel_logic_cosim \
 		$(abspath rtl/kouvel_logic_cosim.v) $(abspath $(RTL)) > vlnggen.log 2>&1 \
 		|| { tail -30 vlnggen.log; exit 1; }
-	cp build/vlnggen/kouvel_logic_cosim.so $@
+	cp build/vlnggen/kouvel_logic_cosim.so $@.tmp && mv $@.tmp $@
 
 -include tests/logic/logic.mk
 

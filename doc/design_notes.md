@@ -57,6 +57,13 @@ far below the common-mode loop's crossover.
 behaves. In a scratch run OTA1 still had 322 uS and 87 degrees there, and ota1_ac meets its rows at
 ss_cold in the CI run at ba0b2ca.
 
+**OTA1's output cascodes left saturation at ff, 85 C, 1.08 V.** The triode device of the PMOS
+cascode bias (MPC1, 2u/4u) put 0.36 V across the output current sources there, leaving 0.12 V
+for the cascodes, and the gain fell to 52.4 dB in fast mode. At 4u/4u the sources take 0.25 V,
+and the gain is at least 61.9 dB over the four locked corners and the four crossings, both
+speeds (`signoff sim benches/crossings.toml ota1_ac`, 2026-12-24, schematic). At 3u it was
+59.4 dB and at 6u 59.9 dB, where the current sources themselves leave saturation at ss_cold.
+
 ## Quantizer
 
 **The SR latch decided 1 mV wrongly at ss_cold.** A NAND SR latch wired straight to the StrongARM
@@ -145,8 +152,9 @@ a time step too small at 19.1 us, and so did a dc run at ff_cold 2.5 us after re
 stuck on one point for 1212 iterations. xtrtol=4 failed the same way. A 1 Tohm shunt on every node
 (`.option rshunt=1e12`) let that ff_cold run through, but a rehearsal of the dc row with the shunt
 and the ramped start below then failed in 6 of its first 11 runs (tt, ss_hot and ss_cold, between
-0.8 and 46 us, three of them reporting node vrefp). The cause is not found, so the whole-circuit
-runs stay at trtol 1, the shunt is not used, and the sine run still takes about 71 minutes.
+0.8 and 46 us, three of them reporting node vrefp). The whole-circuit runs stayed at trtol 1
+until the cause was found in the OTAs' CMFB split resistor (last entries), and the shunt is not
+used.
 
 **x1 and x2 were read partly inside phase 2.** The records were linearized to a 2 ns grid and read
 at PH1's fall, so the next grid point could lie past the non-overlap (design review, L1). The decks
@@ -225,9 +233,9 @@ folders (scratch runs):
 That a small change of one resistor's value moves the stop away says that which run stops
 depends on the exact sequence of time steps rather than on one device, and that the default
 settings only make a stop rare: no run at trtol 1 with the configuration's tolerances has
-stopped in a CI run so far. The cause is not found. The whole-circuit testbenches stay at trtol 1
-and the offset testbench at the configuration's tolerances, so the whole-circuit rows cost what
-they did.
+stopped in a CI run so far. The whole-circuit stops were later traced to the OTAs' CMFB split
+resistor (last entries); the offset testbench's stops at chgtol 1e-13 and reltol 1e-3 were not
+traced, and it stays at the configuration's tolerances.
 
 **CI's two configurations shared the cores.** .ci/run ran signoff/kouvel.toml and
 signoff/quantizer.toml side by side, each on every core, so that for most of the run two
@@ -306,3 +314,21 @@ the dc testbench and KLU on the drawn core take about 7 minutes off that, which 
 largest step, each tried in a rehearsal, stopped runs. About 80% of a run is the kit's PSP model.
 Not fixed: the locked rows need a decision on CI's time or on the number of transistor runs;
 doc/design_review.rst.
+
+**The time-step stops at trtol 7 came from the CMFB split resistor.** Each OTA's control node
+was split by a 2 kohm rppd so that ota1_ac and ota2_ac can open the common-mode loop. It carries
+only the gate current of the fold sinks, so the voltage across it sits near zero and changes
+sign at every clock edge. The kit's rppd is the r3_cmc Verilog-A model, whose body current
+switches its formulation at zero voltage (it swaps the terminals at V = 0 and solves a quartic
+for velocity saturation and depletion). With `set xtrtol=7` the dc run at ff_cold, fast,
+-0.75 FS stopped at 9.35169 us with a time step of 2.5e-21 s, "cause unrecorded", at the same
+time point in two runs (scratch runs from signoff's run folder on 2026-12-24, one of them with the
+resistor model copied under another name). With only the split resistors forced linear
+(r3_cmc's sw_lin) the same run went past that point, and with an always-on 1u/0.13u NMOS in
+their place it ran through. The split is now that NMOS in both OTAs. ota1_ac and ota2_ac moved
+by less than 0.1 degree and 0.02 dB.
+
+**A logic library rebuilt under a running simulation crashed it.** Two whole-circuit runs ended
+with exit code -11 and no message while `make all` rebuilt build/kouvel_logic_cosim.so, which
+`cp` rewrote in place under the d_cosim instances that had it mapped. The Makefile now copies
+the library to a temporary name and renames it, so a running simulation keeps the old file.

@@ -11,8 +11,9 @@ OUTPUT = os.path.join(ROOT, 'build/gds/quantizer_core.gds')
 TOP = 'quantizer_core'
 
 ACTIV, GATPOLY, CONT, NWELL, METAL1, VIA1, METAL2, VIA2, METAL3, VIA3, METAL4, VIA4, METAL5, \
-    TOPVIA1, TOPMETAL1 = [(1, 0), (5, 0), (6, 0), (31, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0),
-                          (49, 0), (50, 0), (66, 0), (67, 0), (125, 0), (126, 0)]
+    TOPVIA1, TOPMETAL1, TOPVIA2, TOPMETAL2 = [(1, 0), (5, 0), (6, 0), (31, 0), (8, 0), (19, 0), (10, 0),
+                                              (29, 0), (30, 0), (49, 0), (50, 0), (66, 0), (67, 0),
+                                              (125, 0), (126, 0), (133, 0), (134, 0)]
 METAL3_PIN = (30, 2)
 
 # rules used below, um
@@ -383,9 +384,21 @@ for block in blocks:
             x += side + 2.4
         x += 1.0
 
-# Summation units: P and N columns in the order P N N P, thresholds on the middle row. Every
-# group fills point-mirrored slot pairs, so its centroid is the array centre. Groups take
-# consecutive pairs from the centre outwards, which keeps each column to a few nets.
+# Summation array: one column a group, its units y-symmetric about the middle row, P and N
+# columns interleaved about one centre. The columns' x moments of every group sum to zero, so
+# each group, the odd ones included, has its centroid on the array centre.
+PLAN = """
+    P CF1 5 | N CF1 6 | P CK2 5 | N TH 8 | N CK2 7 | P CF0 8 | N CF0 9 | P TH 8 | N CK1 8 | N CK1 9 |
+    - | P CK2 6 | P CK1 8 | P CK1 9 | P CF1 5 | P CK1 9 | P CK1 8 | N CF1 6 | N CK2 7 | N CK1 9 |
+    N CK1 8 | P TH 8 | P CF0 9 | N CF0 8 | P CF1 7 | N TH 8 | N CF1 5 | P CK2 6 | N CK2 3
+"""
+ROWS = 9
+COLUMN_PITCH = 4.4
+ROW_PITCH = 5.2
+MESH = 0.62
+THRESHOLD_SLOT = 0.41
+HEADER_PITCH = 4.0
+
 units = {'P': {}, 'N': {}}
 for device in caps:
     if abs(microns(device['params']['w']) - UNIT) > 0.01:
@@ -395,49 +408,183 @@ for device in caps:
     group = 'TH' if parts[1].startswith('XU') else re.sub(r'_\d+$', '', parts[-1])[1:]
     units[side].setdefault(group, []).append(tuple(device['nodes']))
 
-COLUMNS = 16
-ROWS = 7
-MIDDLE = ROWS // 2
-DUMMY = ('VSSA', 'VSSA')
-grid = {}
-for side, columns in (('P', [c for c in range(2 * COLUMNS) if c % 4 in (0, 3)]),
-                      ('N', [c for c in range(2 * COLUMNS) if c % 4 in (1, 2)])):
-    thresholds = units[side]['TH']
-    for index, column in enumerate(columns):
-        mirrored = min(index, COLUMNS - 1 - index)
-        grid[(column, MIDDLE)] = thresholds[2 * mirrored + (index >= COLUMNS // 2)]
-    slots = []
-    for index in reversed(range(COLUMNS // 2)):
-        for row in range(ROWS):
-            if row != MIDDLE:
-                slots.append(((columns[index], row), (columns[COLUMNS - 1 - index], ROWS - 1 - row)))
-    queue = []
-    for group in ('CF0', 'CF1', 'CK1', 'CK2'):
-        members = list(units[side][group])
-        while len(members) >= 2:
-            queue.append((members.pop(0), members.pop(0)))
-        if members:
-            queue.append((members.pop(0), DUMMY))
-    if len(queue) > len(slots):
-        raise ValueError('summation array too small')
-    for (first, second), (unit_a, unit_b) in zip(slots, queue):
-        grid[first], grid[second] = unit_a, unit_b
+entries = [entry.split() for entry in PLAN.replace('\n', ' ').split('|')]
+half = len(entries) // 2
+columns = {}
+for index, entry in enumerate(entries):
+    if entry != ['-']:
+        columns[index - half] = (entry[0], entry[1], int(entry[2]))
 
-array_x = x + 4.0
-array_y = 1.0
-for column in range(-1, 2 * COLUMNS + 1):
-    cells = []
+middle = ROWS // 2
+
+
+def unit_rows(count):
+    # from the middle outwards; an even count leaves the middle row to a dummy
+    if count % 2:
+        return list(range(middle - count // 2, middle + count // 2 + 1))
+    return [r for r in range(middle - count // 2, middle + count // 2 + 1) if r != middle]
+
+
+cells = {}
+taken = {(side, group): 0 for side in 'PN' for group in units[side]}
+for column, (side, group, count) in sorted(columns.items()):
+    for slot, row in enumerate(unit_rows(count)):
+        cells[(column, row)] = units[side][group][taken[(side, group)]] + (slot,)
+        taken[(side, group)] += 1
+for (side, group), used in taken.items():
+    if used != len(units[side][group]):
+        raise ValueError('%s %s: %d of %d units placed' % (side, group, used, len(units[side][group])))
+
+# centroid report, um from the array centre
+moments = {}
+for (column, row), _ in cells.items():
+    total = moments.setdefault(' '.join(columns[column][:2]), [0, 0.0, 0.0])
+    total[0] += 1
+    total[1] += column * COLUMN_PITCH
+    total[2] += (row - middle) * ROW_PITCH
+for name, (count, sum_x, sum_y) in sorted(moments.items()):
+    print('centroid %-6s %3d units: x %+.3f um, y %+.3f um' % (name, count, sum_x / count, sum_y / count))
+
+edge = half + 1
+top_of = {column: 'VSSA' for column in range(-edge, edge + 1)}
+for column, (side, group, _) in columns.items():
+    top_of[column] = units[side][group][0][0]
+
+# Top-plate headers on TopMetal2 below the array, with a VSSA line between the Cff tops and
+# the summing nodes, because the Cff tops float while the summing nodes move.
+HEADERS = ['XSP.T0', 'XSN.T0', 'VSSA', 'SP', 'SN', 'VSSA', 'XSP.T1', 'XSN.T1']
+drop_x = x + 2.0
+header_y = [2.0 + HEADER_PITCH * index for index in range(len(HEADERS))]
+band_top = header_y[-1] + 2.0
+array_x = drop_x + 2.2 * len(HEADERS) + 2.0 + 2.2
+array_y = band_top + 3.2
+
+
+def column_x(column):
+    return array_x + (column + edge) * COLUMN_PITCH
+
+
+def row_y(row):
+    return array_y + (row + 1) * ROW_PITCH
+
+
+left = column_x(-edge) - COLUMN_PITCH / 2
+right = column_x(edge) + COLUMN_PITCH / 2
+bottom = row_y(-1) - ROW_PITCH + 2.2
+top_row = row_y(ROWS)
+
+# header drops to the bus, the lowest header furthest right, so that no header passes over a drop
+header_right = {}
+for column, net in top_of.items():
+    header_right[net] = max(header_right.get(net, left), column_x(column))
+for index, (net, y) in enumerate(zip(HEADERS, header_y)):
+    xd = drop_x + 2.2 * (len(HEADERS) - 1 - index)
+    drop_metal4(net, xd, y + 0.145)
+    square(VIA4, xd, y, VIA)
+    square(METAL5, xd, y, 0.62)
+    square(TOPVIA1, xd, y, 0.42)
+    square(TOPMETAL1, xd, y, 1.9)
+    square(TOPVIA2, xd, y, 0.9)
+    box(TOPMETAL2, xd - 1.0, y - 1.0, (right if net == 'VSSA' else header_right[net]) + 1.0, y + 1.0)
+
+# VSSA sheet on Metal5 under the headers, in strips narrower than 10 um
+sheet_left = drop_x + 2.2 * len(HEADERS)
+strip = 0.0
+while strip < bottom:
+    box(METAL5, sheet_left, strip, right, min(strip + 8.0, bottom))
+    strip += 8.6
+
+# VSSA mesh on Metal5 around every plate, tied to the VSSA track at the array's edges. Under
+# each line of the mesh a VSSA vertical, Metal4 in the band and Metal3 in the array, separates
+# the bottom-plate verticals of neighbouring columns.
+mesh_rows = [row_y(row) + 2.2 for row in range(-2, ROWS + 1)]
+change_y = mesh_rows[0] - 1.0
+for column in range(-edge, edge + 2):
+    xm = column_x(column) - COLUMN_PITCH / 2
+    box(METAL5, xm - MESH / 2, 0.0, xm + MESH / 2, top_row + 2.2 + MESH / 2)
+    drop_metal4('VSSA', xm, change_y + 0.145)
+    square(VIA3, xm, change_y, VIA)
+    box(METAL3, xm - 0.1, change_y - 0.145, xm + 0.1, top_row + 2.6)
+    if column in (-edge, edge + 1):
+        for y in header_y:
+            square(VIA4, xm, y, VIA)
+for row in range(-2, ROWS + 1):
+    ym = row_y(row) + 2.2
+    box(METAL5, left - MESH / 2, ym - MESH / 2, right + MESH / 2, ym + MESH / 2)
+
+
+# A dummy's plates both go to its column's top net (VSSA at the array's edge), through a
+# TopVia1 on a plate stretched downwards, so that the column's bar may run over it.
+
+def unit(xc, yc, top_net, bottom_net, slot_x):
+    place(pcell('cmim', {'w': '%gu' % UNIT, 'l': '%gu' % UNIT}), xc - UNIT / 2, yc - UNIT / 2)
+    if bottom_net is None:
+        box(METAL5, xc - UNIT / 2 - 0.6, yc - UNIT / 2 - 1.3, xc + UNIT / 2 + 0.6, yc)
+        square(TOPVIA1, xc, yc - 1.955, 0.42)
+        if top_net == 'VSSA':
+            box(METAL5, xc, yc - 0.3, xc + COLUMN_PITCH / 2, yc + 0.3)
+        return
+    square(VIA3, slot_x, yc - 0.6, VIA)
+    square(VIA4, slot_x, yc - 0.6, VIA)
+    box(METAL4, slot_x - 0.1, yc - 0.975, slot_x + 0.1, yc - 0.225)
+
+
+# In the array the bottom-plate verticals change to Metal3 under a VSSA Metal4 sheet, which is
+# open only under the vertical's own plates. Without it a vertical saw the bars and the top-net
+# dummies through the gaps between plates, and the units' weights varied with their rows.
+
+def array_vertical(net, xv, y_top, stagger):
+    # neighbouring vias staggered, because Magic merges a close row of cuts into one contact
+    y = change_y - 0.6 * stagger
+    drop_metal4(net, xv, y + 0.145)
+    square(VIA3, xv, y, VIA)
+    box(METAL3, xv - 0.1, y - 0.145, xv + 0.1, y_top)
+
+
+def column_shield(xc, openings):
+    sheet = pya.Region(pya.DBox(xc - 2.0, change_y + 0.5, xc + 2.0, top_row + 2.6).to_itype(layout.dbu))
+    for xo, yo in openings:
+        sheet -= pya.Region(pya.DBox(xo - 0.35, yo - 0.625, xo + 0.35, yo + 0.625).to_itype(layout.dbu))
+    # in rectangles, because Magic fills the holes of a polygon cut to a keyhole
+    top.shapes(layer(METAL4)).insert(sheet.decompose_trapezoids_to_region())
+    for y in mesh_rows[1:]:
+        square(VIA4, xc, y, VIA)
+
+
+for column in range(-edge, edge + 1):
+    xc = column_x(column)
+    top_net = top_of[column]
+    reach = {}
+    openings = []
     for row in range(-1, ROWS + 1):
-        cells.append(grid.get((column, row), ('VSSA', 'VSSA')))
-    capacitor_column(array_x + (column + 1) * UNIT_PITCH_X, array_y, UNIT_PITCH_Y, UNIT, cells,
-                     PLATE_EXTENSION)
+        yc = row_y(row)
+        if (column, row) not in cells:
+            unit(xc, yc, top_net, None, xc)
+            continue
+        _, bottom_net, slot = cells[(column, row)]
+        slot_x = xc + (slot - 3.5) * THRESHOLD_SLOT if columns[column][1] == 'TH' else xc
+        unit(xc, yc, top_net, bottom_net, slot_x)
+        openings.append((slot_x, yc - 0.6))
+        reach[(bottom_net, slot_x)] = max(reach.get((bottom_net, slot_x), yc), yc)
+    for index, ((net, slot_x), y_top) in enumerate(sorted(reach.items(), key=lambda item: item[0][1])):
+        array_vertical(net, slot_x, y_top - 0.225, index % 2)
+    column_shield(xc, openings)
+
+    # TopMetal1 bar over the column and down to its header
+    if top_net == 'VSSA':
+        box(TOPMETAL1, xc - 0.82, row_y(-1) - 2.585, xc + 0.82, top_row + 0.63)
+    else:
+        y_header = header_y[HEADERS.index(top_net)]
+        box(TOPMETAL1, xc - 0.82, y_header, xc + 0.82, top_row + 0.63)
+        square(TOPMETAL1, xc, y_header, 1.9)
+        square(TOPVIA2, xc, y_header, 0.9)
 
 # tracks, shields and port labels
 for net in track_of:
     low, high = track_span[net]
     y = track_of[net]
     box(METAL3, low - 0.2, y - 0.1, max(high + 0.2, low + 0.6), y + 0.1)
-right_end = array_x + (2 * COLUMNS + 3) * UNIT_PITCH_X
+right_end = right + 1.0
 extents = {'comparator': (-1.0, summer_left - 1.0), 'summer': (summer_left, right_end)}
 vssa = track_of['VSSA']
 box(METAL3, -1.2, vssa - 0.1, right_end + 0.2, vssa + 0.1)

@@ -1,9 +1,13 @@
 Quantizer decisions through the window search for last codes 3 and 14
 
 .include $ROOT/spice/quantizer.sp
+* Own copies of the schematic cells around the drawn core, for the drawn quantizer's configuration.
+* Where signoff supplies these cells it drops the copies.
+.include $ROOT/build/cells/quantizer_control.spice
+.include $ROOT/build/cells/bias.spice
 
 .param slow=0
-.param tstep={33.333n*(1+3*slow)} tf={6*tstep} tr=0.3n rl=500 tramp=20n ts=30n
+.param tstep={33.333n*(1+3*slow)} tf={6*tstep} tr=0.3n rl=500 tramp=20n ts=1.5u
 .param k=3 c=2 yoff=0 skew=0
 .func thr(j) {0.8*(2*j-18)/17}
 .param y={0.8*(2*c-17)/17 + yoff*1.6/17}
@@ -28,10 +32,12 @@ crp vrefp 0 20p
 vrn vrn0 0 pwl(0 0 {tramp} 0.2)
 rrn vrn0 vrefn 50
 crn vrefn 0 20p
-vcmi vcmi0 0 pwl(0 0 {tramp} 0.3)
-rcmi vcmi0 vcmi 1k
-ccmi vcmi 0 2p
-ib vdda ib pwl(0 0 {tramp} {5u-3.75u*slow})
+
+* Bias cell with the chip's VCMI decoupling. The sequence starts 1.5 us after the ramp, when
+* VCMI is within 1% at ss_cold.
+vslow slowq 0 {slow*vdd}
+xbias vdda 0 slowq 0 0 ib vcmi bias
+xdci vcmi 0 cap_cmim w=36.46e-6 l=36.46e-6 m=1
 
 * integrator outputs and input held
 vx1p x1p0 0 pwl(0 0 {tramp} {0.6+x1d/2})
@@ -72,70 +78,72 @@ vlck2 lck2 lck1 pulse(0 {vddd} {ts+2.5*tstep} {tr} {tr} {0.5*tstep-tr} {tf})
 vlck3 lck3 lck2 pulse(0 {vddd} {ts+3.5*tstep} {tr} {tr} {0.5*tstep-tr} {tf})
 rlck lck3 lck {rl}
 
-* thresholds along the search: neutral, T(j1), T(j2), T(j3), neutral
+* Thresholds along the search: neutral, T(j1), T(j2), T(j3), neutral. The return to neutral
+* comes in mid step 4, away from the PHI1EF and GFF edges, so that any charge the units leave on
+* the feedforward capacitors comes from the quantizer's own sequence.
 vth0 th00 0 pwl(0 0 {tramp} {lev(0,9)} {ts} {lev(0,9)} {ts+tstep} {lev(0,9)} {ts+tstep+tr} {lev(0,j1)} {ts+2*tstep} {lev(0,j1)}
-+ {ts+2*tstep+tr} {lev(0,j2)} {ts+3*tstep} {lev(0,j2)} {ts+3*tstep+tr} {lev(0,j3)} {ts+4*tstep} {lev(0,j3)}
-+ {ts+4*tstep+tr} {lev(0,9)} {ts+tf} {lev(0,9)}) r={ts}
++ {ts+2*tstep+tr} {lev(0,j2)} {ts+3*tstep} {lev(0,j2)} {ts+3*tstep+tr} {lev(0,j3)} {ts+4.5*tstep} {lev(0,j3)}
++ {ts+4.5*tstep+tr} {lev(0,9)} {ts+tf} {lev(0,9)}) r={ts}
 rth0 th00 thr0 {rl}
 vth1 th10 0 pwl(0 0 {tramp} {lev(1,9)} {ts} {lev(1,9)} {ts+tstep} {lev(1,9)} {ts+tstep+tr} {lev(1,j1)} {ts+2*tstep} {lev(1,j1)}
-+ {ts+2*tstep+tr} {lev(1,j2)} {ts+3*tstep} {lev(1,j2)} {ts+3*tstep+tr} {lev(1,j3)} {ts+4*tstep} {lev(1,j3)}
-+ {ts+4*tstep+tr} {lev(1,9)} {ts+tf} {lev(1,9)}) r={ts}
++ {ts+2*tstep+tr} {lev(1,j2)} {ts+3*tstep} {lev(1,j2)} {ts+3*tstep+tr} {lev(1,j3)} {ts+4.5*tstep} {lev(1,j3)}
++ {ts+4.5*tstep+tr} {lev(1,9)} {ts+tf} {lev(1,9)}) r={ts}
 rth1 th10 thr1 {rl}
 vth2 th20 0 pwl(0 0 {tramp} {lev(2,9)} {ts} {lev(2,9)} {ts+tstep} {lev(2,9)} {ts+tstep+tr} {lev(2,j1)} {ts+2*tstep} {lev(2,j1)}
-+ {ts+2*tstep+tr} {lev(2,j2)} {ts+3*tstep} {lev(2,j2)} {ts+3*tstep+tr} {lev(2,j3)} {ts+4*tstep} {lev(2,j3)}
-+ {ts+4*tstep+tr} {lev(2,9)} {ts+tf} {lev(2,9)}) r={ts}
++ {ts+2*tstep+tr} {lev(2,j2)} {ts+3*tstep} {lev(2,j2)} {ts+3*tstep+tr} {lev(2,j3)} {ts+4.5*tstep} {lev(2,j3)}
++ {ts+4.5*tstep+tr} {lev(2,9)} {ts+tf} {lev(2,9)}) r={ts}
 rth2 th20 thr2 {rl}
 vth3 th30 0 pwl(0 0 {tramp} {lev(3,9)} {ts} {lev(3,9)} {ts+tstep} {lev(3,9)} {ts+tstep+tr} {lev(3,j1)} {ts+2*tstep} {lev(3,j1)}
-+ {ts+2*tstep+tr} {lev(3,j2)} {ts+3*tstep} {lev(3,j2)} {ts+3*tstep+tr} {lev(3,j3)} {ts+4*tstep} {lev(3,j3)}
-+ {ts+4*tstep+tr} {lev(3,9)} {ts+tf} {lev(3,9)}) r={ts}
++ {ts+2*tstep+tr} {lev(3,j2)} {ts+3*tstep} {lev(3,j2)} {ts+3*tstep+tr} {lev(3,j3)} {ts+4.5*tstep} {lev(3,j3)}
++ {ts+4.5*tstep+tr} {lev(3,9)} {ts+tf} {lev(3,9)}) r={ts}
 rth3 th30 thr3 {rl}
 vth4 th40 0 pwl(0 0 {tramp} {lev(4,9)} {ts} {lev(4,9)} {ts+tstep} {lev(4,9)} {ts+tstep+tr} {lev(4,j1)} {ts+2*tstep} {lev(4,j1)}
-+ {ts+2*tstep+tr} {lev(4,j2)} {ts+3*tstep} {lev(4,j2)} {ts+3*tstep+tr} {lev(4,j3)} {ts+4*tstep} {lev(4,j3)}
-+ {ts+4*tstep+tr} {lev(4,9)} {ts+tf} {lev(4,9)}) r={ts}
++ {ts+2*tstep+tr} {lev(4,j2)} {ts+3*tstep} {lev(4,j2)} {ts+3*tstep+tr} {lev(4,j3)} {ts+4.5*tstep} {lev(4,j3)}
++ {ts+4.5*tstep+tr} {lev(4,9)} {ts+tf} {lev(4,9)}) r={ts}
 rth4 th40 thr4 {rl}
 vth5 th50 0 pwl(0 0 {tramp} {lev(5,9)} {ts} {lev(5,9)} {ts+tstep} {lev(5,9)} {ts+tstep+tr} {lev(5,j1)} {ts+2*tstep} {lev(5,j1)}
-+ {ts+2*tstep+tr} {lev(5,j2)} {ts+3*tstep} {lev(5,j2)} {ts+3*tstep+tr} {lev(5,j3)} {ts+4*tstep} {lev(5,j3)}
-+ {ts+4*tstep+tr} {lev(5,9)} {ts+tf} {lev(5,9)}) r={ts}
++ {ts+2*tstep+tr} {lev(5,j2)} {ts+3*tstep} {lev(5,j2)} {ts+3*tstep+tr} {lev(5,j3)} {ts+4.5*tstep} {lev(5,j3)}
++ {ts+4.5*tstep+tr} {lev(5,9)} {ts+tf} {lev(5,9)}) r={ts}
 rth5 th50 thr5 {rl}
 vth6 th60 0 pwl(0 0 {tramp} {lev(6,9)} {ts} {lev(6,9)} {ts+tstep} {lev(6,9)} {ts+tstep+tr} {lev(6,j1)} {ts+2*tstep} {lev(6,j1)}
-+ {ts+2*tstep+tr} {lev(6,j2)} {ts+3*tstep} {lev(6,j2)} {ts+3*tstep+tr} {lev(6,j3)} {ts+4*tstep} {lev(6,j3)}
-+ {ts+4*tstep+tr} {lev(6,9)} {ts+tf} {lev(6,9)}) r={ts}
++ {ts+2*tstep+tr} {lev(6,j2)} {ts+3*tstep} {lev(6,j2)} {ts+3*tstep+tr} {lev(6,j3)} {ts+4.5*tstep} {lev(6,j3)}
++ {ts+4.5*tstep+tr} {lev(6,9)} {ts+tf} {lev(6,9)}) r={ts}
 rth6 th60 thr6 {rl}
 vth7 th70 0 pwl(0 0 {tramp} {lev(7,9)} {ts} {lev(7,9)} {ts+tstep} {lev(7,9)} {ts+tstep+tr} {lev(7,j1)} {ts+2*tstep} {lev(7,j1)}
-+ {ts+2*tstep+tr} {lev(7,j2)} {ts+3*tstep} {lev(7,j2)} {ts+3*tstep+tr} {lev(7,j3)} {ts+4*tstep} {lev(7,j3)}
-+ {ts+4*tstep+tr} {lev(7,9)} {ts+tf} {lev(7,9)}) r={ts}
++ {ts+2*tstep+tr} {lev(7,j2)} {ts+3*tstep} {lev(7,j2)} {ts+3*tstep+tr} {lev(7,j3)} {ts+4.5*tstep} {lev(7,j3)}
++ {ts+4.5*tstep+tr} {lev(7,9)} {ts+tf} {lev(7,9)}) r={ts}
 rth7 th70 thr7 {rl}
 vth8 th80 0 pwl(0 0 {tramp} {lev(8,9)} {ts} {lev(8,9)} {ts+tstep} {lev(8,9)} {ts+tstep+tr} {lev(8,j1)} {ts+2*tstep} {lev(8,j1)}
-+ {ts+2*tstep+tr} {lev(8,j2)} {ts+3*tstep} {lev(8,j2)} {ts+3*tstep+tr} {lev(8,j3)} {ts+4*tstep} {lev(8,j3)}
-+ {ts+4*tstep+tr} {lev(8,9)} {ts+tf} {lev(8,9)}) r={ts}
++ {ts+2*tstep+tr} {lev(8,j2)} {ts+3*tstep} {lev(8,j2)} {ts+3*tstep+tr} {lev(8,j3)} {ts+4.5*tstep} {lev(8,j3)}
++ {ts+4.5*tstep+tr} {lev(8,9)} {ts+tf} {lev(8,9)}) r={ts}
 rth8 th80 thr8 {rl}
 vth9 th90 0 pwl(0 0 {tramp} {lev(9,9)} {ts} {lev(9,9)} {ts+tstep} {lev(9,9)} {ts+tstep+tr} {lev(9,j1)} {ts+2*tstep} {lev(9,j1)}
-+ {ts+2*tstep+tr} {lev(9,j2)} {ts+3*tstep} {lev(9,j2)} {ts+3*tstep+tr} {lev(9,j3)} {ts+4*tstep} {lev(9,j3)}
-+ {ts+4*tstep+tr} {lev(9,9)} {ts+tf} {lev(9,9)}) r={ts}
++ {ts+2*tstep+tr} {lev(9,j2)} {ts+3*tstep} {lev(9,j2)} {ts+3*tstep+tr} {lev(9,j3)} {ts+4.5*tstep} {lev(9,j3)}
++ {ts+4.5*tstep+tr} {lev(9,9)} {ts+tf} {lev(9,9)}) r={ts}
 rth9 th90 thr9 {rl}
 vth10 th100 0 pwl(0 0 {tramp} {lev(10,9)} {ts} {lev(10,9)} {ts+tstep} {lev(10,9)} {ts+tstep+tr} {lev(10,j1)} {ts+2*tstep} {lev(10,j1)}
-+ {ts+2*tstep+tr} {lev(10,j2)} {ts+3*tstep} {lev(10,j2)} {ts+3*tstep+tr} {lev(10,j3)} {ts+4*tstep} {lev(10,j3)}
-+ {ts+4*tstep+tr} {lev(10,9)} {ts+tf} {lev(10,9)}) r={ts}
++ {ts+2*tstep+tr} {lev(10,j2)} {ts+3*tstep} {lev(10,j2)} {ts+3*tstep+tr} {lev(10,j3)} {ts+4.5*tstep} {lev(10,j3)}
++ {ts+4.5*tstep+tr} {lev(10,9)} {ts+tf} {lev(10,9)}) r={ts}
 rth10 th100 thr10 {rl}
 vth11 th110 0 pwl(0 0 {tramp} {lev(11,9)} {ts} {lev(11,9)} {ts+tstep} {lev(11,9)} {ts+tstep+tr} {lev(11,j1)} {ts+2*tstep} {lev(11,j1)}
-+ {ts+2*tstep+tr} {lev(11,j2)} {ts+3*tstep} {lev(11,j2)} {ts+3*tstep+tr} {lev(11,j3)} {ts+4*tstep} {lev(11,j3)}
-+ {ts+4*tstep+tr} {lev(11,9)} {ts+tf} {lev(11,9)}) r={ts}
++ {ts+2*tstep+tr} {lev(11,j2)} {ts+3*tstep} {lev(11,j2)} {ts+3*tstep+tr} {lev(11,j3)} {ts+4.5*tstep} {lev(11,j3)}
++ {ts+4.5*tstep+tr} {lev(11,9)} {ts+tf} {lev(11,9)}) r={ts}
 rth11 th110 thr11 {rl}
 vth12 th120 0 pwl(0 0 {tramp} {lev(12,9)} {ts} {lev(12,9)} {ts+tstep} {lev(12,9)} {ts+tstep+tr} {lev(12,j1)} {ts+2*tstep} {lev(12,j1)}
-+ {ts+2*tstep+tr} {lev(12,j2)} {ts+3*tstep} {lev(12,j2)} {ts+3*tstep+tr} {lev(12,j3)} {ts+4*tstep} {lev(12,j3)}
-+ {ts+4*tstep+tr} {lev(12,9)} {ts+tf} {lev(12,9)}) r={ts}
++ {ts+2*tstep+tr} {lev(12,j2)} {ts+3*tstep} {lev(12,j2)} {ts+3*tstep+tr} {lev(12,j3)} {ts+4.5*tstep} {lev(12,j3)}
++ {ts+4.5*tstep+tr} {lev(12,9)} {ts+tf} {lev(12,9)}) r={ts}
 rth12 th120 thr12 {rl}
 vth13 th130 0 pwl(0 0 {tramp} {lev(13,9)} {ts} {lev(13,9)} {ts+tstep} {lev(13,9)} {ts+tstep+tr} {lev(13,j1)} {ts+2*tstep} {lev(13,j1)}
-+ {ts+2*tstep+tr} {lev(13,j2)} {ts+3*tstep} {lev(13,j2)} {ts+3*tstep+tr} {lev(13,j3)} {ts+4*tstep} {lev(13,j3)}
-+ {ts+4*tstep+tr} {lev(13,9)} {ts+tf} {lev(13,9)}) r={ts}
++ {ts+2*tstep+tr} {lev(13,j2)} {ts+3*tstep} {lev(13,j2)} {ts+3*tstep+tr} {lev(13,j3)} {ts+4.5*tstep} {lev(13,j3)}
++ {ts+4.5*tstep+tr} {lev(13,9)} {ts+tf} {lev(13,9)}) r={ts}
 rth13 th130 thr13 {rl}
 vth14 th140 0 pwl(0 0 {tramp} {lev(14,9)} {ts} {lev(14,9)} {ts+tstep} {lev(14,9)} {ts+tstep+tr} {lev(14,j1)} {ts+2*tstep} {lev(14,j1)}
-+ {ts+2*tstep+tr} {lev(14,j2)} {ts+3*tstep} {lev(14,j2)} {ts+3*tstep+tr} {lev(14,j3)} {ts+4*tstep} {lev(14,j3)}
-+ {ts+4*tstep+tr} {lev(14,9)} {ts+tf} {lev(14,9)}) r={ts}
++ {ts+2*tstep+tr} {lev(14,j2)} {ts+3*tstep} {lev(14,j2)} {ts+3*tstep+tr} {lev(14,j3)} {ts+4.5*tstep} {lev(14,j3)}
++ {ts+4.5*tstep+tr} {lev(14,9)} {ts+tf} {lev(14,9)}) r={ts}
 rth14 th140 thr14 {rl}
 vth15 th150 0 pwl(0 0 {tramp} {lev(15,9)} {ts} {lev(15,9)} {ts+tstep} {lev(15,9)} {ts+tstep+tr} {lev(15,j1)} {ts+2*tstep} {lev(15,j1)}
-+ {ts+2*tstep+tr} {lev(15,j2)} {ts+3*tstep} {lev(15,j2)} {ts+3*tstep+tr} {lev(15,j3)} {ts+4*tstep} {lev(15,j3)}
-+ {ts+4*tstep+tr} {lev(15,9)} {ts+tf} {lev(15,9)}) r={ts}
++ {ts+2*tstep+tr} {lev(15,j2)} {ts+3*tstep} {lev(15,j2)} {ts+3*tstep+tr} {lev(15,j3)} {ts+4.5*tstep} {lev(15,j3)}
++ {ts+4.5*tstep+tr} {lev(15,9)} {ts+tf} {lev(15,9)}) r={ts}
 rth15 th150 thr15 {rl}
 
 xq vdda 0 ib vcm vcmi vrefp vrefn x1p x1n x2p x2n vinp vinn gff0p gff0n gff1p gff1n phi1ef0 phi1ef1 ffsel trk ios lck
@@ -150,16 +158,17 @@ ccmp cmp 0 10f
 .csparam vddd={vddd}
 
 * Cases: last code, true code, y from the code's level in steps, IOS delay. Frames 2 and 3
-* use the two feedforward capacitors; all six decisions are checked against the search.
+* use the two feedforward capacitors; all six decisions are checked against the search. The
+* last four place y 0.2 step from T(2) and T(16), the outermost thresholds of a search.
 .control
-compose ck values 3 3 3 3 14 14 14 14 14 3
-compose cc values 0 2 4 7 10 12 15 17 12 4
-compose cy values 0.3 0 (-0.3) 0 0.3 0 (-0.3) (-0.3) 0.2 (-0.2)
-compose cs values 0 0 0 0 0 0 0 0 0.5e-9 (-0.5e-9)
+compose ck values 3 3 3 3 14 14 14 14 14 3 3 3 14 14
+compose cc values 0 2 4 7 10 12 15 17 12 4 1 2 15 16
+compose cy values 0.3 0 (-0.3) 0 0.3 0 (-0.3) (-0.3) 0.2 (-0.2) 0.3 (-0.3) 0.3 (-0.3)
+compose cs values 0 0 0 0 0 0 0 0 0.5e-9 (-0.5e-9) 0 0 0 0
 let lsb = 1.6/17
 set errors = 0
 set r = 0
-repeat 10
+repeat 14
   let kk = const.ck[$r]
   let cv = const.cc[$r]
   let yo = const.cy[$r]
@@ -232,4 +241,5 @@ repeat 10
   set r = "$&rn"
 end
 echo "code_errors = $errors"
+rusage all
 .endc

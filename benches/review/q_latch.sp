@@ -23,7 +23,8 @@ rlck lck0 lck 500
 rlo 0 ioslo 500
 
 * the quantizer's own LCK buffer, StrongARM and SR latch
-xc vdda 0 ioslo ioslo lck ioslo ioss ios1 ios1b ios2 ios2b apply applyb trke trkeb sum0 sum1 ca0 ca0b ca1 ca1b rst rstb lcki q_ctrl
+xc vdda 0 ioslo ioslo lck ioslo ioss ios1 ios1b ios2 ios2b apply applyb trke trkeb sum0 sum1 ca0 ca0b ca1 ca1b rst rstb lcki
++ the theb q_ctrl
 xl vdda 0 ip in lcki lp ln q_strongarm
 xr vdda 0 ln lp cmp q_srlatch
 ccmp cmp 0 10f

@@ -136,12 +136,19 @@ SHIELD = None
 SHARED = [SHIELD, 'SP', SHIELD, 'SN', SHIELD, 'VSSA', 'VDDA']
 FIRST = {
     'comparator': [SHIELD, 'XP.G1P', SHIELD, 'XP.G1N', SHIELD, 'XP.G2P', SHIELD, 'XP.G2N', SHIELD,
-                   'OP', SHIELD, 'ON', SHIELD, 'O1P', SHIELD, 'O1N', SHIELD, 'LP', 'LN'],
+                   'OP', SHIELD, 'ON', SHIELD, 'O1P', SHIELD, 'O1N', SHIELD, 'LP', SHIELD, 'LN', SHIELD,
+                   'XL.DP', SHIELD, 'XL.DN', SHIELD, 'XR.SET', SHIELD, 'XR.RESET', SHIELD],
     'summer': [SHIELD] + [net for side in ('XSP.', 'XSN.') for plate in ('T0', 'T1', 'B1', 'B2', 'F0', 'F1')
                           for net in (side + plate, SHIELD)],
 }
 QUIET = {'SP', 'SN', 'OP', 'ON', 'O1P', 'O1N'} | {n for n in FIRST['summer'] + FIRST['comparator']
-                                                 if n and n[:3] in ('XSP', 'XSN', 'XP.')}
+                                                 if n and n[:3] in ('XSP', 'XSN', 'XP.', 'XL.')}
+
+# The two sides of the comparator must carry equal wiring: 2.6 fF more on one StrongARM drain
+# node than on the other (10%) gave the extracted latch over 15 mV of offset. Paired tracks run
+# between shields over the same span.
+PAIRS = [('SP', 'SN'), ('XP.G1P', 'XP.G1N'), ('XP.G2P', 'XP.G2N'), ('OP', 'ON'), ('O1P', 'O1N'),
+         ('LP', 'LN'), ('XL.DP', 'XL.DN'), ('XR.SET', 'XR.RESET')]
 bus = {region: SHARED + entries for region, entries in FIRST.items()}
 region = 'comparator'
 region_of = {}
@@ -334,13 +341,22 @@ def transistor_row(kind, items):
     close_run()
 
 
-def sizes(device, split=False):
+def sizes(device, split=False, swap=False):
     p = device['params']
     fingers = int(p.get('ng', '1'))
     d, g, s, _ = device['nodes']
+    if swap:
+        d, s = s, d
     if split:
         return (microns(p['w']) / fingers, microns(p['l']), 1, d, g, s)
     return (microns(p['w']), microns(p['l']), fingers, d, g, s)
+
+
+# The StrongARM's devices in mirrored pairs. A device's gate drop runs on its right, so the
+# first of each pair is drawn with source and drain exchanged: its gate then lies between the
+# two drains, and a pair's drains see the same neighbours.
+LATCH_ORDER = {'nmos': ['XM0', 'pair', 'XM3', 'XM4'], 'pmos': ['XM5', 'XM6', 'XM7', 'XM8', 'XM9', 'XM10']}
+SWAPPED = {'XL.XM3', 'XL.XM5', 'XL.XM7', 'XL.XM9'}
 
 
 x = 0.0
@@ -358,18 +374,24 @@ for block in blocks:
         if device['nodes'][3] != rail:
             raise ValueError('%s: bulk is not %s' % (device['name'], rail))
 
-    items = []
+    pair_items = []
     for first, second in pairs:
         if first.startswith(block + '.'):
             a, b = by_name[first], by_name[second]
-            items += [sizes(half, split=True) for half in (a, b, b, a)]
-    items += [sizes(d) for d in nmos if d['name'] not in paired]
+            pair_items += [sizes(a, True, True), sizes(b, True), sizes(b, True, True), sizes(a, True)]
+    if block == 'XL':
+        nmos = [by_name['XL.' + name] for name in LATCH_ORDER['nmos'] if name != 'pair']
+        pmos = [by_name['XL.' + name] for name in LATCH_ORDER['pmos']]
+        rest = [sizes(d, swap=d['name'] in SWAPPED) for d in nmos]
+        items = rest[:1] + pair_items + rest[1:]
+    else:
+        items = pair_items + [sizes(d) for d in nmos if d['name'] not in paired]
     transistor_row('nmos', items)
 
     if pmos:
         x += WELL_GAP
         well_left = x - 0.5
-        transistor_row('pmos', [sizes(d) for d in pmos])
+        transistor_row('pmos', [sizes(d, swap=d['name'] in SWAPPED) for d in pmos])
         tallest = max(microns(d['params']['w']) / int(d['params'].get('ng', '1')) for d in pmos)
         box(NWELL, well_left, -0.5, x - DEVICE_GAP + 0.5, max(tallest, 1.0) + 0.31)
         x += WELL_GAP
@@ -580,6 +602,16 @@ for column in range(-edge, edge + 1):
         square(TOPVIA2, xc, y_header, 0.9)
 
 # tracks, shields and port labels
+for first, second in PAIRS:
+    span = track_span[first] + track_span[second]
+    track_span[first] = track_span[second] = (min(span), max(span))
+
+# The second net of each pair runs deeper in the bus, so its drops are longer; the first gets
+# the same capacitance back as a longer track, um, trimmed on the extracted core.
+TRIM = {'XP.G1P': 10.8, 'XP.G2P': 6.2, 'OP': 50.0, 'O1P': 51.0, 'LP': 4.0, 'XL.DP': 11.3, 'XR.SET': 15.4}
+for net, length in TRIM.items():
+    low, high = track_span[net]
+    track_span[net] = (low - length, high)
 for net in track_of:
     low, high = track_span[net]
     y = track_of[net]

@@ -167,7 +167,7 @@ C {lab_pin.sym} 1000 610 0 0 {name=l106 lab=VDDA}
 C {lab_pin.sym} 1000 690 0 0 {name=l107 lab=VSSA}
 C {lab_pin.sym} 960 650 0 0 {name=l108 lab=CA1}
 C {lab_pin.sym} 1040 650 0 0 {name=l109 lab=CA1B}
-T {latch clock, and a reset pulse of about 2 ns after each LCK fall} 0 740 0 0 0.2 0.2 {}
+T {latch clock, and a reset pulse of about 2 ns after each LCK fall and after APPLY rises} 0 740 0 0 0.2 0.2 {}
 C {q_inv.sym} 0 800 0 0 {name=XI6}
 C {lab_pin.sym} 0 760 0 0 {name=l110 lab=VDDA}
 C {lab_pin.sym} 0 840 0 0 {name=l111 lab=VSSA}
@@ -204,10 +204,11 @@ C {lab_pin.sym} 800 990 0 0 {name=l135 lab=VSSA}
 C {lab_pin.sym} 760 940 0 0 {name=l136 lab=LCKB}
 C {lab_pin.sym} 760 960 0 0 {name=l137 lab=LCKD}
 C {lab_pin.sym} 840 950 0 0 {name=l138 lab=RSTN}
-C {q_inv.sym} 1000 950 0 0 {name=XI7}
+C {q_nand2.sym} 1000 950 0 0 {name=XA12}
 C {lab_pin.sym} 1000 910 0 0 {name=l139 lab=VDDA}
 C {lab_pin.sym} 1000 990 0 0 {name=l140 lab=VSSA}
-C {lab_pin.sym} 960 950 0 0 {name=l141 lab=RSTN}
+C {lab_pin.sym} 960 940 0 0 {name=l141 lab=RSTN}
+C {lab_pin.sym} 960 960 0 0 {name=l143 lab=RSTN2}
 C {lab_pin.sym} 1040 950 0 0 {name=l142 lab=RST}
 C {q_inv.sym} 1200 950 0 0 {name=XI8}
 C {lab_pin.sym} 1200 910 0 0 {name=l143 lab=VDDA}
@@ -337,3 +338,35 @@ C {lab_pin.sym} 400 1960 0 0 {name=l296 lab=VDDA}
 C {lab_pin.sym} 400 2040 0 0 {name=l297 lab=VSSA}
 C {lab_pin.sym} 360 2000 0 0 {name=l298 lab=THE}
 C {lab_pin.sym} 440 2000 0 0 {name=l299 lab=THEB}
+T {The charge transfers at APPLY leave the preamplifier with a tail that the extracted core carried into the first decision, so the outputs are reset after APPLY rises as well.} 0 2080 0 0 0.2 0.2 {}
+C {q_dly.sym} 0 2150 0 0 {name=XD10}
+C {lab_pin.sym} 0 2110 0 0 {name=l401 lab=VDDA}
+C {lab_pin.sym} 0 2190 0 0 {name=l402 lab=VSSA}
+C {lab_pin.sym} -40 2150 0 0 {name=l403 lab=APPLY}
+C {lab_pin.sym} 40 2150 0 0 {name=l404 lab=AD1}
+C {q_dly.sym} 200 2150 0 0 {name=XD11}
+C {lab_pin.sym} 200 2110 0 0 {name=l405 lab=VDDA}
+C {lab_pin.sym} 200 2190 0 0 {name=l406 lab=VSSA}
+C {lab_pin.sym} 160 2150 0 0 {name=l407 lab=AD1}
+C {lab_pin.sym} 240 2150 0 0 {name=l408 lab=AD2}
+C {q_dly.sym} 400 2150 0 0 {name=XD12}
+C {lab_pin.sym} 400 2110 0 0 {name=l409 lab=VDDA}
+C {lab_pin.sym} 400 2190 0 0 {name=l410 lab=VSSA}
+C {lab_pin.sym} 360 2150 0 0 {name=l411 lab=AD2}
+C {lab_pin.sym} 440 2150 0 0 {name=l412 lab=AD3}
+C {q_dly.sym} 600 2150 0 0 {name=XD13}
+C {lab_pin.sym} 600 2110 0 0 {name=l413 lab=VDDA}
+C {lab_pin.sym} 600 2190 0 0 {name=l414 lab=VSSA}
+C {lab_pin.sym} 560 2150 0 0 {name=l415 lab=AD3}
+C {lab_pin.sym} 640 2150 0 0 {name=l416 lab=APPLYD}
+C {q_inv.sym} 800 2150 0 0 {name=XI11}
+C {lab_pin.sym} 800 2110 0 0 {name=l417 lab=VDDA}
+C {lab_pin.sym} 800 2190 0 0 {name=l418 lab=VSSA}
+C {lab_pin.sym} 760 2150 0 0 {name=l419 lab=APPLYD}
+C {lab_pin.sym} 840 2150 0 0 {name=l420 lab=APPLYDB}
+C {q_nand2.sym} 1000 2150 0 0 {name=XA11}
+C {lab_pin.sym} 1000 2110 0 0 {name=l421 lab=VDDA}
+C {lab_pin.sym} 1000 2190 0 0 {name=l422 lab=VSSA}
+C {lab_pin.sym} 960 2140 0 0 {name=l423 lab=APPLY}
+C {lab_pin.sym} 960 2160 0 0 {name=l424 lab=APPLYDB}
+C {lab_pin.sym} 1040 2150 0 0 {name=l425 lab=RSTN2}

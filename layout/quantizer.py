@@ -205,7 +205,7 @@ def contact_stack(x, y):
 # Transistors: one row above the tracks, diffusion reached at the stripe feet, gates strapped
 # above the fingers
 
-def transistor(kind, x, width, length, fingers, drain, gate, source):
+def transistor(kind, x, width, length, fingers, drain, gate, source, gate_left=False):
     cell = pcell(kind, {'w': '%gu' % width, 'l': '%gu' % length, 'ng': str(fingers)})
     activ = max(shapes_of(cell, ACTIV), key=lambda b: b.width() * b.height())
     dx = x - activ.left
@@ -226,9 +226,12 @@ def transistor(kind, x, width, length, fingers, drain, gate, source):
     y_contact = max(height + 0.36, 0.8)
     # The gate contact sits past the last finger, so its Metal4 drop runs in the gap to the
     # next device instead of over the drain (7 fF of Miller load on the preamplifier input).
-    first = fingers_poly[0]
-    xg = activ.right + dx + DEVICE_GAP / 2
-    box(GATPOLY, first.left + dx, height + 0.18, xg + 0.15, y_contact + 0.15)
+    if gate_left:
+        xg = activ.left + dx - DEVICE_GAP / 2
+        box(GATPOLY, xg - 0.15, height + 0.18, fingers_poly[-1].right + dx, y_contact + 0.15)
+    else:
+        xg = activ.right + dx + DEVICE_GAP / 2
+        box(GATPOLY, fingers_poly[0].left + dx, height + 0.18, xg + 0.15, y_contact + 0.15)
     box(GATPOLY, xg - 0.15, y_contact - 0.15, xg + 0.15, y_contact + 0.15)
     square(CONT, xg, y_contact, 0.16)
     square(METAL1, xg, y_contact, 0.31)
@@ -318,7 +321,8 @@ PSD = (14, 0)
 
 
 def transistor_row(kind, items):
-    """items: (width, length, fingers, drain, gate, source); a tap every TAP_SPACING"""
+    """items: (width, length, fingers, drain, gate, source[, gate on the left]) or a gap in um;
+    a tap every TAP_SPACING"""
     global x
     tap_kind, tap_net = ('ptap1', 'VSSA') if kind == 'nmos' else ('ntap1', 'VDDA')
     last_tap = None
@@ -329,13 +333,20 @@ def transistor_row(kind, items):
         if kind == 'pmos' and run:
             box(PSD, run[0][0] - 0.18, -0.3, run[-1][1] + 0.18, max(h for _, _, h in run) + 0.3)
         run.clear()
-    for width, length, fingers, drain, gate, source in items:
+    for item in items:
+        if isinstance(item, float):
+            x += item
+            continue
         if last_tap is None or x - last_tap > TAP_SPACING:
             close_run()
             x += tap(tap_kind, x, tap_net) + DEVICE_GAP
             last_tap = x
+        width, length, fingers, drain, gate, source = item[:6]
+        gate_left = len(item) > 6 and item[6]
+        if gate_left:
+            x += GATE_GAP
         left = x
-        x += transistor(kind, x, width, length, fingers, drain, gate, source)
+        x += transistor(kind, x, width, length, fingers, drain, gate, source, gate_left)
         run.append((left, x, width / fingers))
         x += DEVICE_GAP
     close_run()
@@ -352,11 +363,16 @@ def sizes(device, split=False, swap=False):
     return (microns(p['w']), microns(p['l']), fingers, d, g, s)
 
 
-# The StrongARM's devices in mirrored pairs. A device's gate drop runs on its right, so the
-# first of each pair is drawn with source and drain exchanged: its gate then lies between the
-# two drains, and a pair's drains see the same neighbours.
-LATCH_ORDER = {'nmos': ['XM0', 'pair', 'XM3', 'XM4'], 'pmos': ['XM5', 'XM6', 'XM7', 'XM8', 'XM9', 'XM10']}
-SWAPPED = {'XL.XM3', 'XL.XM5', 'XL.XM7', 'XL.XM9'}
+# The StrongARM's devices in mirrored pairs: the left one of a pair has source and drain
+# exchanged and, where its partner's gate is on the right, its gate on the left. Its poly strap
+# then crosses the same kind of stripe as its partner's. The tail device stands apart at the
+# end, because its clock gate beside one output's gate gave the latch about 15 mV of offset.
+GATE_GAP = 1.0
+MIRRORED_ROWS = {
+    'XL': {'nmos': [('XM3', True, True), ('XM4', False, False), 1.0, 'pair', 3.0, ('XM0', False, False)],
+           'pmos': [('XM5', True, True), ('XM6', False, False), 1.0, ('XM7', False, False), ('XM8', True, True),
+                    1.0, ('XM9', False, False), ('XM10', True, True)]},
+}
 
 
 x = 0.0
@@ -379,11 +395,19 @@ for block in blocks:
         if first.startswith(block + '.'):
             a, b = by_name[first], by_name[second]
             pair_items += [sizes(a, True, True), sizes(b, True), sizes(b, True, True), sizes(a, True)]
-    if block == 'XL':
-        nmos = [by_name['XL.' + name] for name in LATCH_ORDER['nmos'] if name != 'pair']
-        pmos = [by_name['XL.' + name] for name in LATCH_ORDER['pmos']]
-        rest = [sizes(d, swap=d['name'] in SWAPPED) for d in nmos]
-        items = rest[:1] + pair_items + rest[1:]
+    if block in MIRRORED_ROWS:
+        latch = {}
+        for kind, entries in MIRRORED_ROWS[block].items():
+            latch[kind] = []
+            for entry in entries:
+                if entry == 'pair':
+                    latch[kind] += pair_items
+                elif isinstance(entry, float):
+                    latch[kind].append(entry)
+                else:
+                    name, swap, gate_left = entry
+                    latch[kind].append(sizes(by_name[block + '.' + name], swap=swap) + (gate_left,))
+        items = latch['nmos']
     else:
         items = pair_items + [sizes(d) for d in nmos if d['name'] not in paired]
     transistor_row('nmos', items)
@@ -391,7 +415,7 @@ for block in blocks:
     if pmos:
         x += WELL_GAP
         well_left = x - 0.5
-        transistor_row('pmos', [sizes(d, swap=d['name'] in SWAPPED) for d in pmos])
+        transistor_row('pmos', latch['pmos'] if block in MIRRORED_ROWS else [sizes(d) for d in pmos])
         tallest = max(microns(d['params']['w']) / int(d['params'].get('ng', '1')) for d in pmos)
         box(NWELL, well_left, -0.5, x - DEVICE_GAP + 0.5, max(tallest, 1.0) + 0.31)
         x += WELL_GAP

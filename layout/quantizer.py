@@ -591,7 +591,7 @@ def column_shield(xc, openings):
     sheet = pya.Region(pya.DBox(xc - 2.0, change_y + 0.5, xc + 2.0, top_row + 2.6).to_itype(layout.dbu))
     for xo, yo in openings:
         sheet -= pya.Region(pya.DBox(xo - 0.35, yo - 0.625, xo + 0.35, yo + 0.625).to_itype(layout.dbu))
-    # in rectangles, because Magic fills the holes of a polygon cut to a keyhole
+    # as rectangles, so that no polygon has a hole
     top.shapes(layer(METAL4)).insert(sheet.decompose_trapezoids_to_region())
     for y in mesh_rows[1:]:
         square(VIA4, xc, y, VIA)

@@ -67,6 +67,7 @@ review: all
 	signoff sim signoff/kouvel.toml q_latch --corner ss_cold
 	signoff sim signoff/kouvel.toml q_memory --corner tt,ss_cold --at slow=0,1
 	signoff sim signoff/kouvel.toml q_codes --corner tt,ss_cold
+	signoff sim signoff/quantizer.toml q_codes --corner tt,ss_cold
 	signoff sim signoff/kouvel.toml sampler --corner tt,ss_hot --at slow=0,1
 
 # Each block's shortest bench at the crossings of benches/crossings.toml, outside CI.

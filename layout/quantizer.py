@@ -11,8 +11,9 @@ OUTPUT = os.path.join(ROOT, 'build/gds/quantizer_core.gds')
 TOP = 'quantizer_core'
 
 ACTIV, GATPOLY, CONT, NWELL, METAL1, VIA1, METAL2, VIA2, METAL3, VIA3, METAL4, VIA4, METAL5, \
-    TOPVIA1, TOPMETAL1 = [(1, 0), (5, 0), (6, 0), (31, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0),
-                          (49, 0), (50, 0), (66, 0), (67, 0), (125, 0), (126, 0)]
+    TOPVIA1, TOPMETAL1, TOPVIA2, TOPMETAL2 = [(1, 0), (5, 0), (6, 0), (31, 0), (8, 0), (19, 0), (10, 0),
+                                              (29, 0), (30, 0), (49, 0), (50, 0), (66, 0), (67, 0),
+                                              (125, 0), (126, 0), (133, 0), (134, 0)]
 METAL3_PIN = (30, 2)
 
 # rules used below, um
@@ -22,9 +23,6 @@ DEVICE_GAP = 0.6
 WELL_GAP = 1.0
 TM1_WIDTH = 1.64
 UNIT = 1.93
-UNIT_PITCH_X = 4.4
-PLATE_EXTENSION = 1.0
-UNIT_PITCH_Y = 5.2
 SECOND_SHIELD = 'VSSA shield'
 
 
@@ -135,12 +133,19 @@ SHIELD = None
 SHARED = [SHIELD, 'SP', SHIELD, 'SN', SHIELD, 'VSSA', 'VDDA']
 FIRST = {
     'comparator': [SHIELD, 'XP.G1P', SHIELD, 'XP.G1N', SHIELD, 'XP.G2P', SHIELD, 'XP.G2N', SHIELD,
-                   'OP', SHIELD, 'ON', SHIELD, 'O1P', SHIELD, 'O1N', SHIELD, 'LP', 'LN'],
+                   'OP', SHIELD, 'ON', SHIELD, 'O1P', SHIELD, 'O1N', SHIELD, 'LP', SHIELD, 'LN', SHIELD,
+                   'XL.DP', SHIELD, 'XL.DN', SHIELD, 'XR.SET', SHIELD, 'XR.RESET', SHIELD],
     'summer': [SHIELD] + [net for side in ('XSP.', 'XSN.') for plate in ('T0', 'T1', 'B1', 'B2', 'F0', 'F1')
                           for net in (side + plate, SHIELD)],
 }
 QUIET = {'SP', 'SN', 'OP', 'ON', 'O1P', 'O1N'} | {n for n in FIRST['summer'] + FIRST['comparator']
-                                                 if n and n[:3] in ('XSP', 'XSN', 'XP.')}
+                                                 if n and n[:3] in ('XSP', 'XSN', 'XP.', 'XL.')}
+
+# The two sides of the comparator must carry equal wiring: 2.6 fF more on one StrongARM drain
+# node than on the other (10%) gave the extracted latch over 15 mV of offset. Paired tracks run
+# between shields over the same span.
+PAIRS = [('SP', 'SN'), ('XP.G1P', 'XP.G1N'), ('XP.G2P', 'XP.G2N'), ('OP', 'ON'), ('O1P', 'O1N'),
+         ('LP', 'LN'), ('XL.DP', 'XL.DN'), ('XR.SET', 'XR.RESET')]
 bus = {region: SHARED + entries for region, entries in FIRST.items()}
 region = 'comparator'
 region_of = {}
@@ -197,7 +202,7 @@ def contact_stack(x, y):
 # Transistors: one row above the tracks, diffusion reached at the stripe feet, gates strapped
 # above the fingers
 
-def transistor(kind, x, width, length, fingers, drain, gate, source):
+def transistor(kind, x, width, length, fingers, drain, gate, source, gate_left=False):
     cell = pcell(kind, {'w': '%gu' % width, 'l': '%gu' % length, 'ng': str(fingers)})
     activ = max(shapes_of(cell, ACTIV), key=lambda b: b.width() * b.height())
     dx = x - activ.left
@@ -218,9 +223,12 @@ def transistor(kind, x, width, length, fingers, drain, gate, source):
     y_contact = max(height + 0.36, 0.8)
     # The gate contact sits past the last finger, so its Metal4 drop runs in the gap to the
     # next device instead of over the drain (7 fF of Miller load on the preamplifier input).
-    first = fingers_poly[0]
-    xg = activ.right + dx + DEVICE_GAP / 2
-    box(GATPOLY, first.left + dx, height + 0.18, xg + 0.15, y_contact + 0.15)
+    if gate_left:
+        xg = activ.left + dx - DEVICE_GAP / 2
+        box(GATPOLY, xg - 0.15, height + 0.18, fingers_poly[-1].right + dx, y_contact + 0.15)
+    else:
+        xg = activ.right + dx + DEVICE_GAP / 2
+        box(GATPOLY, fingers_poly[0].left + dx, height + 0.18, xg + 0.15, y_contact + 0.15)
     box(GATPOLY, xg - 0.15, y_contact - 0.15, xg + 0.15, y_contact + 0.15)
     square(CONT, xg, y_contact, 0.16)
     square(METAL1, xg, y_contact, 0.31)
@@ -310,7 +318,8 @@ PSD = (14, 0)
 
 
 def transistor_row(kind, items):
-    """items: (width, length, fingers, drain, gate, source); a tap every TAP_SPACING"""
+    """items: (width, length, fingers, drain, gate, source[, gate on the left]) or a gap in um;
+    a tap every TAP_SPACING"""
     global x
     tap_kind, tap_net = ('ptap1', 'VSSA') if kind == 'nmos' else ('ntap1', 'VDDA')
     last_tap = None
@@ -321,25 +330,46 @@ def transistor_row(kind, items):
         if kind == 'pmos' and run:
             box(PSD, run[0][0] - 0.18, -0.3, run[-1][1] + 0.18, max(h for _, _, h in run) + 0.3)
         run.clear()
-    for width, length, fingers, drain, gate, source in items:
+    for item in items:
+        if isinstance(item, float):
+            x += item
+            continue
         if last_tap is None or x - last_tap > TAP_SPACING:
             close_run()
             x += tap(tap_kind, x, tap_net) + DEVICE_GAP
             last_tap = x
+        width, length, fingers, drain, gate, source = item[:6]
+        gate_left = len(item) > 6 and item[6]
+        if gate_left:
+            x += GATE_GAP
         left = x
-        x += transistor(kind, x, width, length, fingers, drain, gate, source)
+        x += transistor(kind, x, width, length, fingers, drain, gate, source, gate_left)
         run.append((left, x, width / fingers))
         x += DEVICE_GAP
     close_run()
 
 
-def sizes(device, split=False):
+def sizes(device, split=False, swap=False):
     p = device['params']
     fingers = int(p.get('ng', '1'))
     d, g, s, _ = device['nodes']
+    if swap:
+        d, s = s, d
     if split:
         return (microns(p['w']) / fingers, microns(p['l']), 1, d, g, s)
     return (microns(p['w']), microns(p['l']), fingers, d, g, s)
+
+
+# The StrongARM's devices in mirrored pairs: the left one of a pair has source and drain
+# exchanged and, where its partner's gate is on the right, its gate on the left. Its poly strap
+# then crosses the same kind of stripe as its partner's. The tail device stands apart at the
+# end, because its clock gate beside one output's gate gave the latch about 15 mV of offset.
+GATE_GAP = 1.0
+MIRRORED_ROWS = {
+    'XL': {'nmos': [('XM3', True, True), ('XM4', False, False), 1.0, 'pair', 3.0, ('XM0', False, False)],
+           'pmos': [('XM5', True, True), ('XM6', False, False), 1.0, ('XM7', False, False), ('XM8', True, True),
+                    1.0, ('XM9', False, False), ('XM10', True, True)]},
+}
 
 
 x = 0.0
@@ -357,18 +387,32 @@ for block in blocks:
         if device['nodes'][3] != rail:
             raise ValueError('%s: bulk is not %s' % (device['name'], rail))
 
-    items = []
+    pair_items = []
     for first, second in pairs:
         if first.startswith(block + '.'):
             a, b = by_name[first], by_name[second]
-            items += [sizes(half, split=True) for half in (a, b, b, a)]
-    items += [sizes(d) for d in nmos if d['name'] not in paired]
+            pair_items += [sizes(a, True, True), sizes(b, True), sizes(b, True, True), sizes(a, True)]
+    if block in MIRRORED_ROWS:
+        latch = {}
+        for kind, entries in MIRRORED_ROWS[block].items():
+            latch[kind] = []
+            for entry in entries:
+                if entry == 'pair':
+                    latch[kind] += pair_items
+                elif isinstance(entry, float):
+                    latch[kind].append(entry)
+                else:
+                    name, swap, gate_left = entry
+                    latch[kind].append(sizes(by_name[block + '.' + name], swap=swap) + (gate_left,))
+        items = latch['nmos']
+    else:
+        items = pair_items + [sizes(d) for d in nmos if d['name'] not in paired]
     transistor_row('nmos', items)
 
     if pmos:
         x += WELL_GAP
         well_left = x - 0.5
-        transistor_row('pmos', [sizes(d) for d in pmos])
+        transistor_row('pmos', latch['pmos'] if block in MIRRORED_ROWS else [sizes(d) for d in pmos])
         tallest = max(microns(d['params']['w']) / int(d['params'].get('ng', '1')) for d in pmos)
         box(NWELL, well_left, -0.5, x - DEVICE_GAP + 0.5, max(tallest, 1.0) + 0.31)
         x += WELL_GAP
@@ -383,9 +427,21 @@ for block in blocks:
             x += side + 2.4
         x += 1.0
 
-# Summation units: P and N columns in the order P N N P, thresholds on the middle row. Every
-# group fills point-mirrored slot pairs, so its centroid is the array centre. Groups take
-# consecutive pairs from the centre outwards, which keeps each column to a few nets.
+# Summation array: one column a group, its units y-symmetric about the middle row, P and N
+# columns interleaved about one centre. The columns' x moments of every group sum to zero, so
+# each group, the odd ones included, has its centroid on the array centre.
+PLAN = """
+    P CF1 5 | N CF1 6 | P CK2 5 | N TH 8 | N CK2 7 | P CF0 8 | N CF0 9 | P TH 8 | N CK1 8 | N CK1 9 |
+    - | P CK2 6 | P CK1 8 | P CK1 9 | P CF1 5 | P CK1 9 | P CK1 8 | N CF1 6 | N CK2 7 | N CK1 9 |
+    N CK1 8 | P TH 8 | P CF0 9 | N CF0 8 | P CF1 7 | N TH 8 | N CF1 5 | P CK2 6 | N CK2 3
+"""
+ROWS = 9
+COLUMN_PITCH = 4.4
+ROW_PITCH = 5.2
+MESH = 0.62
+THRESHOLD_SLOT = 0.41
+HEADER_PITCH = 4.0
+
 units = {'P': {}, 'N': {}}
 for device in caps:
     if abs(microns(device['params']['w']) - UNIT) > 0.01:
@@ -395,49 +451,193 @@ for device in caps:
     group = 'TH' if parts[1].startswith('XU') else re.sub(r'_\d+$', '', parts[-1])[1:]
     units[side].setdefault(group, []).append(tuple(device['nodes']))
 
-COLUMNS = 16
-ROWS = 7
-MIDDLE = ROWS // 2
-DUMMY = ('VSSA', 'VSSA')
-grid = {}
-for side, columns in (('P', [c for c in range(2 * COLUMNS) if c % 4 in (0, 3)]),
-                      ('N', [c for c in range(2 * COLUMNS) if c % 4 in (1, 2)])):
-    thresholds = units[side]['TH']
-    for index, column in enumerate(columns):
-        mirrored = min(index, COLUMNS - 1 - index)
-        grid[(column, MIDDLE)] = thresholds[2 * mirrored + (index >= COLUMNS // 2)]
-    slots = []
-    for index in reversed(range(COLUMNS // 2)):
-        for row in range(ROWS):
-            if row != MIDDLE:
-                slots.append(((columns[index], row), (columns[COLUMNS - 1 - index], ROWS - 1 - row)))
-    queue = []
-    for group in ('CF0', 'CF1', 'CK1', 'CK2'):
-        members = list(units[side][group])
-        while len(members) >= 2:
-            queue.append((members.pop(0), members.pop(0)))
-        if members:
-            queue.append((members.pop(0), DUMMY))
-    if len(queue) > len(slots):
-        raise ValueError('summation array too small')
-    for (first, second), (unit_a, unit_b) in zip(slots, queue):
-        grid[first], grid[second] = unit_a, unit_b
+entries = [entry.split() for entry in PLAN.replace('\n', ' ').split('|')]
+half = len(entries) // 2
+columns = {}
+for index, entry in enumerate(entries):
+    if entry != ['-']:
+        columns[index - half] = (entry[0], entry[1], int(entry[2]))
 
-array_x = x + 4.0
-array_y = 1.0
-for column in range(-1, 2 * COLUMNS + 1):
-    cells = []
+middle = ROWS // 2
+
+
+def unit_rows(count):
+    # from the middle outwards; an even count leaves the middle row to a dummy
+    if count % 2:
+        return list(range(middle - count // 2, middle + count // 2 + 1))
+    return [r for r in range(middle - count // 2, middle + count // 2 + 1) if r != middle]
+
+
+cells = {}
+taken = {(side, group): 0 for side in 'PN' for group in units[side]}
+for column, (side, group, count) in sorted(columns.items()):
+    for slot, row in enumerate(unit_rows(count)):
+        cells[(column, row)] = units[side][group][taken[(side, group)]] + (slot,)
+        taken[(side, group)] += 1
+for (side, group), used in taken.items():
+    if used != len(units[side][group]):
+        raise ValueError('%s %s: %d of %d units placed' % (side, group, used, len(units[side][group])))
+
+# centroid report, um from the array centre
+moments = {}
+for (column, row), _ in cells.items():
+    total = moments.setdefault(' '.join(columns[column][:2]), [0, 0.0, 0.0])
+    total[0] += 1
+    total[1] += column * COLUMN_PITCH
+    total[2] += (row - middle) * ROW_PITCH
+for name, (count, sum_x, sum_y) in sorted(moments.items()):
+    print('centroid %-6s %3d units: x %+.3f um, y %+.3f um' % (name, count, sum_x / count, sum_y / count))
+
+edge = half + 1
+top_of = {column: 'VSSA' for column in range(-edge, edge + 1)}
+for column, (side, group, _) in columns.items():
+    top_of[column] = units[side][group][0][0]
+
+# Top-plate headers on TopMetal2 below the array, with a VSSA line between the Cff tops and
+# the summing nodes, because the Cff tops float while the summing nodes move.
+HEADERS = ['XSP.T0', 'XSN.T0', 'VSSA', 'SP', 'SN', 'VSSA', 'XSP.T1', 'XSN.T1']
+drop_x = x + 2.0
+header_y = [2.0 + HEADER_PITCH * index for index in range(len(HEADERS))]
+band_top = header_y[-1] + 2.0
+array_x = drop_x + 2.2 * len(HEADERS) + 2.0 + 2.2
+array_y = band_top + 3.2
+
+
+def column_x(column):
+    return array_x + (column + edge) * COLUMN_PITCH
+
+
+def row_y(row):
+    return array_y + (row + 1) * ROW_PITCH
+
+
+left = column_x(-edge) - COLUMN_PITCH / 2
+right = column_x(edge) + COLUMN_PITCH / 2
+bottom = row_y(-1) - ROW_PITCH + 2.2
+top_row = row_y(ROWS)
+
+# header drops to the bus, the lowest header furthest right, so that no header passes over a drop
+header_right = {}
+for column, net in top_of.items():
+    header_right[net] = max(header_right.get(net, left), column_x(column))
+for index, (net, y) in enumerate(zip(HEADERS, header_y)):
+    xd = drop_x + 2.2 * (len(HEADERS) - 1 - index)
+    drop_metal4(net, xd, y + 0.145)
+    square(VIA4, xd, y, VIA)
+    square(METAL5, xd, y, 0.62)
+    square(TOPVIA1, xd, y, 0.42)
+    square(TOPMETAL1, xd, y, 1.9)
+    square(TOPVIA2, xd, y, 0.9)
+    box(TOPMETAL2, xd - 1.0, y - 1.0, (right if net == 'VSSA' else header_right[net]) + 1.0, y + 1.0)
+
+# VSSA sheet on Metal5 under the headers, in strips narrower than 10 um
+sheet_left = drop_x + 2.2 * len(HEADERS)
+strip = 0.0
+while strip < bottom:
+    box(METAL5, sheet_left, strip, right, min(strip + 8.0, bottom))
+    strip += 8.6
+
+# VSSA mesh on Metal5 around every plate, tied to the VSSA track at the array's edges. Under
+# each line of the mesh a VSSA vertical, Metal4 in the band and Metal3 in the array, separates
+# the bottom-plate verticals of neighbouring columns.
+mesh_rows = [row_y(row) + 2.2 for row in range(-2, ROWS + 1)]
+change_y = mesh_rows[0] - 1.0
+for column in range(-edge, edge + 2):
+    xm = column_x(column) - COLUMN_PITCH / 2
+    box(METAL5, xm - MESH / 2, 0.0, xm + MESH / 2, top_row + 2.2 + MESH / 2)
+    drop_metal4('VSSA', xm, change_y + 0.145)
+    square(VIA3, xm, change_y, VIA)
+    box(METAL3, xm - 0.1, change_y - 0.145, xm + 0.1, top_row + 2.6)
+    if column in (-edge, edge + 1):
+        for y in header_y:
+            square(VIA4, xm, y, VIA)
+for row in range(-2, ROWS + 1):
+    ym = row_y(row) + 2.2
+    box(METAL5, left - MESH / 2, ym - MESH / 2, right + MESH / 2, ym + MESH / 2)
+
+
+# A dummy's plates both go to its column's top net (VSSA at the array's edge), through a
+# TopVia1 on a plate stretched downwards, so that the column's bar may run over it.
+
+def unit(xc, yc, top_net, bottom_net, slot_x):
+    place(pcell('cmim', {'w': '%gu' % UNIT, 'l': '%gu' % UNIT}), xc - UNIT / 2, yc - UNIT / 2)
+    if bottom_net is None:
+        box(METAL5, xc - UNIT / 2 - 0.6, yc - UNIT / 2 - 1.3, xc + UNIT / 2 + 0.6, yc)
+        square(TOPVIA1, xc, yc - 1.955, 0.42)
+        if top_net == 'VSSA':
+            box(METAL5, xc, yc - 0.3, xc + COLUMN_PITCH / 2, yc + 0.3)
+        return
+    square(VIA3, slot_x, yc - 0.6, VIA)
+    square(VIA4, slot_x, yc - 0.6, VIA)
+    box(METAL4, slot_x - 0.1, yc - 0.975, slot_x + 0.1, yc - 0.225)
+
+
+# In the array the bottom-plate verticals change to Metal3 under a VSSA Metal4 sheet, which is
+# open only under the vertical's own plates. Without it a vertical saw the bars and the top-net
+# dummies through the gaps between plates, and the units' weights varied with their rows.
+
+def array_vertical(net, xv, y_top, stagger):
+    # neighbouring vias staggered, because Magic merges a close row of cuts into one contact
+    y = change_y - 0.6 * stagger
+    drop_metal4(net, xv, y + 0.145)
+    square(VIA3, xv, y, VIA)
+    box(METAL3, xv - 0.1, y - 0.145, xv + 0.1, y_top)
+
+
+def column_shield(xc, openings):
+    sheet = pya.Region(pya.DBox(xc - 2.0, change_y + 0.5, xc + 2.0, top_row + 2.6).to_itype(layout.dbu))
+    for xo, yo in openings:
+        sheet -= pya.Region(pya.DBox(xo - 0.35, yo - 0.625, xo + 0.35, yo + 0.625).to_itype(layout.dbu))
+    # as rectangles, so that no polygon has a hole
+    top.shapes(layer(METAL4)).insert(sheet.decompose_trapezoids_to_region())
+    for y in mesh_rows[1:]:
+        square(VIA4, xc, y, VIA)
+
+
+for column in range(-edge, edge + 1):
+    xc = column_x(column)
+    top_net = top_of[column]
+    reach = {}
+    openings = []
     for row in range(-1, ROWS + 1):
-        cells.append(grid.get((column, row), ('VSSA', 'VSSA')))
-    capacitor_column(array_x + (column + 1) * UNIT_PITCH_X, array_y, UNIT_PITCH_Y, UNIT, cells,
-                     PLATE_EXTENSION)
+        yc = row_y(row)
+        if (column, row) not in cells:
+            unit(xc, yc, top_net, None, xc)
+            continue
+        _, bottom_net, slot = cells[(column, row)]
+        slot_x = xc + (slot - 3.5) * THRESHOLD_SLOT if columns[column][1] == 'TH' else xc
+        unit(xc, yc, top_net, bottom_net, slot_x)
+        openings.append((slot_x, yc - 0.6))
+        reach[(bottom_net, slot_x)] = max(reach.get((bottom_net, slot_x), yc), yc)
+    for index, ((net, slot_x), y_top) in enumerate(sorted(reach.items(), key=lambda item: item[0][1])):
+        array_vertical(net, slot_x, y_top - 0.225, index % 2)
+    column_shield(xc, openings)
+
+    # TopMetal1 bar over the column and down to its header
+    if top_net == 'VSSA':
+        box(TOPMETAL1, xc - 0.82, row_y(-1) - 2.585, xc + 0.82, top_row + 0.63)
+    else:
+        y_header = header_y[HEADERS.index(top_net)]
+        box(TOPMETAL1, xc - 0.82, y_header, xc + 0.82, top_row + 0.63)
+        square(TOPMETAL1, xc, y_header, 1.9)
+        square(TOPVIA2, xc, y_header, 0.9)
 
 # tracks, shields and port labels
+for first, second in PAIRS:
+    span = track_span[first] + track_span[second]
+    track_span[first] = track_span[second] = (min(span), max(span))
+
+# The second net of each pair runs deeper in the bus, so its drops are longer; the first gets
+# the same capacitance back as a longer track, um, trimmed on the extracted core.
+TRIM = {'XP.G1P': 10.8, 'XP.G2P': 6.2, 'OP': 50.0, 'O1P': 51.0, 'LP': 4.0, 'XL.DP': 11.3, 'XR.SET': 15.4}
+for net, length in TRIM.items():
+    low, high = track_span[net]
+    track_span[net] = (low - length, high)
 for net in track_of:
     low, high = track_span[net]
     y = track_of[net]
     box(METAL3, low - 0.2, y - 0.1, max(high + 0.2, low + 0.6), y + 0.1)
-right_end = array_x + (2 * COLUMNS + 3) * UNIT_PITCH_X
+right_end = right + 1.0
 extents = {'comparator': (-1.0, summer_left - 1.0), 'summer': (summer_left, right_end)}
 vssa = track_of['VSSA']
 box(METAL3, -1.2, vssa - 0.1, right_end + 0.2, vssa + 0.1)

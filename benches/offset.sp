@@ -128,20 +128,22 @@ ccmp cmp 0 10f
 .tran 5n {ts+5*rounds*tf+4*tstep}
 .save v(cmp) v(xq.op) v(xq.on)
 
-* Five bisections take turns frame by frame, each on the search path of the real logic:
+* Five threshold searches take turns frame by frame, each on the search path of the real logic:
 *   T(10) in step 1, T(12) in step 2, T(11) in step 3 of the path from last code 9
 *   T(1) in step 3 of the path from last code 0 (T(4), T(2), T(1)), no unit high
 *   T(17) in step 3 of the path from last code 17 (T(14), T(16), T(17)), all 16 units high
 * The outer thresholds are reached with the input alone, x1 and x2 at zero. Frame f sums the
 * input sampled in frame f-1, so the input for frame f+2 and the path of frame f+1 are set at
-* the end of frame f. The order of the turns stays fixed, also for a threshold already closed,
-* because the charge that one frame leaves on the feedforward pair moves the next frame's
-* decision.
+* the end of frame f. The turns keep their order until every threshold is closed, a closed one
+* repeating the middle of its bracket, so that each threshold always follows the same path in
+* the frame before, as with the former fixed bisection.
 *
 * A threshold is closed by latch decisions alone, to a bracket of 0.04 step whose middle is
-* reported. The latch input (preamplifier output just before LCK) only steers the next input:
-* the line through the last two inputs gives its zero, and the mean difference between the
-* decision and that zero over the thresholds closed so far is added.
+* reported. The latch input (preamplifier output just before LCK) only steers the next input.
+* Its zero is found on the line through the last two points, or between the two ends of the
+* bracket once both are tested, and the mean difference between decision and latch-input zero
+* of the thresholds closed so far is added. The next input then tries to close the bracket, or
+* lands 0.02 step beyond the predicted flip.
 .control
 let lsb = 1.6/17
 let nc = 5
@@ -167,11 +169,13 @@ let ua = vector(5)*0
 let va = vector(5)*0
 let ub = vector(5)*0
 let vb = vector(5)*0
+let vlo = vector(5)*0
+let vhi = vector(5)*0
 
-* Latch-input gain in volts per input volt, a start value (tt) until a threshold has two points.
-let gain0 = 3.7
-let gainsum = 0
-let gaincount = 0
+* Latch-input gain in volts per input volt: the start value is the one at tt, later the last
+* slope measured. The first step from a lone point is limited to 0.12 step.
+let slope = 3.7
+let reach = 0.12*lsb
 let shiftsum = 0
 let shiftcount = 0
 
@@ -223,11 +227,13 @@ while busy > 0
       if decision > vddd/2
         if p < hi[$&c]
           let hi[$&c] = p
+          let vhi[$&c] = latchin
           let hitested[$&c] = 1
         end
       else
         if p > lo[$&c]
           let lo[$&c] = p
+          let vlo[$&c] = latchin
           let lotested[$&c] = 1
         end
       end
@@ -237,13 +243,10 @@ while busy > 0
       let vb[$&c] = latchin
       let used[$&c] = used[$&c] + 1
       if used[$&c] >= 2
-        if abs(vb[$&c] - va[$&c]) > 1e-9
-          let slope = (vb[$&c] - va[$&c])/(ub[$&c] - ua[$&c])
-          let estimate[$&c] = ub[$&c] - vb[$&c]/slope
-          if used[$&c] = 2
-            let gainsum = gainsum + slope
-            let gaincount = gaincount + 1
-          end
+        let rise = (vb[$&c] - va[$&c])/(ub[$&c] - ua[$&c])
+        if rise > 0
+          let estimate[$&c] = ub[$&c] - vb[$&c]/rise
+          let slope = rise
         end
       end
       if hi[$&c] - lo[$&c] <= width*1.001
@@ -264,13 +267,25 @@ while busy > 0
     if used[$&c] = 0
       let p = tv[$&c]
     else
-      let slope = gain0
-      if gaincount > 0
-        let slope = gainsum/gaincount
-      end
-      let predicted = ub[$&c] - vb[$&c]/slope
-      if used[$&c] >= 2
+      if used[$&c] = 1
+        let predicted = ub[$&c] - vb[$&c]/slope
+        if predicted > ub[$&c] + reach
+          let predicted = ub[$&c] + reach
+        end
+        if predicted < ub[$&c] - reach
+          let predicted = ub[$&c] - reach
+        end
+      else
         let predicted = estimate[$&c]
+      end
+      * Between two tested ends the zero is interpolated, which stays inside the bracket when
+      * the preamplifier limits (ss_cold).
+      if lotested[$&c] = 1
+        if hitested[$&c] = 1
+          if vhi[$&c] - vlo[$&c] > 1e-9
+            let predicted = lo[$&c] - vlo[$&c]*(hi[$&c] - lo[$&c])/(vhi[$&c] - vlo[$&c])
+          end
+        end
       end
       if shiftcount > 0
         let predicted = predicted + shiftsum/shiftcount
@@ -280,14 +295,20 @@ while busy > 0
       else
         let p = predicted + width/2
       end
+
+      * Try to close the bracket when the predicted flip lies within 0.04 step of a tested end.
+      let margin = -1
       if lotested[$&c] = 1
-        if lo[$&c] + width - predicted >= width/4
+        if lo[$&c] + width - predicted >= 0
           let p = lo[$&c] + width
+          let margin = lo[$&c] + width - predicted
         end
       end
       if hitested[$&c] = 1
-        if predicted - hi[$&c] + width >= width/4
-          let p = hi[$&c] - width
+        if predicted - hi[$&c] + width >= 0
+          if predicted - hi[$&c] + width > margin
+            let p = hi[$&c] - width
+          end
         end
       end
       * Plain bisection after four frames, or when the step would leave the bracket.

@@ -6,7 +6,8 @@ Quantizer offset referred to the modulator input, from the latch decision in the
 .include $ROOT/build/cells/quantizer_control.spice
 .include $ROOT/build/cells/bias.spice
 * Supplies and references are ramped together. Frame 1 starts at ts, 1.5 us after the ramp,
-* when VCMI is within 1% at ss_cold.
+* when VCMI is within 1% at ss_cold. At most eight turns a threshold: four steered frames and
+* four halvings close any bracket of +-0.32 step.
 .param tstep={33.333n*(1+3*slow)} tf={6*tstep} tr=0.3n rl=500 tramp=20n ts=1.5u rounds=8
 .csparam tstep={tstep}
 .csparam tf={tf}
@@ -136,7 +137,7 @@ ccmp cmp 0 10f
 * input sampled in frame f-1, so the input for frame f+2 and the path of frame f+1 are set at
 * the end of frame f. The turns keep their order until every threshold is closed, a closed one
 * repeating the middle of its bracket, so that each threshold always follows the same path in
-* the frame before, as with the former fixed bisection.
+* the frame before.
 *
 * A threshold is closed by latch decisions alone, to a bracket of 0.04 step whose middle is
 * reported. The latch input (preamplifier output just before LCK) only steers the next input.
@@ -198,6 +199,8 @@ let tq = ts + 4.5*tstep
 stop when time > $&tq
 run
 
+* A stop on time > halts at the first point past the mark, where the = form once let a run
+* pass a frame (extracted core). A halt more than half a step late still voids the figure.
 let f = 1
 let busy = 1
 while busy > 0

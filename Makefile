@@ -70,6 +70,7 @@ review: all
 	signoff sim signoff/quantizer.toml q_codes --corner tt,ss_cold
 	signoff sim signoff/kouvel.toml sampler --corner tt,ss_hot --at slow=0,1
 	signoff sim signoff/kouvel.toml ota1_offset --corner ss_cold --at slow=0 --samples 30
+	signoff sim signoff/kouvel.toml offset_decision --corner tt,ss_hot,ss_cold,ff_cold --samples 4
 
 # Each block's shortest bench at the crossings of benches/crossings.toml, outside CI.
 # Every bench runs even when an earlier one misses a row; the target fails at the end.

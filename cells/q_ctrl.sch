@@ -167,7 +167,7 @@ C {lab_pin.sym} 1000 610 0 0 {name=l106 lab=VDDA}
 C {lab_pin.sym} 1000 690 0 0 {name=l107 lab=VSSA}
 C {lab_pin.sym} 960 650 0 0 {name=l108 lab=CA1}
 C {lab_pin.sym} 1040 650 0 0 {name=l109 lab=CA1B}
-T {latch clock, and a reset pulse of about 2 ns after each LCK fall and after APPLY rises} 0 740 0 0 0.2 0.2 {}
+T {latch clock, and a reset pulse of about 2 ns after each LCK fall} 0 740 0 0 0.2 0.2 {}
 C {q_inv.sym} 0 800 0 0 {name=XI6}
 C {lab_pin.sym} 0 760 0 0 {name=l110 lab=VDDA}
 C {lab_pin.sym} 0 840 0 0 {name=l111 lab=VSSA}
@@ -204,169 +204,13 @@ C {lab_pin.sym} 800 990 0 0 {name=l135 lab=VSSA}
 C {lab_pin.sym} 760 940 0 0 {name=l136 lab=LCKB}
 C {lab_pin.sym} 760 960 0 0 {name=l137 lab=LCKD}
 C {lab_pin.sym} 840 950 0 0 {name=l138 lab=RSTN}
-C {q_nand2.sym} 1000 950 0 0 {name=XA12}
+C {q_inv.sym} 1000 950 0 0 {name=XI7}
 C {lab_pin.sym} 1000 910 0 0 {name=l139 lab=VDDA}
 C {lab_pin.sym} 1000 990 0 0 {name=l140 lab=VSSA}
-C {lab_pin.sym} 960 940 0 0 {name=l141 lab=RSTN}
-C {lab_pin.sym} 960 960 0 0 {name=l143 lab=RSTN2}
+C {lab_pin.sym} 960 950 0 0 {name=l141 lab=RSTN}
 C {lab_pin.sym} 1040 950 0 0 {name=l142 lab=RST}
 C {q_inv.sym} 1200 950 0 0 {name=XI8}
 C {lab_pin.sym} 1200 910 0 0 {name=l143 lab=VDDA}
 C {lab_pin.sym} 1200 990 0 0 {name=l144 lab=VSSA}
 C {lab_pin.sym} 1160 950 0 0 {name=l145 lab=RST}
 C {lab_pin.sym} 1240 950 0 0 {name=l146 lab=RSTB}
-C {opin.sym} -300 260 0 0 {name=p25 lab=THE}
-C {opin.sym} -300 280 0 0 {name=p26 lab=THEB}
-T {The threshold units return to neutral after the third decision, about 3 ns after LCK rises in step 3, while the feedforward plates are still driven, and stay there until TRK. The count runs on LCK delayed, so each stage is set only by the edge after its own.} 0 1040 0 0 0.2 0.2 {}
-C {q_dly.sym} 0 1100 0 0 {name=XD8}
-C {lab_pin.sym} 0 1060 0 0 {name=l201 lab=VDDA}
-C {lab_pin.sym} 0 1140 0 0 {name=l202 lab=VSSA}
-C {lab_pin.sym} -40 1100 0 0 {name=l203 lab=LCKD}
-C {lab_pin.sym} 40 1100 0 0 {name=l204 lab=LE1}
-C {q_dly.sym} 200 1100 0 0 {name=XD9}
-C {lab_pin.sym} 200 1060 0 0 {name=l205 lab=VDDA}
-C {lab_pin.sym} 200 1140 0 0 {name=l206 lab=VSSA}
-C {lab_pin.sym} 160 1100 0 0 {name=l207 lab=LE1}
-C {lab_pin.sym} 240 1100 0 0 {name=l208 lab=LCKE}
-C {q_inv.sym} 400 1100 0 0 {name=XI10}
-C {lab_pin.sym} 400 1060 0 0 {name=l209 lab=VDDA}
-C {lab_pin.sym} 400 1140 0 0 {name=l210 lab=VSSA}
-C {lab_pin.sym} 360 1100 0 0 {name=l211 lab=LCKE}
-C {lab_pin.sym} 440 1100 0 0 {name=l212 lab=LCKEB}
-C {q_inv.sym} 600 1100 0 0 {name=XI9}
-C {lab_pin.sym} 600 1060 0 0 {name=l213 lab=VDDA}
-C {lab_pin.sym} 600 1140 0 0 {name=l214 lab=VSSA}
-C {lab_pin.sym} 560 1100 0 0 {name=l215 lab=TRK}
-C {lab_pin.sym} 640 1100 0 0 {name=l216 lab=TRKB}
-C {q_nand2.sym} 200 1250 0 0 {name=XC1}
-C {lab_pin.sym} 200 1210 0 0 {name=l217 lab=VDDA}
-C {lab_pin.sym} 200 1290 0 0 {name=l218 lab=VSSA}
-C {lab_pin.sym} 160 1240 0 0 {name=l219 lab=LCKEB}
-C {lab_pin.sym} 160 1260 0 0 {name=l220 lab=C1B}
-C {lab_pin.sym} 240 1250 0 0 {name=l221 lab=C1}
-C {q_nand2.sym} 400 1250 0 0 {name=XC1B}
-C {lab_pin.sym} 400 1210 0 0 {name=l222 lab=VDDA}
-C {lab_pin.sym} 400 1290 0 0 {name=l223 lab=VSSA}
-C {lab_pin.sym} 360 1240 0 0 {name=l224 lab=TRKB}
-C {lab_pin.sym} 360 1260 0 0 {name=l225 lab=C1}
-C {lab_pin.sym} 440 1250 0 0 {name=l226 lab=C1B}
-C {q_nand2.sym} 0 1400 0 0 {name=XS2}
-C {lab_pin.sym} 0 1360 0 0 {name=l227 lab=VDDA}
-C {lab_pin.sym} 0 1440 0 0 {name=l228 lab=VSSA}
-C {lab_pin.sym} -40 1390 0 0 {name=l229 lab=LCKEB}
-C {lab_pin.sym} -40 1410 0 0 {name=l230 lab=C1}
-C {lab_pin.sym} 40 1400 0 0 {name=l231 lab=S2N}
-C {q_nand2.sym} 200 1400 0 0 {name=XC2}
-C {lab_pin.sym} 200 1360 0 0 {name=l232 lab=VDDA}
-C {lab_pin.sym} 200 1440 0 0 {name=l233 lab=VSSA}
-C {lab_pin.sym} 160 1390 0 0 {name=l234 lab=S2N}
-C {lab_pin.sym} 160 1410 0 0 {name=l235 lab=C2B}
-C {lab_pin.sym} 240 1400 0 0 {name=l236 lab=C2}
-C {q_nand2.sym} 400 1400 0 0 {name=XC2B}
-C {lab_pin.sym} 400 1360 0 0 {name=l237 lab=VDDA}
-C {lab_pin.sym} 400 1440 0 0 {name=l238 lab=VSSA}
-C {lab_pin.sym} 360 1390 0 0 {name=l239 lab=TRKB}
-C {lab_pin.sym} 360 1410 0 0 {name=l240 lab=C2}
-C {lab_pin.sym} 440 1400 0 0 {name=l241 lab=C2B}
-C {q_nand2.sym} 0 1550 0 0 {name=XS3}
-C {lab_pin.sym} 0 1510 0 0 {name=l242 lab=VDDA}
-C {lab_pin.sym} 0 1590 0 0 {name=l243 lab=VSSA}
-C {lab_pin.sym} -40 1540 0 0 {name=l244 lab=LCKE}
-C {lab_pin.sym} -40 1560 0 0 {name=l245 lab=C2}
-C {lab_pin.sym} 40 1550 0 0 {name=l246 lab=S3N}
-C {q_nand2.sym} 200 1550 0 0 {name=XC3}
-C {lab_pin.sym} 200 1510 0 0 {name=l247 lab=VDDA}
-C {lab_pin.sym} 200 1590 0 0 {name=l248 lab=VSSA}
-C {lab_pin.sym} 160 1540 0 0 {name=l249 lab=S3N}
-C {lab_pin.sym} 160 1560 0 0 {name=l250 lab=C3B}
-C {lab_pin.sym} 240 1550 0 0 {name=l251 lab=C3}
-C {q_nand2.sym} 400 1550 0 0 {name=XC3B}
-C {lab_pin.sym} 400 1510 0 0 {name=l252 lab=VDDA}
-C {lab_pin.sym} 400 1590 0 0 {name=l253 lab=VSSA}
-C {lab_pin.sym} 360 1540 0 0 {name=l254 lab=TRKB}
-C {lab_pin.sym} 360 1560 0 0 {name=l255 lab=C3}
-C {lab_pin.sym} 440 1550 0 0 {name=l256 lab=C3B}
-C {q_nand2.sym} 0 1700 0 0 {name=XS4}
-C {lab_pin.sym} 0 1660 0 0 {name=l257 lab=VDDA}
-C {lab_pin.sym} 0 1740 0 0 {name=l258 lab=VSSA}
-C {lab_pin.sym} -40 1690 0 0 {name=l259 lab=LCKEB}
-C {lab_pin.sym} -40 1710 0 0 {name=l260 lab=C3}
-C {lab_pin.sym} 40 1700 0 0 {name=l261 lab=S4N}
-C {q_nand2.sym} 200 1700 0 0 {name=XC4}
-C {lab_pin.sym} 200 1660 0 0 {name=l262 lab=VDDA}
-C {lab_pin.sym} 200 1740 0 0 {name=l263 lab=VSSA}
-C {lab_pin.sym} 160 1690 0 0 {name=l264 lab=S4N}
-C {lab_pin.sym} 160 1710 0 0 {name=l265 lab=C4B}
-C {lab_pin.sym} 240 1700 0 0 {name=l266 lab=C4}
-C {q_nand2.sym} 400 1700 0 0 {name=XC4B}
-C {lab_pin.sym} 400 1660 0 0 {name=l267 lab=VDDA}
-C {lab_pin.sym} 400 1740 0 0 {name=l268 lab=VSSA}
-C {lab_pin.sym} 360 1690 0 0 {name=l269 lab=TRKB}
-C {lab_pin.sym} 360 1710 0 0 {name=l270 lab=C4}
-C {lab_pin.sym} 440 1700 0 0 {name=l271 lab=C4B}
-C {q_nand2.sym} 0 1850 0 0 {name=XS5}
-C {lab_pin.sym} 0 1810 0 0 {name=l272 lab=VDDA}
-C {lab_pin.sym} 0 1890 0 0 {name=l273 lab=VSSA}
-C {lab_pin.sym} -40 1840 0 0 {name=l274 lab=LCKE}
-C {lab_pin.sym} -40 1860 0 0 {name=l275 lab=C4}
-C {lab_pin.sym} 40 1850 0 0 {name=l276 lab=S5N}
-C {q_nand2.sym} 200 1850 0 0 {name=XC5}
-C {lab_pin.sym} 200 1810 0 0 {name=l277 lab=VDDA}
-C {lab_pin.sym} 200 1890 0 0 {name=l278 lab=VSSA}
-C {lab_pin.sym} 160 1840 0 0 {name=l279 lab=S5N}
-C {lab_pin.sym} 160 1860 0 0 {name=l280 lab=C5B}
-C {lab_pin.sym} 240 1850 0 0 {name=l281 lab=C5}
-C {q_nand2.sym} 400 1850 0 0 {name=XC5B}
-C {lab_pin.sym} 400 1810 0 0 {name=l282 lab=VDDA}
-C {lab_pin.sym} 400 1890 0 0 {name=l283 lab=VSSA}
-C {lab_pin.sym} 360 1840 0 0 {name=l284 lab=TRKB}
-C {lab_pin.sym} 360 1860 0 0 {name=l285 lab=C5}
-C {lab_pin.sym} 440 1850 0 0 {name=l286 lab=C5B}
-C {q_nand2.sym} 0 2000 0 0 {name=XA10}
-C {lab_pin.sym} 0 1960 0 0 {name=l287 lab=VDDA}
-C {lab_pin.sym} 0 2040 0 0 {name=l288 lab=VSSA}
-C {lab_pin.sym} -40 1990 0 0 {name=l289 lab=APPLY}
-C {lab_pin.sym} -40 2010 0 0 {name=l290 lab=C5B}
-C {lab_pin.sym} 40 2000 0 0 {name=l291 lab=THEN}
-C {q_invx4.sym} 200 2000 0 0 {name=XB10}
-C {lab_pin.sym} 200 1960 0 0 {name=l292 lab=VDDA}
-C {lab_pin.sym} 200 2040 0 0 {name=l293 lab=VSSA}
-C {lab_pin.sym} 160 2000 0 0 {name=l294 lab=THEN}
-C {lab_pin.sym} 240 2000 0 0 {name=l295 lab=THE}
-C {q_invx4.sym} 400 2000 0 0 {name=XB11}
-C {lab_pin.sym} 400 1960 0 0 {name=l296 lab=VDDA}
-C {lab_pin.sym} 400 2040 0 0 {name=l297 lab=VSSA}
-C {lab_pin.sym} 360 2000 0 0 {name=l298 lab=THE}
-C {lab_pin.sym} 440 2000 0 0 {name=l299 lab=THEB}
-T {The charge transfers at APPLY leave the preamplifier with a tail that the extracted core carried into the first decision, so the outputs are reset after APPLY rises as well.} 0 2080 0 0 0.2 0.2 {}
-C {q_dly.sym} 0 2150 0 0 {name=XD10}
-C {lab_pin.sym} 0 2110 0 0 {name=l401 lab=VDDA}
-C {lab_pin.sym} 0 2190 0 0 {name=l402 lab=VSSA}
-C {lab_pin.sym} -40 2150 0 0 {name=l403 lab=APPLY}
-C {lab_pin.sym} 40 2150 0 0 {name=l404 lab=AD1}
-C {q_dly.sym} 200 2150 0 0 {name=XD11}
-C {lab_pin.sym} 200 2110 0 0 {name=l405 lab=VDDA}
-C {lab_pin.sym} 200 2190 0 0 {name=l406 lab=VSSA}
-C {lab_pin.sym} 160 2150 0 0 {name=l407 lab=AD1}
-C {lab_pin.sym} 240 2150 0 0 {name=l408 lab=AD2}
-C {q_dly.sym} 400 2150 0 0 {name=XD12}
-C {lab_pin.sym} 400 2110 0 0 {name=l409 lab=VDDA}
-C {lab_pin.sym} 400 2190 0 0 {name=l410 lab=VSSA}
-C {lab_pin.sym} 360 2150 0 0 {name=l411 lab=AD2}
-C {lab_pin.sym} 440 2150 0 0 {name=l412 lab=AD3}
-C {q_dly.sym} 600 2150 0 0 {name=XD13}
-C {lab_pin.sym} 600 2110 0 0 {name=l413 lab=VDDA}
-C {lab_pin.sym} 600 2190 0 0 {name=l414 lab=VSSA}
-C {lab_pin.sym} 560 2150 0 0 {name=l415 lab=AD3}
-C {lab_pin.sym} 640 2150 0 0 {name=l416 lab=APPLYD}
-C {q_inv.sym} 800 2150 0 0 {name=XI11}
-C {lab_pin.sym} 800 2110 0 0 {name=l417 lab=VDDA}
-C {lab_pin.sym} 800 2190 0 0 {name=l418 lab=VSSA}
-C {lab_pin.sym} 760 2150 0 0 {name=l419 lab=APPLYD}
-C {lab_pin.sym} 840 2150 0 0 {name=l420 lab=APPLYDB}
-C {q_nand2.sym} 1000 2150 0 0 {name=XA11}
-C {lab_pin.sym} 1000 2110 0 0 {name=l421 lab=VDDA}
-C {lab_pin.sym} 1000 2190 0 0 {name=l422 lab=VSSA}
-C {lab_pin.sym} 960 2140 0 0 {name=l423 lab=APPLY}
-C {lab_pin.sym} 960 2160 0 0 {name=l424 lab=APPLYDB}
-C {lab_pin.sym} 1040 2150 0 0 {name=l425 lab=RSTN2}

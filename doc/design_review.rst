@@ -62,7 +62,9 @@ First review
      - OTA1 offset refers 1:1 to the input, and the plan allowed 8 mV, the whole dc limit.
      - costs margin
      - OTA1 input pair 40u/0.5u (20 um^2 each).
-     - Not yet run: the 30-seed dc run at ss_cold is a make target still to be written.
+     - ``ota1_offset`` over 30 seeds at ss_cold (make review): -2.58 to +1.88 mV, sigma
+       1.02 mV. A whole dc run at the worst seed (16, ss_cold, fast, -0.75 FS, every device with
+       its mismatch draw, scratch run at trtol 1, 2026-12-24): 0.1838% of FS, one code in 64.
    * - R7
      - The boxcar's droop (0.74% of FS) and an integer alignment leave little of the 3% limit.
      - costs margin
@@ -196,7 +198,7 @@ repairs of the same round are listed after the findings.
      - mode change needs a reset
      - A period that fits the other mode only arms a flag, which becomes SYNC_ERR at the next
        CKS edge unless SLOW has moved. Periods are not checked while SLOW's synchronized value
-       and SLOWQ differ, and a speed change clears SYNC_ERR.
+       and SLOWQ differ. (Since L7 only RSTN clears SYNC_ERR.)
      - ``make test-logic``: CKS moving before and after SLOW in both directions, no SYNC_ERR,
        IRST for 16 frames with VALID low, codes valid after it, and a wrong period still raising
        SYNC_ERR (145 checks pass; the former logic fails 6). ``make speed-toggle`` on transistors
@@ -243,3 +245,76 @@ Repairs of the same round:
        the kit's PSP model. The locked rows need a decision on CI's time or on the number of
        transistor runs.
      - The runs' times and iteration counts, per testbench, in doc/verification.md.
+
+Review of the drawn-core landing
+--------------------------------
+
+The logic, the layout script, the quantizer testbenches and the drawn core's records were read
+against the plan. The extracted core made 13 wrong decisions in ``q_codes`` at tt and read 0.271
+step in the drawn offset row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L5
+     - THR returned to neutral on the CKL edge where PH1 falls, so the threshold units swung
+       while PHI1EF and GFF opened and Cff was being isolated. ``q_codes`` moved its thresholds
+       1 ns after PHI1EF ended, so it reproduced the fault instead of exposing it.
+     - wrong decisions far from neutral
+     - Not in the design yet. A q_ctrl that counts the delayed LCK edges and returns the units to
+       neutral about 3 ns after the third decision, with a preamplifier reset after APPLY, was
+       built and taken out again: it doubled the sequencer's gates and added 42% to the
+       quantizer's Newton iterations, which CI's time cannot take. A cheaper circuit is to come
+       (signoff/pending, quantizer-threshold-order).
+     - ``q_codes`` now holds the thresholds to mid step 4 and tries T(2) and T(16), from the bias
+       cell. With the counting sequencer the extracted core made 0 wrong decisions of 84 at tt
+       and at ss_cold, and the schematic 0 at tt (signoff sim through signoff/quantizer.toml and
+       signoff/kouvel.toml, 2026-12-24). It was not rerun with the former sequencer.
+   * - L6
+     - Every Metal5 bottom plate spanned its column, and threshold verticals ran under the
+       floating Cff and Ck plates.
+     - wrong decisions on the extracted core
+     - Each plate is its unit and enclosure inside a grounded Metal5 mesh. Verticals run on
+       Metal3 under a VSSA Metal4 sheet, open only under their own plate, with VSSA Metal3 lines
+       between columns.
+     - The coupling table in the design notes: threshold-unit bottoms to the Cff and Ck bottom
+       plates fell from 18 to 55 fF a group to 1 to 4 fF. ``q_codes`` as in L5, with the
+       counting sequencer; the redraw alone with it left 12 wrong decisions at tt until the latch
+       was balanced (design notes).
+   * - L7
+     - SLOW set while CKS kept the fast rate cut every frame, so the settling count never ended,
+       the period check stayed masked, SYNC_ERR never rose and VALID stayed high over a frozen
+       CODE. A genuine SYNC_ERR was cleared by any speed change.
+     - silent stale output
+     - VALID falls at a speed change and on every frame that a CKS edge cuts. The CKS period
+       check runs through the hold, only the first CKS edge after SLOWQ moves is excused, and
+       only RSTN clears SYNC_ERR.
+     - ``make test-logic``: SLOW set with CKS left at 6 cycles and SLOW cleared with CKS left at
+       24, a slow frame cut in step 2, a wrong rate kept through a speed change, and the L4 case
+       with SLOW moved at every CKL cycle around the CKS edge, both directions (627 checks pass;
+       the former logic fails 8).
+   * - L8
+     - CF0, CF1 and CK2 have 17 units, and the seventeenth paired with a dummy, about 0.2 of a
+       column pitch off centre.
+     - offset and tones
+     - Each odd group spans two or three columns whose x moments cancel, each column symmetric
+       in y.
+     - ``make layout`` prints every group's centroid: all ten groups at x = 0.000 um and
+       y = 0.000 um.
+   * - L9
+     - The offset figure was the zero of the preamplifier's output, so the StrongARM's own
+       offset and kickback were outside it.
+     - comparator_offset reads low
+     - benches/review/offset_decision.sp closes each threshold by CMP decisions to a 0.04-step
+       bracket (0.02-step resolution), steered by the preamplifier output. It takes 46% more
+       Newton iterations a run, so the locked rows keep the former figure for CI's time
+       (signoff/pending, offset-decision).
+     - tt, seed 1, schematic: former figure 0.0670 step, decision figure 0.0771. Seeds 1 to 4 at
+       the four corners (schematic): at most 0.1533 step (ff_cold, seed 4), against at most
+       0.158 step over 120 runs of the former figure. ``make review`` runs it.

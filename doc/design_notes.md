@@ -30,8 +30,18 @@ or four successive edges instead of two left cycling cases, so two was kept.
 **SYNC_ERR latched on an ordinary slow-to-fast change.** The period was checked against SLOWQ
 while SLOW's two-flop synchronizer still lagged a CKS rate that the system may move a fast frame
 earlier. A period of the other mode's length now only arms a flag, which becomes SYNC_ERR at the
-next CKS edge unless SLOW has moved, and a speed change clears SYNC_ERR. SLOW must therefore follow
-a rate change within one fast frame.
+next CKS edge unless SLOW has moved. SLOW must therefore follow a rate change within one fast
+frame.
+
+**A wrong CKS rate after a speed change went unseen (review L7).** With SLOW set and CKS left at
+the fast rate, every CKS edge cut a frame in step 1, so the settling count never ended, the
+period check stayed masked and VALID stayed high over a frozen CODE; a genuine SYNC_ERR was also
+cleared by any speed change. VALID now falls at a speed change and on every frame that a CKS
+edge cuts, the period check runs through the hold with only the first CKS edge after SLOWQ moves
+excused, and only RSTN clears SYNC_ERR. With SLOW set and CKS still at 6 cycles every frame is
+cut, so IRST stays high and VALID low until CKS is corrected or RSTN falls. A first testbench case
+jumped the testbench's own CKS counter, which gave no rising edge because slow CKS stays high
+for 12 cycles; the case now shortens one CKS period to 10 cycles.
 
 ## OTAs and bias
 
@@ -153,8 +163,8 @@ stuck on one point for 1212 iterations. xtrtol=4 failed the same way. A 1 Tohm s
 (`.option rshunt=1e12`) let that ff_cold run through, but a rehearsal of the dc row with the shunt
 and the ramped start below then failed in 6 of its first 11 runs (tt, ss_hot and ss_cold, between
 0.8 and 46 us, three of them reporting node vrefp). The whole-circuit runs stayed at trtol 1
-until the cause was found in the OTAs' CMFB split resistor (last entries), and the shunt is not
-used.
+and the shunt is not used. The stops were later traced to the kit's poly resistor model (see
+'Newton sticks near the poly resistors at trtol 7').
 
 **x1 and x2 were read partly inside phase 2.** The records were linearized to a 2 ns grid and read
 at PH1's fall, so the next grid point could lie past the non-overlap (design review, L1). The decks
@@ -186,12 +196,12 @@ testbenches average 32 codes.
 **The overload run stopped with a time step too small.** At tt with trtol 7 it stopped 0.36 ns
 after LCK rose, on a latch decision during ordinary tracking after the recovery. The input step
 now comes half a CKL cycle later, which let the run through. This is a workaround, and the cause
-is the same open one as for the dc and sine runs at trtol 7.
+is the same as for the dc and sine runs at trtol 7 (see 'Newton sticks near the poly resistors
+at trtol 7').
 
 **OTA1 lost gain at ff, 85 C, 1.08 V.** Its PMOS output cascodes are in triode there, with 0.12 V
 from source to drain, while the sources take 0.36 V. The gain is 52.4 dB in fast mode. The pcas
-generator should split the headroom more evenly at 1.08 V. It is not resized yet
-(signoff/pending, crossing-ota1-gain).
+generator now splits the headroom more evenly (see 'OTA1's output cascodes left saturation').
 
 **The offset testbench stopped at chgtol 1e-13.** Raising chgtol halved the offset testbench's time
 points, and five seeds at tt and ss_cold ran through. In the run of .ci/run at b853a83, eight
@@ -233,9 +243,9 @@ folders (scratch runs):
 That a small change of one resistor's value moves the stop away says that which run stops
 depends on the exact sequence of time steps rather than on one device, and that the default
 settings only make a stop rare: no run at trtol 1 with the configuration's tolerances has
-stopped in a CI run so far. The whole-circuit stops were later traced to the OTAs' CMFB split
-resistor (last entries); the offset testbench's stops at chgtol 1e-13 and reltol 1e-3 were not
-traced, and it stays at the configuration's tolerances.
+stopped in a CI run so far. The whole-circuit stops were later traced to the kit's poly resistor
+model (see 'Newton sticks near the poly resistors at trtol 7'); the offset testbench's stops at
+chgtol 1e-13 and reltol 1e-3 were not traced, and it stays at the configuration's tolerances.
 
 **CI's two configurations shared the cores.** .ci/run ran signoff/kouvel.toml and
 signoff/quantizer.toml side by side, each on every core, so that for most of the run two
@@ -312,23 +322,107 @@ reached its limit with only the two power runs left. Two settling codes instead 
 the dc testbench and KLU on the drawn core take about 7 minutes off that, which would end near
 118 minutes in the same state and near 150 in the slowest state seen (doc/verification.md). trtol 2 and a 10 ns
 largest step, each tried in a rehearsal, stopped runs. About 80% of a run is the kit's PSP model.
-Not fixed: the locked rows need a decision on CI's time or on the number of transistor runs;
-doc/design_review.rst.
+Since then the drawn core's row runs nominal at the four corners and the configurations overlap
+(see 'CI still needs about 800 CPU minutes').
 
-**The time-step stops at trtol 7 came from the CMFB split resistor.** Each OTA's control node
-was split by a 2 kohm rppd so that ota1_ac and ota2_ac can open the common-mode loop. It carries
-only the gate current of the fold sinks, so the voltage across it sits near zero and changes
-sign at every clock edge. The kit's rppd is the r3_cmc Verilog-A model, whose body current
-switches its formulation at zero voltage (it swaps the terminals at V = 0 and solves a quartic
-for velocity saturation and depletion). With `set xtrtol=7` the dc run at ff_cold, fast,
--0.75 FS stopped at 9.35169 us with a time step of 2.5e-21 s, "cause unrecorded", at the same
-time point in two runs (scratch runs from signoff's run folder on 2026-12-24, one of them with the
-resistor model copied under another name). With only the split resistors forced linear
-(r3_cmc's sw_lin) the same run went past that point, and with an always-on 1u/0.13u NMOS in
-their place it ran through. The split is now that NMOS in both OTAs. ota1_ac and ota2_ac moved
-by less than 0.1 degree and 0.02 dB.
+**Newton sticks near the poly resistors at trtol 7.** With `set xtrtol=7` the dc run at ff_cold,
+fast, -0.75 FS stopped at 9.35169 us with a time step of 2.5e-21 s, "cause unrecorded", after
+1212 Newton iterations on its last time point, at the same point in two runs, one of them with
+the kit's rppd copied under another name (scratch runs from signoff's run folder on 2026-12-24).
+The OTAs' CMFB split was a 2 kohm rppd with only gate current through it, so its voltage sat near
+zero and changed sign at every clock edge, where the r3_cmc model swaps its terminals and solves
+a quartic for depletion and velocity saturation. With the split resistors forced linear
+(r3_cmc's sw_lin) the run went past that point, and with an always-on 1u/0.13u NMOS in their place
+it ran through, so the split is now that NMOS in both OTAs (ota1_ac and ota2_ac moved by less than
+0.1 degree and 0.02 dB). A dc row at trtol 7 then ran 6 of 7 runs and the tt sine through, 1.4 to
+1.6 times faster than at trtol 1, but tt, slow, +0.75 FS stopped at 37.62 us the same way. With
+the bias cell's two rppd forced linear as well, that run ran through. Forcing the kit's model
+linear is not the kit's resistor, and a resistor that sets the bias current cannot become a
+transistor, so the whole-circuit runs stay at trtol 1. A paired run at ff_cold, fast, -0.75 FS
+(NMOS split, same logic library) gave identical codes for the first 35 of 72 frames with x1 at
+every TRK fall within 0.38 mV (0.4% of a step), after which a decision near a threshold sent the
+two runs along other valid paths; the means were 0.1838% and 0% of FS, one code in 64 apart.
+
+**OTA1's offset moves the dc mean by less than a code.** `make review` runs ota1_offset, OTA1 in
+its integrating phase with unity differential feedback around VCMI, over 30 seeds at ss_cold
+(schematic, 2026-12-24): -2.58 to +1.88 mV, sigma 1.02 mV. A whole dc run at the worst seed
+(seed 16, ss_cold, fast, -0.75 FS, every device with its mismatch draw, scratch run at trtol 1
+from signoff's deck) read 0.1838% of FS, one code in 64, as the nominal runs do.
 
 **A logic library rebuilt under a running simulation crashed it.** Two whole-circuit runs ended
 with exit code -11 and no message while `make all` rebuilt build/kouvel_logic_cosim.so, which
 `cp` rewrote in place under the d_cosim instances that had it mapped. The Makefile now copies
 the library to a temporary name and renames it, so a running simulation keeps the old file.
+
+## Drawn core, second layout
+
+**Threshold verticals under the floating plates (review L6).** Full-width Metal5 plates and
+verticals that ran up to each net's highest unit put threshold-unit bottoms under the Cff and Ck
+plates, 18 to 55 fF a group. Each plate is now its unit and enclosure inside a grounded Metal5
+mesh. Verticals run on Metal3 under a VSSA Metal4 sheet that opens only under their own plate,
+with a VSSA Metal3 line between columns. Threshold-unit bottoms now reach the Cff and Ck bottom
+plates with 1 to 4 fF a group (extracted, signoff extract).
+
+**Odd groups off their centroid (review L8).** CF0, CF1 and CK2 have 17 units. Each now spans two
+or three columns of 3 to 9 units whose x moments cancel, each column symmetric in y, and
+`make layout` prints every group's centroid (all ten at 0.000 um).
+
+**Unit weights moved with the row.** Verticals seen through the gaps under the TopMetal1 bars
+gave 0.39 to 0.69 fF a threshold unit. The Metal4 sheet over the verticals brought every unit to
+0.26 to 0.32 fF of wiring, against 1.33 to 1.57 fF before.
+
+**Via3 cuts shorted neighbouring verticals in Magic.** A row of cuts at 0.41 um pitch shorted
+eight threshold bottoms of a column in Magic's extraction while KLayout kept the nets apart.
+Neighbouring cuts are now staggered by 0.6 um.
+
+**The latch decided +15 mV as 0.** The StrongARM's drain nodes differed by 10% and OP and ON by
+12% on the extracted core, and every gate strap sat on the device's right, so LCKI reached LN
+with 1.9 fF against 0.5 fF on LP. The pairs now run on shielded tracks of equal span with a
+trimmed extra length, and the StrongARM rows are mirrored (LCKI to LN and LP 0.76 and 0.54 fF).
+
+**The threshold units moved as the feedforward plates opened (review L5).** A sequencer that
+counts the delayed LCK edges of a frame and returns the units to neutral about 3 ns after the
+third decision, with a 2 ns preamplifier reset after APPLY rises (the charge transfers at APPLY
+left a tail in the first decision), gave 0 wrong decisions of 84 in q_codes on the extracted core
+at tt and at ss_cold. It doubled the sequencer's gates (61 against 34), and the offset testbench
+at tt then took 71131 Newton iterations against 49947 (seed 2, same testbench), which CI's time
+cannot take, so the former sequencer is back and the order stays open (signoff/pending,
+quantizer-threshold-order). A cheaper circuit, such as returning the units after every decision
+from the delayed LCK alone, is the next try.
+
+**The drawn core's offset run stops at its first read frame.** On the redrawn core (extracted,
+nominal, tt) the offset testbench stopped with a time step too small at 1.95 us, node vcm, on the
+LCK edge of the first read frame, with the former and the decision-based testbench, with and
+without KLU and with the bias cell's resistors linear (scratch runs, with the threshold-order
+sequencer). The cause is not found (signoff/pending).
+
+## Offset from the latch decision
+
+**The offset figure left the latch out (review L9).** benches/review/offset_decision.sp closes
+each threshold by CMP decisions to a 0.04-step bracket and reports its middle; the preamplifier
+output only steers the next input, from the line through the last two points, interpolation
+between tested ends and the mean shift of thresholds already closed. At tt, seed 1, the former
+figure was 0.0670 step and the decision figure 0.0771 (T(17) moved most). Sixteen schematic runs,
+seeds 1 to 4 at the four corners, read at most 0.1533 step (ff_cold, seed 4). A run takes 16 frames
+against 11, because only one comparison of a frame can sit near a flip and an input is summed
+two frames after it is chosen, so 72650 Newton iterations against 49754 at tt. For CI's time the
+locked rows keep the former figure (signoff/pending, offset-decision). A wider bracket (0.08 step)
+closed most thresholds in two tries but not the run: tt still took 72784 iterations.
+
+**Steering at ss_cold.** The latch-input gain there is about four times the tt value, so the tt
+start gain threw the second point to 0.31 step and runs needed 18 to 22 frames. The first step is
+now limited to 0.12 step and the last measured slope replaces the start gain (17 to 19 frames).
+
+**An operating point at t = 0 cost more than the ramp.** Gmin and source stepping both failed at
+tt for two seeds, ngspice fell back to a transient operating point, which took 3010 iterations
+against 1340 for the ramp and 1.5 us settle, and one seed stopped in it at node vcm. The ramp
+stays.
+
+## CI time
+
+**CI still needs about 800 CPU minutes.** With the whole-circuit runs at trtol 1 the dc row takes
+about 460 to 570 CPU minutes, the offset row about 220, the sine about 80 and power 13. The drawn
+core's row is now nominal at the four corners (4 runs instead of 30), and its configuration runs
+on two cores beside the modulator's, which takes every core, so that its single-threaded DRC,
+LVS and extraction no longer hold seven cores idle. The 75-minute budget needs trtol 7 (above),
+a cheaper sequencer and a cheaper offset method (signoff/pending, ci-time).

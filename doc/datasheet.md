@@ -29,9 +29,9 @@ noise figure is given yet.
 | RSTN | in | asynchronous reset, active low |
 | SLOW | in | 1 selects 1.25 MHz sampling at a quarter of the bias |
 | CODE[4:0] | out | code 0 to 17, level (2 CODE - 17)/17 FS, registered as PH1 falls |
-| VALID | out | CODE is valid (low during reset, speed change and overload recovery) |
+| VALID | out | CODE is valid (low during reset, speed change, overload recovery and after a frame that a CKS edge cut short) |
 | EDGE | out | the search ended on a window edge, a possible overflow |
-| SYNC_ERR | out | CKS period other than 6 (fast) or 24 (slow) CKL cycles, or no CKS for two frames; cleared by a speed change or RSTN |
+| SYNC_ERR | out | CKS period other than 6 (fast) or 24 (slow) CKL cycles, or no CKS for two frames; cleared only by RSTN |
 
 ## Timing
 
@@ -41,7 +41,10 @@ are phase 2 (integration). The logic restarts its step counter 1.5 CKL cycles af
 edge. After RSTN rises, IRST keeps the integrators cleared for six whole frames and VALID is low.
 After a change of SLOW, IRST and a low VALID last 16 frames. The CKS rate may change up to one
 fast frame before SLOW: one period of the other mode's length is accepted if SLOW follows before
-the next CKS edge.
+the next CKS edge. The rate may also follow SLOW one period late, because the first CKS edge after
+SLOWQ moves only sets the frame phase. A CKS that keeps the old rate after SLOW moves raises
+SYNC_ERR. With SLOW set and CKS still at the fast rate every frame is cut short, so IRST stays
+high and VALID low until CKS is corrected or RSTN falls.
 
 ## Performance
 

@@ -6,12 +6,13 @@ speeds where the row asks. The logic runs as Verilator code inside ngspice throu
 
 The quantizer's core (preamplifier, latch, offset-storage and summation capacitors with their
 switches) is drawn by layout/quantizer.py. `signoff run signoff/quantizer.toml` checks its DRC
-and LVS and runs comparator_offset_drawn on its extracted netlist, with the sequencer, threshold
-gating and bias beside it as schematics. The modulator's rows in signoff/kouvel.toml still
-simulate the core's schematic, because the extracted core does not decide correctly yet
-(signoff/pending, quantizer-layout). Every other block is simulated as its schematic with the kit's
-junction areas. The quantizer core's schematic no longer carries estimated wire loads, the other
-blocks do.
+and LVS and runs comparator_offset_drawn on its extracted netlist, nominal at the four corners,
+with the sequencer, threshold gating and bias beside it as schematics. The modulator's rows in
+signoff/kouvel.toml still simulate the core's schematic, because an extracted offset run costs
+two to three times a schematic one and CI's time is already full (signoff/pending,
+quantizer-layout). Every other block is simulated as its schematic with the kit's junction
+areas. The quantizer core's schematic no longer carries estimated wire loads, the other blocks
+do.
 
 ## Testbenches of the rows
 
@@ -58,23 +59,27 @@ A run takes about 50000 Newton iterations with two rounds against 72000 with thr
 
 ## Design-review testbenches
 
-`make review` runs the first five. They print figures that no locked row holds. The results are
-`signoff sim` runs of these testbenches on the schematic on 2026-12-23, at the corners named.
-`make speed-toggle` and `make overload` run whole-circuit testbenches at tt, and `make crossings`
-runs each block's shortest testbench at the crossings of benches/crossings.toml.
+`make review` runs the first seven. They print figures that no locked row holds. The results are
+`signoff sim` runs of these testbenches on the schematic, at the corners named, on 2026-12-23
+unless a date is given. `make speed-toggle` and `make overload` run whole-circuit testbenches at
+tt, and `make crossings` runs each block's shortest testbench at the crossings of
+benches/crossings.toml.
 
 | testbench | what it shows | result |
 |---|---|---|
 | sw_res | resistance of the boosted unit switch and of a 1u/2u transmission gate over 0.2 to 1.0 V | at ss_cold at most 2.05 kohm and 23.5 kohm; the boosted gate keeps 0.93 V over its source |
-| q_latch | StrongARM and SR latch with a 1 mV input, delay from LCK to CMP | resolves at ss_cold, 1.74 ns |
+| q_latch | StrongARM and SR latch with a 1 mV input, delay from LCK to CMP, bias from the bias cell | resolves at tt and ss_cold, 0.85 ns and 2.54 ns (2026-12-24; 1.74 ns at ss_cold with the former ideal 5 uA) |
 | q_memory | preamp memory after a 2-step threshold change, bias from the bias cell | at most 0.28% at LCK (ss_cold, fast), limit 1% |
-| q_codes | the three decisions with x1, x2 and u held, last codes 3 and 14, IOS 0.5 ns late and early | no error at tt on the schematic with the one-unit summation capacitors; 13 wrong codes at tt on the extracted core (239 s and 447 s of CPU) |
+| q_codes | the three decisions with x1, x2 and u held, last codes 3 and 14, T(2) and T(16), IOS 0.5 ns late and early, thresholds held to mid step 4, bias from the bias cell; also on the extracted core through signoff/quantizer.toml | with the counting sequencer (2026-12-24): 0 wrong of 84 on the extracted core at tt and ss_cold (1080 s and 1097 s) and 0 on the schematic at tt (835 s); not rerun with the former sequencer that the design has now |
 | sampler | charge of one sample against input level through integ1, the DAC at the nearest code | -88 dBc fitted third harmonic at ss_hot, fast; the scatter of single levels is open (design notes) |
+| ota1_offset | OTA1 in its integrating phase, unity differential feedback around VCMI, 30 seeds at ss_cold | -2.58 to +1.88 mV, sigma 1.02 mV (2026-12-24); a whole dc run at the worst seed read 0.1838% of FS (design notes) |
+| offset_decision | the offset testbench with each threshold closed by CMP decisions to 0.02 step | seeds 1 to 4 at the four corners: at most 0.1533 step (ff_cold, seed 4), 69000 to 92000 Newton iterations a run (2026-12-24) |
 | speed_toggle | fast to slow with CKS moving with SLOW, then slow to fast with CKS moving 4 CKL cycles before SLOW, at +0.5 FS | IRST for 16 whole frames with VALID low after each change, SYNC_ERR never set, mean of 32 codes within 0.37% (slow) and 0.74% (fast) of the input; 23.6 CPU minutes, run at trtol 7 |
 | overload | a step from -0.75 to +0.75 FS at tt, fast mode | the overload rule fires at sample 2 and VALID returns at sample 9, both as tests/logic/loop_model.py predicts; the mean of 32 codes afterwards equals the input's level; 10.7 CPU minutes, run at trtol 7 |
 
 The speed_toggle and overload runs wrote records linearized to 2 ns. Their decks now write raw
-time points with TRK, as the row testbenches do, and were not rerun since.
+time points with TRK, as the row testbenches do, and were not rerun since; speed_toggle also
+lacked the quantizer level's include, so it could not have run as committed before 2026-12-24.
 
 ### Crossings
 
@@ -83,7 +88,7 @@ offset seeds a corner. slow_cold equals the locked ss_cold corner.
 
 | testbench, figure | slow_cold | ff, 85 C, 1.08 V | ss, 85 C, 1.08 V, bcs passives | ff, -40 C, 1.32 V, wcs passives |
 |---|---|---|---|---|
-| ota1_ac gain (dB), fast / slow | 72.5 / 76.8 | 52.4 / 70.8 (misses 55) | 57.1 / 72.7 | 75.8 / 79.0 |
+| ota1_ac gain (dB), fast / slow | 72.5 / 76.8; 69.1 / 70.3 after | 52.4 / 70.8 (misses 55); 61.9 / 66.7 after the cascode-bias change | 57.1 / 72.7; 63.6 / 67.8 after | 75.8 / 79.0; 72.8 / 74.3 after |
 | ota1_ac margin (degrees), fast / slow | 87.3 / 89.2 | 77.1 / 78.5 | 82.3 / 83.2 | 81.4 / 82.6 |
 | ota2_ac margin (degrees), fast / slow | 84.2 / 85.8 | 79.6 / 82.5 | 80.8 / 83.5 | 82.4 / 84.5 |
 | preamp_ac margin (degrees), fast / slow | 98.3 / 102.0 | 109.0 / 110.1 | 105.1 / 107.7 | 106.9 / 107.1 |
@@ -91,8 +96,11 @@ offset seeds a corner. slow_cold equals the locked ss_cold corner.
 | q_latch delay (ns), every case resolves | 1.74 | 0.79 | 1.33 | 0.51 |
 | offset (steps), two seeds | 0.053 to 0.078 | 0.132 to 0.136 | 0.099 to 0.102 | 0.032 to 0.061 |
 
-At ff, 85 C and 1.08 V OTA1's PMOS output cascodes leave saturation, so its gain misses the
-specification's 55 dB in fast mode. That case is listed in signoff/pending (crossing-ota1-gain).
+At ff, 85 C and 1.08 V OTA1's PMOS output cascodes left saturation, so its gain missed the
+specification's 55 dB in fast mode. With the wider triode device in the cascode bias (design
+notes) ota1_ac gives at least 61.9 dB and 76.4 degrees over the four locked corners and these
+crossings, both speeds, and ota2_ac at least 79.6 degrees (`signoff sim benches/crossings.toml
+ota1_ac ota2_ac`, 2026-12-24, schematic). The other testbenches of the table were not rerun.
 The common-mode loops keep at least 82 degrees at every crossing.
 
 ## Simulation time

@@ -95,11 +95,14 @@ The tests (measurement code and the logic's testbench):
     make test
 
 CI (`.ci/run`) builds everything, runs `make test`, then `signoff run` on every configuration in
-signoff/, one after the other on every core, and prints each configuration's report and time, and
-every ten minutes how many simulation runs of each testbench have started and ended. Its work is
-about 860 CPU minutes or more with every locked row on transistors, so it ends within CI's 120
-minutes only on the fastest machine state seen (doc/verification.md, Simulation time). Both make targets install the Python packages they use
-(pytest and matplotlib, from PyPI) before anything long starts.
+signoff/: the modulator's on every core and the drawn core's beside it on two. It prints each
+configuration's report and time, every ten minutes how many simulation runs of each testbench
+have started and ended, and for each whole-circuit run its count of d_cosim rollback and
+time-step messages. Its work is about 800 CPU minutes with every locked row on transistors
+(doc/verification.md, Simulation time), so it ends within CI's 120 minutes only on a fast machine
+state, and the budget of 75 minutes is not met (signoff/pending, ci-time). Both make targets
+install the Python packages they use (pytest and matplotlib, from PyPI) before anything long
+starts.
 
 The tools below must be on the PATH. The versions are those that the recorded runs used.
 

@@ -334,9 +334,12 @@ zero and changed sign at every clock edge, where the r3_cmc model swaps its term
 a quartic for depletion and velocity saturation. With the split resistors forced linear
 (r3_cmc's sw_lin) the run went past that point, and with an always-on 1u/0.13u NMOS in their place
 it ran through, so the split is now that NMOS in both OTAs (ota1_ac and ota2_ac moved by less than
-0.1 degree and 0.02 dB). A dc row at trtol 7 then ran 6 of 7 runs and the tt sine through, 1.4 to
-1.6 times faster than at trtol 1, but tt, slow, +0.75 FS stopped at 37.62 us the same way. With
-the bias cell's two rppd forced linear as well, that run ran through. Forcing the kit's model
+0.1 degree and 0.02 dB). At trtol 7 with the NMOS split, 10 of 13 dc runs and the tt sine then ran
+through, with about 1.6 times fewer Newton iterations than at trtol 1, but three dc runs stopped
+the same way: tt, slow, +0.75 FS at 37.62 us after 1212 iterations on its last point, ff_cold,
+fast, -0.75 FS at 1.55 us and ss_cold, slow, +0.75 FS at 2.96 us with node vrefn named
+(`signoff sim signoff/kouvel.toml dc`, 2026-12-24, former sequencer). With the bias cell's two
+rppd forced linear as well, the tt run ran through. Forcing the kit's model
 linear is not the kit's resistor, and a resistor that sets the bias current cannot become a
 transistor, so the whole-circuit runs stay at trtol 1. A paired run at ff_cold, fast, -0.75 FS
 (NMOS split, same logic library) gave identical codes for the first 35 of 72 frames with x1 at

@@ -318,3 +318,34 @@ step in the drawn offset row.
      - tt, seed 1, schematic: former figure 0.0670 step, decision figure 0.0771. Seeds 1 to 4 at
        the four corners (schematic): at most 0.1533 step (ff_cold, seed 4), against at most
        0.158 step over 120 runs of the former figure. ``make review`` runs it.
+
+Repairs of the same round:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Case
+     - Fix
+     - Covered by
+   * - OTA1 had 52.4 dB at ff, 85 C, 1.08 V in fast mode, its output cascodes in triode.
+     - The triode device of the PMOS cascode bias is 4u/4u instead of 2u/4u.
+     - ``ota1_ac`` at the four locked corners and the four crossings, both speeds: at least
+       61.9 dB and 76.4 degrees (benches/crossings.toml, 2026-12-24).
+   * - Whole-circuit runs at trtol 7 stopped with Newton stuck on one time point.
+     - The OTAs' CMFB split is an always-on NMOS instead of a poly resistor with no current.
+       Stops remained near the bias cell's poly resistors, so the runs stay at trtol 1.
+     - Scratch and ``signoff sim`` runs in the design notes: 3 of 13 dc runs still stopped at
+       trtol 7; with the bias resistors forced linear the tt one ran through.
+   * - OTA1's offset was never simulated (R6).
+     - None needed.
+     - ``ota1_offset`` over 30 seeds at ss_cold and one whole dc run at the worst seed (R6).
+   * - The speed-toggle testbench did not include the quantizer level, so it could not run.
+     - The include is added.
+     - Not rerun.
+   * - CI's work did not fit its time.
+     - The drawn core's row runs nominal at the four corners, and the drawn core's
+       configuration runs on two cores beside the modulator's. Not fixed: the budget of 75
+       minutes needs trtol 7, a cheaper sequencer for L5 and a cheaper decision-based offset
+       method (signoff/pending, ci-time).
+     - The run of .ci/run in doc/verification.md.

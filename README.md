@@ -23,28 +23,25 @@ quantizer needs a single StrongARM latch.
 ## Results
 
 The modulator's table is spec/table.md of `signoff run signoff/kouvel.toml` in a run of .ci/run
-on 2026-12-23 and 24 at commit 86df007 (clean clone, empty HOME, eight cores), on the schematic.
-That run took 134 minutes, more than CI's 120 (doc/verification.md), and both configurations
-ended SIGNOFF OPEN. Rows that are not met or not built stand in signoff/pending with their
-reasons. Since 55d1dbc the dc testbench reads 2 settling codes instead of 8; its row, run alone
-at 55d1dbc with `signoff sim signoff/kouvel.toml dc` on the schematic, gave at most 0.1838% of FS
-(ss_hot, fast), on the same time steps as before (doc/verification.md). .ci/run was not run in
-full at that commit.
+on 2026-12-24 at commit a673fd8 (clean clone, shared/ beside it, empty HOME, eight cores, nothing
+else running), on the schematic. The run took 104 minutes, and both configurations ended SIGNOFF
+OPEN. Rows that are not met or not built stand in signoff/pending with their reasons. The commits
+after a673fd8 change only documents and the wording of signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Transistors, schematic, typical, fast mode: a -3 dBFS, 25 kHz sine for 200 sampling cycles; a 16-code boxcar, aligned for its delay, follows the input | at most 3 | 1.6211 | % of FS, largest deviation | tt slow=0 | 1.6211 | 1.6211 | met on the schematic |
-| Transistors, extracted quantizer, every corner, both speeds: for DC inputs of -0.75 and +0.75 FS the mean of 64 codes lies within 1% of FS of the input | at most 1 | 0.1838 | % of FS | tt slow=0 vin_fs=-0.75 | 0 | 0.1838 | met on the schematic |
+| Transistors, extracted quantizer, every corner, both speeds: for DC inputs of -0.75 and +0.75 FS the mean of 64 codes lies within 1% of FS of the input | at most 1 | 0.1838 | % of FS | ss_hot slow=0 vin_fs=-0.75 | 0 | 0.1838 | met on the schematic |
 | Transistors, extracted quantizer, 30 fixed-seed mismatch runs per corner: comparator offset referred to the modulator input, untrimmed | at most 0.25 | 0.15782 | quantizer steps | ff_cold slow=0 sample 25 | 0.037655 | 0.15782 | met on the schematic |
-| Transistors, schematic, every corner, both speeds: the first OTA with its integrator load | at least 55 | 60.853 | dB | ss_hot slow=0 | 60.853 | 78.966 | met on the schematic |
-| Transistors, schematic, every corner, both speeds: the first OTA with its integrator load, differential loop | at least 60 | 78.622 | degrees | ff_cold slow=0 | 78.622 | 89.189 | met on the schematic |
-| Stability of the first OTA's switched-capacitor common-mode loop, in its integrating phase | at least 45 | 88.447 | degrees | tt slow=1 | 88.447 | 92.905 | met on the schematic |
-| Stability of the second OTA with its integrator load, differential loop | at least 60 | 80.902 | degrees | ff_cold slow=0 | 80.902 | 85.787 | met on the schematic |
-| Stability of the second OTA's switched-capacitor common-mode loop, in its integrating phase | at least 45 | 82.82 | degrees | ss_cold slow=0 | 82.82 | 87.166 | met on the schematic |
+| Transistors, schematic, every corner, both speeds: the first OTA with its integrator load | at least 55 | 65.294 | dB | ss_hot slow=0 | 65.294 | 74.245 | met on the schematic |
+| Transistors, schematic, every corner, both speeds: the first OTA with its integrator load, differential loop | at least 60 | 78.461 | degrees | ff_cold slow=0 | 78.461 | 89.186 | met on the schematic |
+| Stability of the first OTA's switched-capacitor common-mode loop, in its integrating phase | at least 45 | 88.499 | degrees | tt slow=1 | 88.499 | 92.619 | met on the schematic |
+| Stability of the second OTA with its integrator load, differential loop | at least 60 | 80.901 | degrees | ff_cold slow=0 | 80.901 | 85.787 | met on the schematic |
+| Stability of the second OTA's switched-capacitor common-mode loop, in its integrating phase | at least 45 | 82.869 | degrees | ss_cold slow=0 | 82.869 | 87.219 | met on the schematic |
 | Stability of each preamplifier stage in its offset-storage loop, the worse of the two | at least 45 | 98.5 | degrees | ss_cold slow=0 | 98.5 | 108.47 | met on the schematic |
-| The self-biased current reference starts from a supply ramp: time from the supply's 90% point until every bias current is within 5% of its final value | at most 10 | 0.43852 | us | ff_cold slow=1 | 0.19399 | 0.43852 | met on the schematic |
-| Transistors, schematic, typical: analog power (analog supply and references, logic excluded), fast mode | at most 550 | 235.73 | uW | tt slow=0 | 235.73 | 235.73 | met on the schematic |
-| Transistors, schematic, typical: analog power (analog supply and references, logic excluded), slow mode | at most 200 | 71.503 | uW | tt slow=1 | 71.503 | 71.503 | met on the schematic |
+| The self-biased current reference starts from a supply ramp: time from the supply's 90% point until every bias current is within 5% of its final value | at most 10 | 0.43855 | us | ff_cold slow=1 | 0.19393 | 0.43855 | met on the schematic |
+| Transistors, schematic, typical: analog power (analog supply and references, logic excluded), fast mode | at most 550 | 234.97 | uW | tt slow=0 | 234.97 | 234.97 | met on the schematic |
+| Transistors, schematic, typical: analog power (analog supply and references, logic excluded), slow mode | at most 200 | 71.194 | uW | tt slow=1 | 71.194 | 71.194 | met on the schematic |
 | Model, slow corner at 85 C, -3 dBFS input, data-weighted averaging on: peak SNDR in the 25 kHz band, each of 5 fixed-seed mismatch draws (comparator offset and DAC units from ngspice) | at least 80 |  | dB |  |  |  | not measured |
 | Model, slow corner at 85 C, -3 dBFS input, data-weighted averaging on: peak SNDR in the 6.25 kHz band, each of 5 fixed-seed mismatch draws (comparator offset and DAC units from ngspice) | at least 80 |  | dB |  |  |  | not measured |
 | The model's first-integrator peak against the transistor sine run's, same corner and stimulus | at most 20 |  | % |  |  |  | not measured |
@@ -61,18 +58,18 @@ full at that commit.
 | The on-chip-variation derate that the flow's timing applied, early and late | at least 5 |  | % |  |  |  | not measured |
 | Routed with no violation: the detailed router's count after the last iteration | at most 0 |  |  |  |  |  | not measured |
 
-The dc_accuracy and comparator_offset rows name the extracted quantizer. They were met on its
-schematic, and they still run on it, because the drawn core does not decide correctly on its
-extracted netlist yet. The drawn core's own configuration, signoff/quantizer.toml,
-gave zero DRC errors and an LVS match in the same run, and this table for its row on the
-extracted netlist (the offset testbench's search reached its +-0.32-step edge in 29 of 30 seeds
-and one seed gave no value; signoff/pending):
+The dc_accuracy and comparator_offset rows name the extracted quantizer, and they still run on
+its schematic: the extracted core costs about twice a schematic offset run and CI's time is full
+(signoff/pending, quantizer-layout). The drawn core's own configuration, signoff/quantizer.toml,
+gave zero DRC errors, an LVS match and a caught layout fault in the same run, and this table for
+its row on the extracted netlist (the worst threshold is T(1) at every corner):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Transistors, extracted quantizer alone, 30 fixed-seed mismatch runs: comparator offset referred to the modulator input, untrimmed | at most 0.25 |  | quantizer steps |  |  |  | not measured |
+| Transistors, extracted quantizer alone, nominal devices at every corner: comparator offset referred to the modulator input, untrimmed | at most 0.25 | 0.30528 | quantizer steps | ss_cold slow=0 | 0.21384 | 0.30528 | missed |
 
-The first picture below is the drawn quantizer core (layout/picture.py). The plot after it is
+The first picture below is the redrawn quantizer core (layout/picture.py): the transistor row and
+its bus on the left, the common-centroid summation array on the right. The plot after it is
 written by `make sine` (kouvel/plot_sine.py) and shows the codes of the ba0b2ca run's sine against
 the input.
 

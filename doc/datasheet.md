@@ -48,22 +48,25 @@ high and VALID low until CKS is corrected or RSTN falls.
 
 ## Performance
 
-The table is spec/table.md of `signoff run signoff/kouvel.toml` in the CI run of 2026-12-23 at commit ba0b2ca, on the schematic (no block is extracted yet). Rows that are not met or not built stand in signoff/pending with their reasons.
+The table is spec/table.md of `signoff run signoff/kouvel.toml` in the run of .ci/run of
+2026-12-24 at commit a673fd8, on the schematic (the drawn quantizer core is signed off on its own
+in signoff/quantizer.toml, and the modulator's rows do not use its extracted netlist yet). Rows that
+are not met or not built stand in signoff/pending with their reasons.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Transistors, schematic, typical, fast mode: a -3 dBFS, 25 kHz sine for 200 sampling cycles; a 16-code boxcar, aligned for its delay, follows the input | at most 3 | 1.6208 | % of FS, largest deviation | tt slow=0 | 1.6208 | 1.6208 | met on the schematic |
-| Transistors, extracted quantizer, every corner, both speeds: for DC inputs of -0.75 and +0.75 FS the mean of 64 codes lies within 1% of FS of the input | at most 1 | 0.1838 | % of FS | tt slow=0 vin_fs=-0.75 | 0 | 0.1838 | met on the schematic |
-| Transistors, extracted quantizer, 30 fixed-seed mismatch runs per corner: comparator offset referred to the modulator input, untrimmed | at most 0.25 | 0.14759 | quantizer steps | ff_cold slow=0 sample 8 | 0.0034362 | 0.14759 | met on the schematic |
-| Transistors, schematic, every corner, both speeds: the first OTA with its integrator load | at least 55 | 60.191 | dB | ss_hot slow=0 | 60.191 | 79.179 | met on the schematic |
-| Transistors, schematic, every corner, both speeds: the first OTA with its integrator load, differential loop | at least 60 | 78.669 | degrees | ff_cold slow=0 | 78.669 | 90.263 | met on the schematic |
-| Stability of the first OTA's switched-capacitor common-mode loop, in its integrating phase | at least 45 | 88.467 | degrees | tt slow=1 | 88.467 | 92.552 | met on the schematic |
-| Stability of the second OTA with its integrator load, differential loop | at least 60 | 81.051 | degrees | ff_cold slow=0 | 81.051 | 85.286 | met on the schematic |
-| Stability of the second OTA's switched-capacitor common-mode loop, in its integrating phase | at least 45 | 83.267 | degrees | ss_cold slow=1 | 83.267 | 86.496 | met on the schematic |
-| Stability of each preamplifier stage in its offset-storage loop, the worse of the two | at least 45 | 94.035 | degrees | ss_cold slow=0 | 94.035 | 108.14 | met |
-| The self-biased current reference starts from a supply ramp: time from the supply's 90% point until every bias current is within 5% of its final value | at most 10 | 0.43852 | us | ff_cold slow=1 | 0.19399 | 0.43852 | met on the schematic |
-| Transistors, schematic, typical: analog power (analog supply and references, logic excluded), fast mode | at most 550 | 235.61 | uW | tt slow=0 | 235.61 | 235.61 | met on the schematic |
-| Transistors, schematic, typical: analog power (analog supply and references, logic excluded), slow mode | at most 200 | 71.494 | uW | tt slow=1 | 71.494 | 71.494 | met on the schematic |
+| Transistors, schematic, typical, fast mode: a -3 dBFS, 25 kHz sine for 200 sampling cycles; a 16-code boxcar, aligned for its delay, follows the input | at most 3 | 1.6211 | % of FS, largest deviation | tt slow=0 | 1.6211 | 1.6211 | met on the schematic |
+| Transistors, extracted quantizer, every corner, both speeds: for DC inputs of -0.75 and +0.75 FS the mean of 64 codes lies within 1% of FS of the input | at most 1 | 0.1838 | % of FS | ss_hot slow=0 vin_fs=-0.75 | 0 | 0.1838 | met on the schematic |
+| Transistors, extracted quantizer, 30 fixed-seed mismatch runs per corner: comparator offset referred to the modulator input, untrimmed | at most 0.25 | 0.15782 | quantizer steps | ff_cold slow=0 sample 25 | 0.037655 | 0.15782 | met on the schematic |
+| Transistors, schematic, every corner, both speeds: the first OTA with its integrator load | at least 55 | 65.294 | dB | ss_hot slow=0 | 65.294 | 74.245 | met on the schematic |
+| Transistors, schematic, every corner, both speeds: the first OTA with its integrator load, differential loop | at least 60 | 78.461 | degrees | ff_cold slow=0 | 78.461 | 89.186 | met on the schematic |
+| Stability of the first OTA's switched-capacitor common-mode loop, in its integrating phase | at least 45 | 88.499 | degrees | tt slow=1 | 88.499 | 92.619 | met on the schematic |
+| Stability of the second OTA with its integrator load, differential loop | at least 60 | 80.901 | degrees | ff_cold slow=0 | 80.901 | 85.787 | met on the schematic |
+| Stability of the second OTA's switched-capacitor common-mode loop, in its integrating phase | at least 45 | 82.869 | degrees | ss_cold slow=0 | 82.869 | 87.219 | met on the schematic |
+| Stability of each preamplifier stage in its offset-storage loop, the worse of the two | at least 45 | 98.5 | degrees | ss_cold slow=0 | 98.5 | 108.47 | met on the schematic |
+| The self-biased current reference starts from a supply ramp: time from the supply's 90% point until every bias current is within 5% of its final value | at most 10 | 0.43855 | us | ff_cold slow=1 | 0.19393 | 0.43855 | met on the schematic |
+| Transistors, schematic, typical: analog power (analog supply and references, logic excluded), fast mode | at most 550 | 234.97 | uW | tt slow=0 | 234.97 | 234.97 | met on the schematic |
+| Transistors, schematic, typical: analog power (analog supply and references, logic excluded), slow mode | at most 200 | 71.194 | uW | tt slow=1 | 71.194 | 71.194 | met on the schematic |
 | Model, slow corner at 85 C, -3 dBFS input, data-weighted averaging on: peak SNDR in the 25 kHz band, each of 5 fixed-seed mismatch draws (comparator offset and DAC units from ngspice) | at least 80 |  | dB |  |  |  | not measured |
 | Model, slow corner at 85 C, -3 dBFS input, data-weighted averaging on: peak SNDR in the 6.25 kHz band, each of 5 fixed-seed mismatch draws (comparator offset and DAC units from ngspice) | at least 80 |  | dB |  |  |  | not measured |
 | The model's first-integrator peak against the transistor sine run's, same corner and stimulus | at most 20 |  | % |  |  |  | not measured |

@@ -105,6 +105,43 @@ The common-mode loops keep at least 82 degrees at every crossing.
 
 ## Simulation time
 
+The run of .ci/run at a673fd8 (2026-12-24 16:59 to 18:43, clean clone, shared/ beside it, empty
+HOME, eight cores, nothing else running) took 6255 s, 104 minutes: build and tests under a minute,
+signoff/kouvel.toml 6227 s on eight cores, and signoff/quantizer.toml 380 s beside it on two.
+Both ended SIGNOFF OPEN. CPU minutes are ngspice's analysis time summed over the runs (the
+`Total analysis time` of each run's log), one thread a run:
+
+| configuration, testbench | runs | CPU minutes | one run |
+|---|---|---|---|
+| kouvel, dc (schematic, trtol 1) | 16 | 489 | 27.1 to 35.1 minutes |
+| kouvel, offset (two rounds, latch-input figure, schematic) | 120 | 214 | 1.4 to 2.2 minutes |
+| kouvel, sine (schematic, trtol 1) | 1 | 79 | 79 minutes |
+| kouvel, power (schematic, trtol 1) | 2 | 11 | 5.0 and 5.7 minutes |
+| kouvel, ota1_ac, ota2_ac, preamp_ac, startup, the planted fault | 40 | about 2 | seconds |
+| quantizer, offset (nominal, extracted core) | 4 | 12 | 2.7 to 3.3 minutes |
+
+That is about 807 CPU minutes, against a budget of about 550, so the budget's 75 minutes are not
+met (signoff/pending, ci-time). The drawn core's row, now nominal at the four corners, costs 12
+CPU minutes where its 30 seeds cost 102 to 109. With the whole-circuit runs at trtol 7 the same
+runs would take about 1.6 times fewer Newton iterations, but that setting stops runs (design
+notes). What the changes of this round add, in Newton iterations of one run: the transistor CMFB
+split and OTA1's cascode bias leave the whole-circuit runs' cost where it was (dc 27 to 35 CPU
+minutes a run against 25 to 36 at 55d1dbc); the counting sequencer for L5 would have added 42% to
+an offset run (71131 against 49947 iterations at tt, seed 2) and the decision-based offset figure
+46% (72650 against 49754, seed 1), which is why neither is in the rows yet.
+
+The CI script counts d_cosim's "XSPICE time is behind vtime" in every whole-circuit log. The run
+at a673fd8 had 119: up to 30 in a fast-mode run at ss_hot and ss_cold, 5 in the sine, none in
+slow mode. 117 came at CKL falling edges, where the logic only raises LCK and reads no input. Two
+came at CKL rising edges, where it reads CMP, both inside the reset frames of the ss_cold fast
+runs (0.817 and 0.850 us). CMP comes from the SR latch, which has held its value since the
+decision about 14 ns earlier, and the rolled-back step was shorter than 1 ns, so the logic read
+the same CMP; CMP itself is not recorded, so this was not checked on the waveform. No run
+stopped.
+
+### Earlier runs
+
+
 Device loading takes about 91% of a whole-circuit run (`rusage all`, which the dc and sine decks
 print). A tt dc run in fast mode takes about 104000 time points, of which 28% are rejected, and 3.6
 Newton iterations a point, with 3209 circuit equations (run at 86df007). In slow mode a frame has 24 CKL cycles
@@ -210,9 +247,11 @@ code is judged. It is still worth a deck that gives the logic outputs a defined 
 
 The items of signoff/pending are not built or not met. In short: the real-number model and its
 rows, the logic's signoff bench, reset test and OpenROAD flow, the modulator's rows on the
-extracted quantizer core (which still decides wrongly and misses comparator_offset_drawn), the
-planted faults that need the model and the logic bench, the 30-seed dc run for OTA1's offset,
-OTA1's gain at ff, 85 C and 1.08 V, a clean operating point of the whole-circuit decks, the
-sampler's scatter, and a .noise estimate. The slow-start variant of the speed-toggle testbench,
-the crossings with the drawn core and the logic's synthesis after the speed-change fix through
-the flow were not run. OTA offset and swing were not simulated on their own.
+extracted quantizer core, the drawn core's offset row at ss_hot and ss_cold, the threshold order
+of review L5 and the decision-based offset figure of L9 in the rows, CI's 75-minute budget, the
+planted faults that need the model and the logic bench, a clean operating point of the
+whole-circuit decks, the sampler's scatter, and a .noise estimate. q_codes and q_memory were not
+rerun with the sequencer that the design has now, the speed-toggle and overload testbenches were
+not rerun after the logic's speed-change rules, the crossings were rerun only for ota1_ac and
+ota2_ac, and the logic went through Yosys's generic synthesis (625 cells, no latch) but not
+through the flow. OTA2's offset and the OTAs' swing were not simulated on their own.

@@ -423,8 +423,9 @@ stays.
 
 ## CI time
 
-**CI still needs about 800 CPU minutes.** With the whole-circuit runs at trtol 1 the dc row takes
-about 460 to 570 CPU minutes, the offset row about 220, the sine about 80 and power 13. The drawn
+**CI still needs about 800 CPU minutes.** With the whole-circuit runs at trtol 1 the dc row took
+489 CPU minutes, the offset row 214, the sine 79 and power 11 in the rehearsal of .ci/run at
+a673fd8 (104 minutes in all, doc/verification.md). The drawn
 core's row is now nominal at the four corners (4 runs instead of 30), and its configuration runs
 on two cores beside the modulator's, which takes every core, so that its single-threaded DRC,
 LVS and extraction no longer hold seven cores idle. The 75-minute budget needs trtol 7 (above),

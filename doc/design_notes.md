@@ -366,6 +366,28 @@ mesh. Verticals run on Metal3 under a VSSA Metal4 sheet that opens only under th
 with a VSSA Metal3 line between columns. Threshold-unit bottoms now reach the Cff and Ck bottom
 plates with 1 to 4 fF a group (extracted, signoff extract).
 
+The extracted coupling of the redrawn core, in fF from each switching net (P side / N side) to
+the summing nodes S and to the Cff and Ck plates, from `signoff extract signoff/quantizer.toml`
+on 2026-12-24; the former layout's figure is in brackets where it differs. The core's schematic
+has no wire loads, so its estimate is 0 everywhere.
+
+| switching net | S | Cff0 top | Cff1 top | Cff0 bottom | Cff1 bottom | Ck1 bottom | Ck2 bottom |
+|---|---|---|---|---|---|---|---|
+| DP0 to DP15, summed | 0.77/0.76 | 0.76/0.76 | 0.76/1.12 (0.76/0.76) | 0.76/0.76 | 0.77/0.76 | 0.78/0.76 | 0.76/0.76 |
+| DN0 to DN15, summed | 0.77/0.77 | 0/0.76 | 0/0.76 | 0/0.76 | 0/0.77 | 0.01/0.80 | 0/0.76 |
+| threshold-unit bottoms, summed | 5.54/5.75 (24.5/24.6), the units' own weight | 0.79/1.30 (2.19/4.73) | 0.70/1.28 (2.28/4.03) | 1.11/2.02 (17.8/23.2) | 2.29/3.95 (33.9/44.2) | 0.82/1.99 (32.3/42.3) | 1.20/1.97 (40.7/54.8) |
+| TRKE, TRKEB | 0.21/0.21 | 0.05/0.16 | 0.05/0.16 | 0.05/0.16 | 0.05/0.16 | 0.39/0.64 | 0.39/0.64 |
+| IOSS | 0.06/0.06 | 0.02/0.05 | 0.02/0.05 | 0.02/0.05 | 0.02/0.05 | 0.02/0.05 | 0.02/0.05 |
+| IOS1, IOS1B, IOS2, IOS2B | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| SUM0 / SUM1 | 0.08 / 0.09 | up to 0.11 | up to 0.11 | up to 0.05 | up to 0.07 | up to 0.05 | up to 0.05 |
+| CA0, CA0B / CA1, CA1B | 0.10 | up to 0.14 | up to 0.15 | 0.27/0.39 (own) | 0.28/0.40 (own) | up to 0.10 | up to 0.10 |
+| PHI1EF0 / PHI1EF1 | 0.05/0.06 | 0.06/0.12 (own) | 0.08/0.15 (own) | up to 0.05 | up to 0.05 | up to 0.05 | up to 0.05 |
+| GFF0 / GFF1 | 0.05 | up to 0.02 | up to 0.02 | 0.11/0.19 (own) | 0.12/0.19 (own) | up to 0.05 | up to 0.05 |
+
+Rows other than the threshold units' are as before, because the transistor row and bus were not
+redrawn. What is left on the Cff1 bottom plates comes mostly from XU0's drain in the transistor
+row, and the DP and DN sums from bus crossings.
+
 **Odd groups off their centroid (review L8).** CF0, CF1 and CK2 have 17 units. Each now spans two
 or three columns of 3 to 9 units whose x moments cancel, each column symmetric in y, and
 `make layout` prints every group's centroid (all ten at 0.000 um).

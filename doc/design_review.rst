@@ -284,7 +284,7 @@ step in the drawn offset row.
        Metal3 under a VSSA Metal4 sheet, open only under their own plate, with VSSA Metal3 lines
        between columns.
      - The coupling table in the design notes: threshold-unit bottoms to the Cff and Ck bottom
-       plates fell from 18 to 55 fF a group to 1 to 4 fF. ``q_codes`` as in L5, with the
+       plates fell from 18 to 55 fF a group to 0.8 to 4 fF. ``q_codes`` as in L5, with the
        counting sequencer; the redraw alone with it left 12 wrong decisions at tt until the latch
        was balanced (design notes).
    * - L7

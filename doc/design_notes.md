@@ -364,7 +364,7 @@ verticals that ran up to each net's highest unit put threshold-unit bottoms unde
 plates, 18 to 55 fF a group. Each plate is now its unit and enclosure inside a grounded Metal5
 mesh. Verticals run on Metal3 under a VSSA Metal4 sheet that opens only under their own plate,
 with a VSSA Metal3 line between columns. Threshold-unit bottoms now reach the Cff and Ck bottom
-plates with 1 to 4 fF a group (extracted, signoff extract).
+plates with 0.8 to 4 fF a group (extracted, signoff extract).
 
 The extracted coupling of the redrawn core, in fF from each switching net (P side / N side) to
 the summing nodes S and to the Cff and Ck plates, from `signoff extract signoff/quantizer.toml`

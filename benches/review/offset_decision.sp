@@ -1,7 +1,7 @@
 Quantizer offset referred to the modulator input, from the latch decision in the real sequence
 
 .include $ROOT/spice/quantizer.sp
-* Own copies of the schematic cells around the drawn core, for the drawn quantizer's configuration.
+* Own copies of the schematic cells around the drawn core, for a run through signoff/quantizer.toml.
 * Where signoff supplies these cells it drops the copies.
 .include $ROOT/build/cells/quantizer_control.spice
 .include $ROOT/build/cells/bias.spice

@@ -8,9 +8,11 @@
 .include $ROOT/benches/modulator.inc
 
 * input through 1 kohm a side
-vinp sinp 0 sin(0.6 {amplitude} {fin} {t_sine})
+vinpcm inp_cm 0 pwl(0 0 0.5u 0.6)
+vinp sinp inp_cm sin(0 {amplitude} {fin} {t_sine})
 rinp sinp vinp 1k
-vinn sinn 0 sin(0.6 {-amplitude} {fin} {t_sine})
+vinncm inn_cm 0 pwl(0 0 0.5u 0.6)
+vinn sinn inn_cm sin(0 {-amplitude} {fin} {t_sine})
 rinn sinn vinn 1k
 
 .tran 2n {t_sine+202*tframe}

@@ -223,9 +223,10 @@ Repairs of the same round:
      - The datasheet gives 80 dB as the specification's target.
      - Reading the datasheet.
    * - The dc deck's operating point needs gmin stepping or the transient fallback.
-     - Not fixed. A start that ramps supply, references and inputs together gave a clean
-       operating point but was rehearsed only with trtol 7, which failed.
-     - signoff/pending, dc-operating-point.
+     - The supply, references and inputs ramp together from 0 V in every whole-circuit deck,
+       so the operating point at t = 0 is all zero.
+     - Paired dc runs at ss_cold and tt (design notes) and the run of .ci/run in
+       doc/verification.md.
    * - Single sampler levels scatter by up to 0.21% of FS at ss_hot, fast mode.
      - Not fixed. The error follows the number of DAC units that change between frames. The
        bits now change at PH1's fall, as in the chip, which did not remove it.
@@ -334,7 +335,8 @@ Repairs of the same round:
        61.9 dB and 76.4 degrees (benches/crossings.toml, 2026-12-24).
    * - Whole-circuit runs at trtol 7 stopped with Newton stuck on one time point.
      - The OTAs' CMFB split is an always-on NMOS instead of a poly resistor with no current.
-       Stops remained near the bias cell's poly resistors, so the runs stay at trtol 1.
+       Stops remained, and neither decoupling the bias loop nor moving its resistors' body
+       removed them, so the runs stay at trtol 1.
      - Scratch and ``signoff sim`` runs in the design notes: 3 of 13 dc runs still stopped at
        trtol 7; with the bias resistors forced linear the tt one ran through.
    * - OTA1's offset was never simulated (R6).

@@ -163,8 +163,9 @@ stuck on one point for 1212 iterations. xtrtol=4 failed the same way. A 1 Tohm s
 (`.option rshunt=1e12`) let that ff_cold run through, but a rehearsal of the dc row with the shunt
 and the ramped start below then failed in 6 of its first 11 runs (tt, ss_hot and ss_cold, between
 0.8 and 46 us, three of them reporting node vrefp). The whole-circuit runs stayed at trtol 1
-and the shunt is not used. The stops were later traced to the kit's poly resistor model (see
-'Newton sticks near the poly resistors at trtol 7').
+and the shunt is not used. The stops were later followed to the kit's poly resistors, but no
+change around them removed the stops (see 'Neither the bias loop nor its resistors start the
+stops').
 
 **x1 and x2 were read partly inside phase 2.** The records were linearized to a 2 ns grid and read
 at PH1's fall, so the next grid point could lie past the non-overlap (design review, L1). The decks
@@ -178,8 +179,14 @@ with the references, VCM and the inputs at their final values and the supply at 
 flows into an unpowered chip through its junctions (VREFP sits at 0.89 V in the initial solution).
 Ramping the supply, references and inputs together from 0 V gave an all-zero operating point with
 no gmin stepping in two short dc runs (tt and ss_cold), but it was rehearsed only together with
-trtol 7 and the node shunt, and that rehearsal failed as described above. The deck keeps its former
-start until the ramp has been run on its own at every corner (signoff/pending, dc-operating-point).
+trtol 7 and the node shunt, and that rehearsal failed as described above. Run on its own at
+trtol 1 (paired dc runs from signoff's decks, 2026-12-24), the ramped start needed no stepping,
+where the former start fell back to a transient operating point at ss_cold. Codes after reset
+release were identical for the first 34 of 66 frames at ss_cold, fast, -0.75 FS and the first 6
+at tt, fast, +0.75 FS, with x1 at every TRK fall within 0.28 mV (0.3% of a step) until then.
+After that a decision near a threshold took each pair along other valid paths, and the means
+were the same (codes 2.125 and 14.875, 0% of FS). Every whole-circuit deck now ramps the supply,
+references and inputs together.
 
 **The sampler bench's scatter is tied to the number of DAC units that change.** At ss_hot, fast
 mode, the error of a level was about +0.03% of FS where no unit changed, about -0.09% where one
@@ -243,9 +250,9 @@ folders (scratch runs):
 That a small change of one resistor's value moves the stop away says that which run stops
 depends on the exact sequence of time steps rather than on one device, and that the default
 settings only make a stop rare: no run at trtol 1 with the configuration's tolerances has
-stopped in a CI run so far. The whole-circuit stops were later traced to the kit's poly resistor
-model (see 'Newton sticks near the poly resistors at trtol 7'); the offset testbench's stops at
-chgtol 1e-13 and reltol 1e-3 were not traced, and it stays at the configuration's tolerances.
+stopped in a CI run so far. The stops were later followed to the kit's poly resistors, but no
+change around them removed the stops (see 'Neither the bias loop nor its resistors start the
+stops'), and the offset testbench stays at the configuration's tolerances.
 
 **CI's two configurations shared the cores.** .ci/run ran signoff/kouvel.toml and
 signoff/quantizer.toml side by side, each on every core, so that for most of the run two
@@ -452,3 +459,24 @@ core's row is now nominal at the four corners (4 runs instead of 30), and its co
 on two cores beside the modulator's, which takes every core, so that its single-threaded DRC,
 LVS and extraction no longer hold seven cores idle. The 75-minute budget needs trtol 7 (above),
 a cheaper sequencer and a cheaper offset method (signoff/pending, ci-time).
+
+**Neither the bias loop nor its resistors start the stops.** At every stop of this kind the
+log ends with the kit's vmax warning from both bias resistors, so the bias loop was tried first
+(scratch runs with `signoff sim`, one ngspice thread each, 2026-12-24):
+- 0.6 pF from each of the loop's gate lines to its rail. The two dc cases that stop early at
+  xtrtol 7 (ff_cold, fast, -0.75 FS at 1.55 us and ss_cold, slow, +0.75 FS at 2.96 us) ran past
+  their stop, but in the whole dc set at xtrtol 7 three of the four tt runs then stopped (at 5.2,
+  16.8 and 31.0 us). The offset testbench at reltol 1e-3 stopped in 2 of 8 runs without the
+  capacitors (seeds 1 and 2 at the four corners) and in 4 of 120 with them, two inside the
+  20 ns supply ramp and two on the LCK rising edge of a frame (1.75 and 2.75 us). The 116 runs that ended took 22811 Newton iterations on average, against
+  about 50000 at reltol 1e-4.
+- Both bias resistors over an nwell at VDDA, so that neither end sits at its body's potential.
+  The ff_cold dc case and the stopped offset seed ran through, but two of the first six dc runs
+  at xtrtol 7 (tt, fast, both inputs, at 1.95 and 2.42 us) and one of the first 24 offset runs at
+  reltol 1e-3 (tt, seed 15, at 1.75 us, the LCK edge of frame 2) stopped.
+
+Neither change went in. With itl4 at 100 instead of 10 a stopped offset run (tt, seed 19,
+reltol 1e-3) took exactly the same Newton iterations and stopped on the same time point, so no
+Newton solve had run into the iteration limit before the stop. The step is cut by something
+else, most likely the truncation estimate, and the resistors' warning marks where the last
+solves wandered, not where the trouble starts.

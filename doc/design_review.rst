@@ -271,12 +271,13 @@ step in the drawn offset row.
      - Not in the design yet. A q_ctrl that counts the delayed LCK edges and returns the units to
        neutral about 3 ns after the third decision, with a preamplifier reset after APPLY, was
        built and taken out again: it doubled the sequencer's gates and added 42% to the
-       quantizer's Newton iterations, which CI's time cannot take. A cheaper circuit is to come
-       (signoff/pending, quantizer-threshold-order).
+       quantizer's Newton iterations, which CI's time cannot take. A second one counts on the
+       RST, LCK and LCKD edges that already exist and costs 16% (54 gates against 34), which CI
+       cannot take either (signoff/pending, quantizer-threshold-order).
      - ``q_codes`` now holds the thresholds to mid step 4 and tries T(2) and T(16), from the bias
-       cell. With the counting sequencer the extracted core made 0 wrong decisions of 84 at tt
-       and at ss_cold, and the schematic 0 at tt (signoff sim through signoff/quantizer.toml and
-       signoff/kouvel.toml, 2026-12-24). It was not rerun with the former sequencer.
+       cell. With either counting sequencer the extracted core made 0 wrong decisions of 84 at tt
+       and at ss_cold, with the present one 4 at tt (signoff sim through signoff/quantizer.toml
+       and signoff/kouvel.toml, 2026-12-24, design notes).
    * - L6
      - Every Metal5 bottom plate spanned its column, and threshold verticals ran under the
        floating Cff and Ck plates.

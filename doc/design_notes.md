@@ -422,6 +422,24 @@ cannot take, so the former sequencer is back and the order stays open (signoff/p
 quantizer-threshold-order). A cheaper circuit, such as returning the units after every decision
 from the delayed LCK alone, is the next try.
 
+**A count on edges that already exist costs less, but not enough (review L5).** The second try
+counts the decisions with four SR latches, cleared while APPLY is low, each set on an edge the
+sequencer already has: RST after the first decision, then LCK, then RST after the second, then
+LCK with LCKD in step 3. THE = NOR(APPLYN, CNTD) replaces APPLY as the threshold gating's enable,
+so the units go to neutral about 3.3 ns after the third LCK rise (ss_cold, 1.08 V) and stay there
+until APPLY falls. RST is held over that swing, and the preamplifier is also reset for 2 ns after
+APPLY rises. On the extracted core q_codes made 0 wrong decisions of 84 at tt and at ss_cold,
+where the present sequencer makes 4 at tt (all first decisions at T(4)). Without the reset after
+APPLY the count still made 3 at tt. The offset testbench at tt took 58133 Newton iterations for
+seed 2 against 49947, 16% more. Paired variants split the former try's 42%: about 4700
+iterations for the reset after APPLY and 16500 for counting on the delayed LCK, where counting on
+existing edges costs about 4100 and the units' own swing about 350. The drawn core's row read
+0.223, 0.261, 0.302 and 0.200 step at tt, ss_hot, ss_cold and ff_cold, against 0.241, 0.288,
+0.305 and 0.214, still worst at T(1), so the threshold order is not what holds T(1) over the limit.
+The schematic offset row stayed met (0.059 to 0.122 step, two seeds a corner). The sequencer
+grows from 34 to 54 gates and every whole-circuit run carries it, while CI already runs about
+100 of its 120 minutes, so it did not go in (scratch runs with `signoff sim`, 2026-12-24).
+
 **The drawn core's offset run stops at its first read frame.** On the redrawn core (extracted,
 nominal, tt) the offset testbench stopped with a time step too small at 1.95 us, node vcm, on the
 LCK edge of the first read frame, with the former and the decision-based testbench, with and

@@ -71,7 +71,7 @@ benches/crossings.toml.
 | sw_res | resistance of the boosted unit switch and of a 1u/2u transmission gate over 0.2 to 1.0 V | at ss_cold at most 2.05 kohm and 23.5 kohm; the boosted gate keeps 0.93 V over its source |
 | q_latch | StrongARM and SR latch with a 1 mV input, delay from LCK to CMP, bias from the bias cell | resolves at tt and ss_cold, 0.85 ns and 2.54 ns (2026-12-24; 1.74 ns at ss_cold with the former ideal 5 uA) |
 | q_memory | preamp memory after a 2-step threshold change, bias from the bias cell | at most 0.28% at LCK (ss_cold, fast), limit 1% |
-| q_codes | the three decisions with x1, x2 and u held, last codes 3 and 14, T(2) and T(16), IOS 0.5 ns late and early, thresholds held to mid step 4, bias from the bias cell; also on the extracted core through signoff/quantizer.toml | with the counting sequencer (2026-12-24): 0 wrong of 84 on the extracted core at tt and ss_cold (1080 s and 1097 s) and 0 on the schematic at tt (835 s); not rerun with the former sequencer that the design has now |
+| q_codes | the three decisions with x1, x2 and u held, last codes 3 and 14, T(2) and T(16), IOS 0.5 ns late and early, thresholds held to mid step 4, bias from the bias cell; also on the extracted core through signoff/quantizer.toml | with either counting sequencer (2026-12-24): 0 wrong of 84 on the extracted core at tt and ss_cold and 0 on the schematic at tt; with the sequencer that the design has now 4 wrong of 84 on the extracted core at tt, all first decisions at T(4) (review L5), not rerun at ss_cold |
 | sampler | charge of one sample against input level through integ1, the DAC at the nearest code | -88 dBc fitted third harmonic at ss_hot, fast; the scatter of single levels is open (design notes) |
 | ota1_offset | OTA1 in its integrating phase, unity differential feedback around VCMI, 30 seeds at ss_cold | -2.58 to +1.88 mV, sigma 1.02 mV (2026-12-24); a whole dc run at the worst seed read 0.1838% of FS (design notes) |
 | offset_decision | the offset testbench with each threshold closed by CMP decisions to 0.02 step | seeds 1 to 4 at the four corners: at most 0.1533 step (ff_cold, seed 4), 69000 to 92000 Newton iterations a run (2026-12-24) |
@@ -246,8 +246,8 @@ The items of signoff/pending are not built or not met. In short: the real-number
 rows, the logic's signoff bench, reset test and OpenROAD flow, the modulator's rows on the
 extracted quantizer core, the drawn core's offset row at ss_hot and ss_cold, the threshold order
 of review L5 and the decision-based offset figure of L9 in the rows, CI's 75-minute budget, the
-planted faults that need the model and the logic bench, the sampler's scatter, and a .noise estimate. q_codes and q_memory were not
-rerun with the sequencer that the design has now, the speed-toggle and overload testbenches were
-not rerun after the logic's speed-change rules, the crossings were rerun only for ota1_ac and
+planted faults that need the model and the logic bench, the sampler's scatter, and a .noise estimate. q_codes was rerun with the sequencer that the design has now only
+at tt and q_memory not at all, the speed-toggle and overload testbenches were
+not rerun after the logic's speed-change rules or the ramped start, the crossings were rerun only for ota1_ac and
 ota2_ac, and the logic went through Yosys's generic synthesis (625 cells, no latch) but not
 through the flow. OTA2's offset and the OTAs' swing were not simulated on their own.

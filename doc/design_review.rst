@@ -352,3 +352,11 @@ Repairs of the same round:
        minutes needs trtol 7, a cheaper sequencer for L5 and a cheaper decision-based offset
        method (signoff/pending, ci-time).
      - The run of .ci/run in doc/verification.md.
+   * - The drawn core's offset row read T(1) at -0.21 to -0.31 step (nominal, four corners),
+       the other thresholds within 0.15: over the limit at ss_hot and ss_cold.
+     - The Cff and Ck columns' TopMetal1 bars are 2.74 um instead of 1.64 um, so that their
+       units carry the same wiring capacitance as the threshold units (about 0.33 against
+       0.31 fF a unit) and the thresholds no longer weigh 1.8% more than the input.
+     - Scratch runs of the offset deck on edited copies of the extracted netlist found the
+       cause; ``signoff sim signoff/quantizer.toml offset`` at the four corners then read 0.109
+       to 0.202 step (design notes), and the run of .ci/run in doc/verification.md.

@@ -375,8 +375,9 @@ plates with 0.8 to 4 fF a group (extracted, signoff extract).
 
 The extracted coupling of the redrawn core, in fF from each switching net (P side / N side) to
 the summing nodes S and to the Cff and Ck plates, from `signoff extract signoff/quantizer.toml`
-on 2026-12-24; the former layout's figure is in brackets where it differs. The core's schematic
-has no wire loads, so its estimate is 0 everywhere.
+on 2026-12-24, before the Cff and Ck columns got wider bars (below); the former layout's figure is
+in brackets where it differs. The core's schematic has no wire loads, so its estimate is 0
+everywhere.
 
 | switching net | S | Cff0 top | Cff1 top | Cff0 bottom | Cff1 bottom | Ck1 bottom | Ck2 bottom |
 |---|---|---|---|---|---|---|---|
@@ -439,6 +440,27 @@ existing edges costs about 4100 and the units' own swing about 350. The drawn co
 The schematic offset row stayed met (0.059 to 0.122 step, two seeds a corner). The sequencer
 grows from 34 to 54 gates and every whole-circuit run carries it, while CI already runs about
 100 of its 120 minutes, so it did not go in (scratch runs with `signoff sim`, 2026-12-24).
+
+**T(1) read -0.24 step because the thresholds weighed more than the input.** On the redrawn core
+(extracted, nominal) the offset row read T(1) at -0.241, -0.288, -0.305 and -0.214 step at tt,
+ss_hot, ss_cold and ff_cold, every other threshold within 0.15. Runs of the tt offset deck with
+edited copies of the extracted netlist (scratch runs on the netlist of the rehearsal of .ci/run at
+379a6e3, 2026-12-24) found the wiring capacitance: with every extracted wire capacitor removed all
+five thresholds sat within 0.046 step. Removing groups in turn moved T(1) and T(17) apart, and
+scaling only the threshold-unit bottoms' coupling to S (0.30 to 0.32 fF a unit) moved them together:
+by 0.75 it gave T(1) -0.152 and T(17) -0.028, by 0.5 -0.053 and -0.104, the odd part (T(17) -
+T(1))/2 crossing zero near 0.58. The input path's units carried less: Cff bottom to top 0.26 fF and
+Ck1 bottom to S 0.28 fF a unit. The coupling comes from the column's TopMetal1 bar, 1.64 um wide,
+over the unit's Metal5 enclosure outside the MIM. Fix: the Cff and Ck columns get a 2.74 um bar
+(TopMetal1's space between two such columns is then 1.66 um), which brought them to 0.33 fF a unit
+(Cff0 bottom to top 5.56 fF, Ck1 bottom to S 11.43 fF) with the thresholds' own bottom-to-S
+capacitors unchanged (4.83 and 4.93 to 4.98 fF a side, from `signoff extract` of both layouts). A
+2.2 um bar first gave 0.30 fF a unit and T(1) -0.189, T(17) +0.006 at tt. With 2.74 um the drawn row
+read 0.109, 0.196, 0.202 and 0.150 step at tt, ss_hot, ss_cold and ff_cold (worst T(11) at tt and
+ff_cold, T(1) at ss_hot and ss_cold; `signoff sim signoff/quantizer.toml offset`, 2026-12-25), and
+the core still passes DRC and LVS (`signoff run signoff/quantizer.toml --only drc,lvs`). The
+capacitor between the two summing nodes grew with the bars (27.3 to 32.0 fF); it scales input and
+thresholds alike.
 
 **The drawn core's offset run stops at its first read frame.** On the redrawn core (extracted,
 nominal, tt) the offset testbench stopped with a time step too small at 1.95 us, node vcm, on the

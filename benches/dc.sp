@@ -5,9 +5,9 @@
 .include $ROOT/benches/modulator.inc
 
 * input through 1 kohm a side
-vinp dcp 0 pwl(0 0 0.5u {0.6+0.4*vin_fs})
+vinp dcp 0 {0.6+0.4*vin_fs}
 rinp dcp vinp 1k
-vinn dcn 0 pwl(0 0 0.5u {0.6-0.4*vin_fs})
+vinn dcn 0 {0.6-0.4*vin_fs}
 rinn dcn vinn 1k
 
 * IRST spans six whole frames from the first CKS edge after RSTN, so the first code comes 7.05

@@ -1,6 +1,5 @@
 * Kouvel testbench harness: supplies, references, clocks, the logic in d_cosim, the analog top.
-* The including deck sets t_rstn and the input sources (vinp, vinn nodes behind 1 kohm), which
-* ramp with the supply and the references, so the operating point at t = 0 is all zero.
+* The including deck sets t_rstn and the input sources (vinp, vinn nodes behind 1 kohm).
 
 * The whole modulator runs at reltol 1e-3 with the KLU solver. At the configuration's reltol of
 * 1e-4 the time step collapsed once the loop ran after reset release (under 0.2 us of circuit
@@ -21,12 +20,15 @@
 vdda vdda 0 pwl(0 0 0.5u {vdd})
 vssa vssa 0 0
 
-* references from the chip through 50 ohm, ramped with the supply
-vrefp refp_s 0 pwl(0 0 0.5u 1.0)
+* references from the chip through 50 ohm. They are on at t = 0, so the operating point needs
+* ngspice's fallback; ramping them and the inputs with the supply gave an all-zero operating
+* point but doubled the Newton iterations a time point of slow-mode runs at tt and ff_cold, and
+* the integrators' common mode came out different (doc/design_notes.md)
+vrefp refp_s 0 1.0
 rrefp refp_s vrefp 50
-vrefn refn_s 0 pwl(0 0 0.5u 0.2)
+vrefn refn_s 0 0.2
 rrefn refn_s vrefn 50
-vcm cm_s 0 pwl(0 0 0.5u 0.6)
+vcm cm_s 0 0.6
 rcm cm_s vcm 50
 
 * CKL and CKS reach only the logic, so they are digital sources. With init_phase 0 an

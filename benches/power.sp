@@ -6,9 +6,9 @@
 .include $ROOT/benches/modulator.inc
 
 * input through 1 kohm a side, a small offset so that the codes move
-vinp dcp 0 pwl(0 0 0.5u 0.61)
+vinp dcp 0 0.61
 rinp dcp vinp 1k
-vinn dcn 0 pwl(0 0 0.5u 0.59)
+vinn dcn 0 0.59
 rinn dcn vinn 1k
 
 .tran 2n {t_release+8*tframe}

@@ -8,11 +8,9 @@
 .include $ROOT/benches/modulator.inc
 
 * input through 1 kohm a side
-vinpcm inp_cm 0 pwl(0 0 0.5u 0.6)
-vinp sinp inp_cm sin(0 {amplitude} {fin} {t_sine})
+vinp sinp 0 sin(0.6 {amplitude} {fin} {t_sine})
 rinp sinp vinp 1k
-vinncm inn_cm 0 pwl(0 0 0.5u 0.6)
-vinn sinn inn_cm sin(0 {-amplitude} {fin} {t_sine})
+vinn sinn 0 sin(0.6 {-amplitude} {fin} {t_sine})
 rinn sinn vinn 1k
 
 .tran 2n {t_sine+202*tframe}

@@ -13,9 +13,9 @@
 .include $ROOT/benches/modulator.inc
 
 * input through 1 kohm a side
-vinp stepp 0 pwl(0 0 0.5u {0.6+0.4*vin_low} {t_step} {0.6+0.4*vin_low} {t_step+1n} {0.6+0.4*vin_high})
+vinp stepp 0 pwl(0 {0.6+0.4*vin_low} {t_step} {0.6+0.4*vin_low} {t_step+1n} {0.6+0.4*vin_high})
 rinp stepp vinp 1k
-vinn stepn 0 pwl(0 0 0.5u {0.6-0.4*vin_low} {t_step} {0.6-0.4*vin_low} {t_step+1n} {0.6-0.4*vin_high})
+vinn stepn 0 pwl(0 {0.6-0.4*vin_low} {t_step} {0.6-0.4*vin_low} {t_step+1n} {0.6-0.4*vin_high})
 rinn stepn vinn 1k
 
 .tran 2n {t_stop}

@@ -29,11 +29,11 @@ vdda vdda 0 pwl(0 0 0.5u {vdd})
 vssa vssa 0 0
 
 * references from the chip through 50 ohm
-vrefp refp_s 0 pwl(0 0 0.5u 1.0)
+vrefp refp_s 0 1.0
 rrefp refp_s vrefp 50
-vrefn refn_s 0 pwl(0 0 0.5u 0.2)
+vrefn refn_s 0 0.2
 rrefn refn_s vrefn 50
-vcm cm_s 0 pwl(0 0 0.5u 0.6)
+vcm cm_s 0 0.6
 rcm cm_s vcm 50
 
 * CKL as in the harness
@@ -129,9 +129,9 @@ xdut vdda vssa vinp vinn vcm vrefp vrefn ph1 trk ios lck ffsel
 + irst slowq cmp kouvel_analog
 
 * input through 1 kohm a side
-vinp dcp 0 pwl(0 0 0.5u {0.6+0.4*vin_fs})
+vinp dcp 0 {0.6+0.4*vin_fs}
 rinp dcp vinp 1k
-vinn dcn 0 pwl(0 0 0.5u {0.6-0.4*vin_fs})
+vinn dcn 0 {0.6-0.4*vin_fs}
 rinn dcn vinn 1k
 
 .tran 2n {t_stop}

@@ -223,10 +223,12 @@ Repairs of the same round:
      - The datasheet gives 80 dB as the specification's target.
      - Reading the datasheet.
    * - The dc deck's operating point needs gmin stepping or the transient fallback.
-     - The supply, references and inputs ramp together from 0 V in every whole-circuit deck,
-       so the operating point at t = 0 is all zero.
-     - Paired dc runs at ss_cold and tt (design notes) and the run of .ci/run in
-       doc/verification.md.
+     - Not fixed. A start that ramps the supply, references and inputs together gave an all-zero
+       operating point and the same figures in paired fast-mode dc runs, but it doubled the
+       Newton iterations a point of the slow-mode runs at tt and ff_cold, so that .ci/run took
+       133 minutes, and it was taken out again (signoff/pending, dc-operating-point).
+     - Paired dc runs at ss_cold and tt, runs of 12 frames at tt in slow mode (design notes), and
+       the run of .ci/run at 03139b0 (doc/verification.md).
    * - Single sampler levels scatter by up to 0.21% of FS at ss_hot, fast mode.
      - Not fixed. The error follows the number of DAC units that change between frames. The
        bits now change at PH1's fall, as in the chip, which did not remove it.

@@ -61,12 +61,13 @@ after a673fd8 change only documents and the wording of signoff/pending.
 The dc_accuracy and comparator_offset rows name the extracted quantizer, and they still run on
 its schematic: the extracted core costs about twice a schematic offset run and CI's time is full
 (signoff/pending, quantizer-layout). The drawn core's own configuration, signoff/quantizer.toml,
-gave zero DRC errors, an LVS match and a caught layout fault in the same run, and this table for
-its row on the extracted netlist (the worst threshold is T(1) at every corner):
+ended SIGNOFF PASS in the same run: zero DRC errors, an LVS match, a caught layout fault and this
+table for its row on the extracted netlist (the worst threshold is T(11) at tt and ff_cold and
+T(1) at ss_hot and ss_cold):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Transistors, extracted quantizer alone, nominal devices at every corner: comparator offset referred to the modulator input, untrimmed | at most 0.25 | 0.30528 | quantizer steps | ss_cold slow=0 | 0.21384 | 0.30528 | missed |
+| Transistors, extracted quantizer alone, nominal devices at every corner: comparator offset referred to the modulator input, untrimmed | at most 0.25 | 0.20162 | quantizer steps | ss_cold slow=0 | 0.1089 | 0.20162 | met |
 
 The first picture below is the redrawn quantizer core (layout/picture.py): the transistor row and
 its bus on the left, the common-centroid summation array on the right. The plot after it is

@@ -185,8 +185,24 @@ where the former start fell back to a transient operating point at ss_cold. Code
 release were identical for the first 34 of 66 frames at ss_cold, fast, -0.75 FS and the first 6
 at tt, fast, +0.75 FS, with x1 at every TRK fall within 0.28 mV (0.3% of a step) until then.
 After that a decision near a threshold took each pair along other valid paths, and the means
-were the same (codes 2.125 and 14.875, 0% of FS). Every whole-circuit deck now ramps the supply,
-references and inputs together.
+were the same (codes 2.125 and 14.875, 0% of FS). Every whole-circuit deck then ramped the
+supply, references and inputs together.
+
+**The ramped start doubled the slow-mode runs at tt and ff_cold.** In the run of .ci/run at 03139b0
+(2026-12-25 00:09 to 02:22, the only complete one with the ramped start) the dc runs took 0.32 to
+0.40 million Newton iterations at ss_hot and ss_cold and in fast mode at tt, but 0.76 million in
+slow mode at tt (51 minutes a run) and 1.35 million in slow mode at ff_cold (81 minutes; fast mode
+there 0.49 million), with 3.5 to 4.1 iterations a time point against 6.3 at tt, slow, and a similar
+number of points. The run took 133 minutes. Paired runs of that CI's tt, slow, +0.75 FS deck to 12
+frames after RSTN rises, one ramped and one with the former start, took 128415 and 64188 iterations
+for about the same number of points (20191 and 19202), and 'XSPICE time is behind vtime' came 11
+times and never. Dumping every node 4 frames after RSTN (3.7 us) showed the bias cell's nodes
+identical, but the first integrator's input-capacitor node at 0.306 V against 0.226 V, OTA1's and
+OTA2's tails 70 mV apart, a plate of the second integrator's capacitor 0.12 V apart and the
+preamplifier's first tail 54 mV apart, which suggests that the integrators' common mode keeps the
+start's charge. Which node makes Newton work harder was not found. The former start is back, with
+its operating point from ngspice's fallback (signoff/pending, dc-operating-point); a start that
+defines the integrators' common mode is the next try.
 
 **The sampler bench's scatter is tied to the number of DAC units that change.** At ss_hot, fast
 mode, the error of a level was about +0.03% of FS where no unit changed, about -0.09% where one

@@ -27,8 +27,7 @@ do.
 | startup | bias_startup | bias block and its loads from a 0 to VDD supply ramp, time from the 90% point until every output is within 5% |
 
 The whole-circuit testbenches share benches/modulator.inc. The input comes through 1 kohm a side
-and VREFP, VREFN and VCM through 50 ohm. The supply, references and inputs ramp together in 0.5 us,
-so the operating point at t = 0 is all zero, and RSTN rises at 0.508 us, away
+and VREFP, VREFN and VCM through 50 ohm. The supply ramps in 0.5 us and RSTN rises at 0.508 us, away
 from a CKL rising edge. CKL and CKS are digital oscillators into the logic, because they reach
 nothing else. Every logic output that reaches the analog top level goes through a bridge with
 0.3 ns edges and 1 kohm. These testbenches run at reltol 1e-3 with KLU and trtol 1 (see the
@@ -244,10 +243,11 @@ machine speed.
 
 The items of signoff/pending are not built or not met. In short: the real-number model and its
 rows, the logic's signoff bench, reset test and OpenROAD flow, the modulator's rows on the
-extracted quantizer core, the drawn core's offset row at ss_hot and ss_cold, the threshold order
+extracted quantizer core, the threshold order
 of review L5 and the decision-based offset figure of L9 in the rows, CI's 75-minute budget, the
-planted faults that need the model and the logic bench, the sampler's scatter, and a .noise estimate. q_codes was rerun with the sequencer that the design has now only
-at tt and q_memory not at all, the speed-toggle and overload testbenches were
-not rerun after the logic's speed-change rules or the ramped start, the crossings were rerun only for ota1_ac and
+planted faults that need the model and the logic bench, a clean operating point of the
+whole-circuit decks, the sampler's scatter, and a .noise estimate. q_codes was rerun with the
+sequencer that the design has now only at tt and q_memory not at all, the speed-toggle and
+overload testbenches were not rerun after the logic's speed-change rules, the crossings were rerun only for ota1_ac and
 ota2_ac, and the logic went through Yosys's generic synthesis (625 cells, no latch) but not
 through the flow. OTA2's offset and the OTAs' swing were not simulated on their own.

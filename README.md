@@ -23,10 +23,10 @@ quantizer needs a single StrongARM latch.
 ## Results
 
 The modulator's table is spec/table.md of `signoff run signoff/kouvel.toml` in a run of .ci/run
-on 2026-12-24 at commit a673fd8 (clean clone, shared/ beside it, empty HOME, eight cores, nothing
-else running), on the schematic. The run took 104 minutes, and both configurations ended SIGNOFF
-OPEN. Rows that are not met or not built stand in signoff/pending with their reasons. The commits
-after a673fd8 change only documents and the wording of signoff/pending.
+on 2026-12-25 at commit f2f064b (clean clone, shared/ beside it, empty HOME, eight cores, nothing
+else running), on the schematic. The run took 82 minutes; signoff/kouvel.toml ended SIGNOFF OPEN
+and signoff/quantizer.toml SIGNOFF PASS. Rows that are not met or not built stand in
+signoff/pending with their reasons. The commits after f2f064b change only documents.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

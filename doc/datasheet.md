@@ -49,8 +49,10 @@ high and VALID low until CKS is corrected or RSTN falls.
 ## Performance
 
 The table is spec/table.md of `signoff run signoff/kouvel.toml` in the run of .ci/run of
-2026-12-24 at commit a673fd8, on the schematic (the drawn quantizer core is signed off on its own
-in signoff/quantizer.toml, and the modulator's rows do not use its extracted netlist yet). Rows that
+2026-12-25 at commit f2f064b, on the schematic (the drawn quantizer core is signed off on its own
+in signoff/quantizer.toml, which ended SIGNOFF PASS in the same run with comparator_offset_drawn at
+most 0.202 step on the extracted core, nominal at the four corners; the modulator's rows do not
+use its extracted netlist yet). Rows that
 are not met or not built stand in signoff/pending with their reasons.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |

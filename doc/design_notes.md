@@ -516,6 +516,12 @@ on two cores beside the modulator's, which takes every core, so that its single-
 LVS and extraction no longer hold seven cores idle. The 75-minute budget needs trtol 7 (above),
 a cheaper sequencer and a cheaper offset method (signoff/pending, ci-time).
 
+**CI at f2f064b: about 630 CPU minutes and 82 minutes.** The same modulator decks as at a673fd8
+took dc 387, offset 158, sine 63 and power 10 CPU minutes, 12 to 26% less than then, which is the
+machine's state, not the decks (doc/verification.md); the drawn core's row took 9. With the wider bars
+its offset runs took 2.1 to 2.4 minutes (2.7 to 3.3 at a673fd8). The budget is still missed by about 80
+CPU minutes and 7 minutes.
+
 **Neither the bias loop nor its resistors start the stops.** At every stop of this kind the
 log ends with the kit's vmax warning from both bias resistors, so the bias loop was tried first
 (scratch runs with `signoff sim`, one ngspice thread each, 2026-12-24):

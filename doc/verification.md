@@ -105,6 +105,40 @@ The common-mode loops keep at least 82 degrees at every crossing.
 
 ## Simulation time
 
+The run of .ci/run at f2f064b (2026-12-25 02:26 to 03:48, clean clone, shared/ beside it, empty
+HOME, eight cores, nothing else running) took 4911 s, 82 minutes: build and tests under a minute,
+signoff/kouvel.toml 4889 s on eight cores, and signoff/quantizer.toml 296 s beside it on two.
+The modulator's configuration ended SIGNOFF OPEN and the drawn core's SIGNOFF PASS. CPU minutes
+are ngspice's analysis time summed over the runs (the `Total analysis time` of each run's log),
+one thread a run:
+
+| configuration, testbench | runs | CPU minutes | one run |
+|---|---|---|---|
+| kouvel, dc (schematic, trtol 1) | 16 | 387 | 21.4 to 28.5 minutes |
+| kouvel, offset (two rounds, latch-input figure, schematic) | 120 | 158 | 1.0 to 1.6 minutes |
+| kouvel, sine (schematic, trtol 1) | 1 | 63 | 63 minutes |
+| kouvel, power (schematic, trtol 1) | 2 | 10 | 4.5 and 5.2 minutes |
+| kouvel, ota1_ac, ota2_ac, preamp_ac, startup, the planted fault | 40 | about 2 | seconds (their logs print no analysis total; figure from a673fd8) |
+| quantizer, offset (nominal, extracted core, wider Cff and Ck bars) | 4 | 9 | 2.1 to 2.4 minutes |
+
+That is about 630 CPU minutes, against a budget of about 550, and 82 minutes against 75, so the
+budget is not met (signoff/pending, ci-time). The decks of the modulator are those of the run at
+a673fd8 below (only comments differ), and the same runs took 12 to 26% fewer CPU minutes, so the
+difference is the machine's state. What this round adds: the wider TopMetal1 bars of the Cff and
+Ck columns leave the drawn core's four offset runs at 9 CPU minutes (12 at a673fd8, on the
+slower machine state); the ramped start, tried and taken out again, would have added about 190 CPU minutes
+to the dc row (run at 03139b0 below).
+
+### Earlier runs
+
+The run of .ci/run at 03139b0 (2026-12-25 00:09 to 02:22, same conditions) had every
+whole-circuit deck start with the supply, references and inputs ramped together. It took 7993 s,
+133 minutes, over CI's 120: signoff/kouvel.toml 7967 s, signoff/quantizer.toml 289 s beside it
+(SIGNOFF OPEN and SIGNOFF PASS, the same table as above). CPU minutes: dc 579 (22.8 to 81.8 a
+run: slow mode at tt 51 and at ff_cold 81 minutes a run), offset 154, sine 64, power 13, drawn
+core's offset 8.8. The slow-mode dc runs at tt and ff_cold took twice the Newton iterations a time
+point, so the ramped start was taken out (design notes, signoff/pending, dc-operating-point).
+
 The run of .ci/run at a673fd8 (2026-12-24 16:59 to 18:43, clean clone, shared/ beside it, empty
 HOME, eight cores, nothing else running) took 6255 s, 104 minutes: build and tests under a minute,
 signoff/kouvel.toml 6227 s on eight cores, and signoff/quantizer.toml 380 s beside it on two.
@@ -139,7 +173,6 @@ decision about 14 ns earlier, and the rolled-back step was shorter than 1 ns, so
 the same CMP; CMP itself is not recorded, so this was not checked on the waveform. No run
 stopped.
 
-### Earlier runs
 
 
 Device loading takes about 91% of a whole-circuit run (`rusage all`, which the dc and sine decks
@@ -238,6 +271,11 @@ machine speed.
 
 ## Notes from the CI run
 
+The run at f2f064b had 119 "XSPICE time is behind vtime" messages from d_cosim, as many as the run
+at a673fd8: 5 in the sine, 2 in the fast-mode power run, 112 in the dc runs (22 to 30 in each
+fast-mode run at ss_hot and ss_cold, 1 to 3 at tt and ff_cold, none in slow mode). No run stopped
+with a time step too small. The edges where they came were not read in this run; at a673fd8 all
+but two came at CKL falling edges, where the logic reads no input (above).
 
 ## What is not verified yet
 

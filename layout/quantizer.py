@@ -439,12 +439,10 @@ ROWS = 9
 COLUMN_PITCH = 4.4
 ROW_PITCH = 5.2
 # The bar over a column couples to its units' bottom plates where they stand out of the MIM.
-# With one narrow bar for every column, threshold units coupled 0.30 to 0.32 fF each from bottom
-# to summing node, feedforward units 0.26 fF from bottom to top and Ck1 units 0.28 fF: the drawn
-# thresholds weighed about 1.8% more than the input and T(1) read -0.24 step at tt (nominal).
-# The Cff and Ck columns get the widest bar that keeps TopMetal1's 1.64 um space between two
-# such columns (4.4 - 1.64 = 2.76), about 0.33 fF a unit; the threshold columns keep the
-# narrowest bar.
+# The Cff and Ck columns get a wider bar than the threshold columns, so that their units carry
+# the threshold units' wiring capacitance (about 0.33 against 0.30 to 0.31 fF a unit, extracted)
+# and the thresholds weigh no more than the input (doc/design_notes.md). 2.74 um is the widest
+# bar that keeps TopMetal1's 1.64 um space between two such columns (4.4 - 1.64 = 2.76).
 SIGNAL_BAR = 2.74
 MESH = 0.62
 THRESHOLD_SLOT = 0.41
@@ -623,7 +621,7 @@ for column in range(-edge, edge + 1):
 
     # TopMetal1 bar over the column and down to its header
     if top_net == 'VSSA':
-        box(TOPMETAL1, xc - 0.82, row_y(-1) - 2.585, xc + 0.82, top_row + 0.63)
+        box(TOPMETAL1, xc - TM1_WIDTH / 2, row_y(-1) - 2.585, xc + TM1_WIDTH / 2, top_row + 0.63)
     else:
         y_header = header_y[HEADERS.index(top_net)]
         half_bar = TM1_WIDTH / 2 if columns[column][1] == 'TH' else SIGNAL_BAR / 2

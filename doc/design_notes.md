@@ -193,16 +193,17 @@ supply, references and inputs together.
 0.40 million Newton iterations at ss_hot and ss_cold and in fast mode at tt, but 0.76 million in
 slow mode at tt (51 minutes a run) and 1.35 million in slow mode at ff_cold (81 minutes; fast mode
 there 0.49 million), with 3.5 to 4.1 iterations a time point against 6.3 at tt, slow, and a similar
-number of points. The run took 133 minutes. Paired runs of that CI's tt, slow, +0.75 FS deck to 12
-frames after RSTN rises, one ramped and one with the former start, took 128415 and 64188 iterations
-for about the same number of points (20191 and 19202), and 'XSPICE time is behind vtime' came 11
-times and never. Dumping every node 4 frames after RSTN (3.7 us) showed the bias cell's nodes
-identical, but the first integrator's input-capacitor node at 0.306 V against 0.226 V, OTA1's and
-OTA2's tails 70 mV apart, a plate of the second integrator's capacitor 0.12 V apart and the
-preamplifier's first tail 54 mV apart, which suggests that the integrators' common mode keeps the
-start's charge. Which node makes Newton work harder was not found. The former start is back, with
-its operating point from ngspice's fallback (signoff/pending, dc-operating-point); a start that
-defines the integrators' common mode is the next try.
+number of points. The run took 133 minutes, and its sine read 1.9075% of FS against 1.6211 with the
+former start (both met). Paired runs of that CI's tt, slow, +0.75 FS deck to 12 frames after RSTN
+rises, one ramped and one with the former start, took 128415 and 64188 iterations for about the same
+number of points (20191 and 19202), and 'XSPICE time is behind vtime' came 11 times and never.
+Dumping every node 4 frames after RSTN (3.7 us) showed the bias cell's nodes identical, but the
+first integrator's input-capacitor node at 0.306 V against 0.226 V, OTA1's and OTA2's tails 70 mV
+apart, a plate of the second integrator's capacitor 0.12 V apart and the preamplifier's first tail
+54 mV apart, which suggests that the integrators' common mode keeps the start's charge. Which node
+makes Newton work harder was not found. The former start is back, with its operating point from
+ngspice's fallback (signoff/pending, dc-operating-point); a start that defines the integrators'
+common mode is the next try.
 
 **The sampler bench's scatter is tied to the number of DAC units that change.** At ss_hot, fast
 mode, the error of a level was about +0.03% of FS where no unit changed, about -0.09% where one

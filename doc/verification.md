@@ -9,8 +9,8 @@ switches) is drawn by layout/quantizer.py. `signoff run signoff/quantizer.toml` 
 and LVS and runs comparator_offset_drawn on its extracted netlist, nominal at the four corners,
 with the sequencer, threshold gating and bias beside it as schematics. The modulator's rows in
 signoff/kouvel.toml still simulate the core's schematic, because an extracted offset run costs
-two to three times a schematic one and CI's time is already full (signoff/pending,
-quantizer-layout). Every other block is simulated as its schematic with the kit's junction
+about twice a schematic one (2.1 to 2.4 against 1.0 to 1.6 CPU minutes in the run of .ci/run at
+f2f064b) and CI already misses its budget (signoff/pending, quantizer-layout). Every other block is simulated as its schematic with the kit's junction
 areas. The quantizer core's schematic no longer carries estimated wire loads, the other blocks
 do.
 
@@ -134,7 +134,9 @@ to the dc row (run at 03139b0 below).
 The run of .ci/run at 03139b0 (2026-12-25 00:09 to 02:22, same conditions) had every
 whole-circuit deck start with the supply, references and inputs ramped together. It took 7993 s,
 133 minutes, over CI's 120: signoff/kouvel.toml 7967 s, signoff/quantizer.toml 289 s beside it
-(SIGNOFF OPEN and SIGNOFF PASS, the same table as above). CPU minutes: dc 579 (22.8 to 81.8 a
+(SIGNOFF OPEN and SIGNOFF PASS). Its table (schematic) differed from the one above in four
+rows: sine 1.9075% of FS against 1.6211, dc_accuracy 0.1838% at ff_cold instead of ss_hot, power
+234.12 and 71.174 uW against 234.97 and 71.194; every measured row was met. CPU minutes: dc 579 (22.8 to 81.8 a
 run: slow mode at tt 51 and at ff_cold 81 minutes a run), offset 154, sine 64, power 13, drawn
 core's offset 8.8. The slow-mode dc runs at tt and ff_cold took twice the Newton iterations a time
 point, so the ramped start was taken out (design notes, signoff/pending, dc-operating-point).
@@ -274,8 +276,12 @@ machine speed.
 The run at f2f064b had 119 "XSPICE time is behind vtime" messages from d_cosim, as many as the run
 at a673fd8: 5 in the sine, 2 in the fast-mode power run, 112 in the dc runs (22 to 30 in each
 fast-mode run at ss_hot and ss_cold, 1 to 3 at tt and ff_cold, none in slow mode). No run stopped
-with a time step too small. The edges where they came were not read in this run; at a673fd8 all
-but two came at CKL falling edges, where the logic reads no input (above).
+with a time step too small. Read against the CKL phase of each message's time, 117 came at CKL
+falling edges, where the logic reads no input, and two at CKL rising edges, where it reads CMP:
+both inside the reset frames of the ss_cold fast-mode dc runs (0.817 and 0.850 us, steps of 0.24
+and 0.48 ns rolled back), where the codes are not judged, the same two places as at a673fd8. CMP
+has held its value there since the decision about 14 ns earlier, so the logic read the same CMP;
+CMP itself is not recorded, so this was not checked on the waveform.
 
 ## What is not verified yet
 

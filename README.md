@@ -26,8 +26,9 @@ The modulator's table is spec/table.md of `signoff run signoff/kouvel.toml` in a
 on 2026-12-25 at commit f2f064b (clean clone, shared/ beside it, empty HOME, eight cores, nothing
 else running), on the schematic. The run took 82 minutes; signoff/kouvel.toml ended SIGNOFF OPEN
 and signoff/quantizer.toml SIGNOFF PASS. Rows that are not met or not built stand in
-signoff/pending with their reasons. The commits after f2f064b change only documents and the wording
-of signoff/pending.
+signoff/pending with their reasons. The commits after f2f064b change documents, the wording
+of signoff/pending and one row of it that lists the stretch rows, and a comment and an expression
+of layout/quantizer.py that leave its GDS identical (KLayout's LayoutDiff against the CI run's).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

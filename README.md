@@ -98,9 +98,10 @@ CI (`.ci/run`) builds everything, runs `make test`, then `signoff run` on every 
 signoff/: the modulator's on every core and the drawn core's beside it on two. It prints each
 configuration's report and time, every ten minutes how many simulation runs of each testbench
 have started and ended, and for each whole-circuit run its count of d_cosim rollback and
-time-step messages. Its work is about 800 CPU minutes with every locked row on transistors
-(doc/verification.md, Simulation time), so it ends within CI's 120 minutes only on a fast machine
-state, and the budget of 75 minutes is not met (signoff/pending, ci-time). Both make targets
+time-step messages. With every locked row on transistors its work was about 630 CPU minutes and
+82 minutes in the run at f2f064b, and 807 and 104 at a673fd8 on a slower machine state
+(doc/verification.md, Simulation time), so the budget of 75 minutes is not met (signoff/pending,
+ci-time). Both make targets
 install the Python packages they use (pytest and matplotlib, from PyPI) before anything long
 starts.
 

@@ -347,7 +347,7 @@ the dc testbench and KLU on the drawn core take about 7 minutes off that, which 
 118 minutes in the same state and near 150 in the slowest state seen (doc/verification.md). trtol 2 and a 10 ns
 largest step, each tried in a rehearsal, stopped runs. About 80% of a run is the kit's PSP model.
 Since then the drawn core's row runs nominal at the four corners and the configurations overlap
-(see 'CI still needs about 800 CPU minutes').
+(see 'CI needed about 800 CPU minutes at a673fd8').
 
 **Newton sticks near the poly resistors at trtol 7.** With `set xtrtol=7` the dc run at ff_cold,
 fast, -0.75 FS stopped at 9.35169 us with a time step of 2.5e-21 s, "cause unrecorded", after
@@ -509,7 +509,7 @@ stays.
 
 ## CI time
 
-**CI still needs about 800 CPU minutes.** With the whole-circuit runs at trtol 1 the dc row took
+**CI needed about 800 CPU minutes at a673fd8.** With the whole-circuit runs at trtol 1 the dc row took
 489 CPU minutes, the offset row 214, the sine 79 and power 11 in the rehearsal of .ci/run at
 a673fd8 (104 minutes in all, doc/verification.md). The drawn
 core's row is now nominal at the four corners (4 runs instead of 30), and its configuration runs

@@ -283,6 +283,11 @@ and 0.48 ns rolled back), where the codes are not judged, the same two places as
 has held its value there since the decision about 14 ns earlier, so the logic read the same CMP;
 CMP itself is not recorded, so this was not checked on the waveform.
 
+The full .ci/run was not rerun after f2f064b. At 6b3f4cc, on a clean clone with shared/ beside it
+and an empty HOME, `make all`, `make test` and `signoff run signoff/quantizer.toml -j 2` ran
+(2026-12-25, 4 minutes): the 31 Python tests and 627 logic checks passed, and the drawn core ended SIGNOFF PASS, with the
+same offset table. signoff/kouvel.toml was not rerun there.
+
 ## What is not verified yet
 
 The items of signoff/pending are not built or not met. In short: the real-number model and its

@@ -16,7 +16,7 @@ rinn dcn vinn 1k
 * .tran gives it: 10 ns stopped a run (design notes).
 .tran 2n {t_rstn+73*tframe}
 .save v(ph1) v(trk) v(valid) v(irst) v(edge) v(code0) v(code1) v(code2) v(code3) v(code4)
-+ v(dcp) v(dcn) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
++ v(dcp) v(dcn) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(cmp) v(xdut.vcmi)
 
 .control
 run
@@ -24,8 +24,9 @@ rusage all
 let vin = v(dcp) - v(dcn)
 let x1 = v(xdut.x1p) - v(xdut.x1n)
 let x2 = v(xdut.x2p) - v(xdut.x2n)
+let vcmi = v(xdut.vcmi)
 set wr_singlescale
 set wr_vecnames
-wrdata dc.dat ph1 trk valid irst edge vin x1 x2 code0 code1 code2 code3 code4
+wrdata dc.dat ph1 trk valid irst edge vin x1 x2 code0 code1 code2 code3 code4 cmp vcmi
 .endc
 .end

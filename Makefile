@@ -14,7 +14,7 @@ XSCHEM_HOME := $(abspath build/xschem-home)
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile cells/xschemrc \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all cells logic layout test sine review crossings speed-toggle overload clean
+.PHONY: all cells logic layout test sine review crossings extracted speed-toggle overload clean
 all: cells logic layout
 
 cells: $(NETLISTS)
@@ -85,6 +85,12 @@ crossings: all
 			--out build/crossings/$$1 || failed=1; \
 	done; \
 	exit $$failed
+
+# dc_accuracy and comparator_offset name the extracted quantizer. CI runs them on the core's
+# schematic, so this runs both rows whole on the drawn core's extracted netlist (its cost and
+# results are in doc/verification.md).
+extracted: all
+	signoff sim benches/extracted.toml dc offset --out build/extracted
 
 # Whole-circuit speed toggle and overload recovery at typical
 speed-toggle: all

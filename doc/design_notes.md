@@ -543,3 +543,19 @@ reltol 1e-3) took exactly the same Newton iterations and stopped on the same tim
 Newton solve had run into the iteration limit before the stop. The step is cut by something
 else, most likely the truncation estimate, and the resistors' warning marks where the last
 solves wandered, not where the trouble starts.
+
+## Logic flow
+
+**Routing took 13 minutes on the platform's tracks.** The stock flow's ihp-sg13g2 tracks do not
+fall on the cells' grid, and global and detailed routing took 173 and 597 s of a 14-minute run
+(one core, scratch run, 2026-12-25). With tracks at 0.48 um across and 0.42 um up on Metal1 to
+Metal5 (flow/make_tracks.tcl) and 30% of every layer held back in global routing, they take 31
+and 185 s, the whole flow 4.7 minutes, and the router ends with no violation.
+
+**The DAC bits and PH1 leave one edge, and the analog needs them in order.** A DAC unit may only
+change its reference while phase 2 is off, and phase 2 starts 0.94 ns (ff_cold), 1.37 ns (tt),
+1.86 ns (ss_cold) and 2.08 ns (ss_hot) after PH1 falls at clkgen's input (clkgen alone behind
+1 kohm, with 200 fF on PHI1, 300 fF on PHI2 and 100 fF on PHI2E; scratch runs, 2026-12-25). In
+the transistor runs every logic output leaves d_cosim at the same instant, so nothing there shows
+a skew. The constraints therefore hold every DAC bit to within 0.9 ns of PH1's fall at both
+standard-cell corners, a data check that the flow meets with 0.49 ns to spare at the slow corner.

@@ -107,6 +107,28 @@ def test_integrator_fit_known_answer(code_term):
     assert residual < 1e-9
 
 
+def delayed_frames(gain, delay):
+    """Frames of a sine whose x1 steps take the input delay seconds before each frame's edge."""
+    frames, x1, period = [], 0.0, 200e-9
+    codes = [9, 11, 8, 10, 12, 9, 7, 10, 11, 8, 9, 12, 10, 8, 11, 9, 10, 7, 12, 9] * 3
+    inputs = [0.5 * math.sin(2 * math.pi * index / 40) for index in range(len(codes) + 1)]
+    for index, code in enumerate(codes):
+        frames.append(records.Frame(time=index * period, code=code, valid=True, irst=False, edge=False,
+                                    vin=inputs[index], x1=x1, x2=0.0))
+        slope = (inputs[index + 1] - inputs[index - 1]) / (2 * period) if index else 0.0
+        x1 += gain * (inputs[index] - delay * slope - records.STEP_V * (code - 8.5))
+    return frames
+
+
+@pytest.mark.parametrize("gain, delay", [(1.0024, 3.6e-9), (0.9907, 5.6e-9), (1.0, -2e-9)])
+def test_integrator_delay_fit_known_answer(gain, delay):
+    fitted_gain, tau, code_term, constant, residual = integrator_fit.fit_steps_with_delay(
+        delayed_frames(gain, delay))
+    assert fitted_gain == pytest.approx(gain, abs=1e-9)
+    assert tau == pytest.approx(delay, abs=1e-15)
+    assert abs(code_term) < 1e-9 and residual < 1e-9
+
+
 def test_integrator_fit_needs_frames():
     with pytest.raises(ValueError):
         integrator_fit.fit_steps(fitted_frames(0.0)[:5])

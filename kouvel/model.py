@@ -1,0 +1,109 @@
+"""Runs the real-number model on a -3 dBFS sine and measures its output spectrum.
+
+    python3 -m kouvel.model PARAMS [--slow] [--plot PNG] [--out DIR]
+
+PARAMS is a parameter file of the model (model/kouvel_model.sv). The sine is coherent, 65
+cycles in 65536 samples, so its harmonics up to the fifth fall in either mode's band.
+"""
+
+import argparse
+import os
+import subprocess
+import sys
+
+import numpy
+
+from kouvel import spectrum
+from kouvel.records import LEVELS
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SOURCES = ["model/model_tb.sv", "model/kouvel_model.sv", "rtl/kouvel_logic.sv"]
+CKL_HZ = 30e6
+SAMPLES = 65536
+CYCLES = 65
+BANDS_HZ = {False: 25e3, True: 6.25e3}
+
+
+def sample_rate(slow):
+    return CKL_HZ / (24 if slow else 6)
+
+
+def run_model(params, slow, folder, samples=SAMPLES, cycles=CYCLES):
+    """Codes, x1, inputs and times (ns) of the PH1 falls of one run, from the first valid frame on."""
+    os.makedirs(folder, exist_ok=True)
+    codes_path = os.path.join(folder, "codes.txt")
+    program = os.path.join(folder, "model.vvp")
+    compile_command = [
+        "iverilog", "-g2012", "-o", program,
+        f'-Pmodel_tb.PARAMS="{os.path.abspath(params)}"',
+        f'-Pmodel_tb.CODES="{os.path.abspath(codes_path)}"',
+        f"-Pmodel_tb.SLOW_MODE={int(slow)}",
+        f"-Pmodel_tb.SAMPLES={samples}",
+        f"-Pmodel_tb.CYCLES={cycles}",
+    ] + [os.path.join(ROOT, source) for source in SOURCES]
+    subprocess.run(compile_command, check=True, capture_output=True, text=True)
+    run = subprocess.run(["vvp", "-n", program, "-none"], capture_output=True, text=True)
+    if run.returncode != 0 or "FATAL" in run.stdout + run.stderr:
+        raise RuntimeError(f"the model run failed:\n{run.stdout}{run.stderr}")
+    table = numpy.loadtxt(codes_path, ndmin=2)
+    if table.shape != (samples, 4):
+        raise RuntimeError(f"{codes_path} holds {table.shape[0]} codes, expected {samples}")
+    return table[:, 0].astype(int), table[:, 1], table[:, 2], table[:, 3]
+
+
+def levels_of(codes):
+    if codes.min() < 0 or codes.max() > LEVELS - 1:
+        raise RuntimeError("a code lies outside 0..17")
+    return (2 * codes - (LEVELS - 1)) / (LEVELS - 1)
+
+
+def plot_spectrum(levels, rate, band, measurement, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as pyplot
+
+    power = spectrum.power_spectrum(levels)
+    frequency = numpy.arange(len(power)) * rate / len(levels)
+    relative = 10 * numpy.log10(numpy.maximum(power, 1e-30) / measurement.signal_power)
+    figure, axes = pyplot.subplots(figsize=(6.4, 3.6), dpi=100)
+    axes.semilogx(frequency[1:], relative[1:], linewidth=0.6)
+    axes.axvline(band, color="grey", linestyle="--", linewidth=0.8)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("dB relative to the signal")
+    axes.set_ylim(-180, 10)
+    axes.set_title(f"model, -3 dBFS: SNDR {measurement.sndr_db:.1f} dB, SFDR {measurement.sfdr_db:.1f} dB "
+                   f"in {band / 1e3:g} kHz", fontsize=9)
+    axes.grid(True, which="both", linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+    pyplot.close(figure)
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m kouvel.model")
+    parser.add_argument("params")
+    parser.add_argument("--slow", action="store_true")
+    parser.add_argument("--plot")
+    parser.add_argument("--out", default=os.path.join(ROOT, "build", "model"))
+    arguments = parser.parse_args(argv[1:])
+
+    rate, band = sample_rate(arguments.slow), BANDS_HZ[arguments.slow]
+    try:
+        codes, x1, _, _ = run_model(arguments.params, arguments.slow,
+                              os.path.join(arguments.out, "slow" if arguments.slow else "fast"))
+        levels = levels_of(codes)
+        measurement = spectrum.measure(levels, rate, CYCLES * rate / SAMPLES, band, length=SAMPLES)
+    except (RuntimeError, subprocess.CalledProcessError, spectrum.SpectrumError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    mode = "slow" if arguments.slow else "fast"
+    print(f"sndr_{mode}_db = {measurement.sndr_db:.2f}")
+    print(f"sfdr_{mode}_db = {measurement.sfdr_db:.2f}")
+    print(f"x1_peak_steps = {numpy.max(numpy.abs(x1)) / (2 / (LEVELS - 1)):.4f}")
+    if arguments.plot:
+        plot_spectrum(levels, rate, band, measurement, arguments.plot)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

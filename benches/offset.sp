@@ -6,9 +6,9 @@ Quantizer offset referred to the modulator input, from the latch decision in the
 .include $ROOT/build/cells/quantizer_control.spice
 .include $ROOT/build/cells/bias.spice
 * Supplies and references are ramped together. Frame 1 starts at ts, 1.5 us after the ramp,
-* when VCMI is within 1% at ss_cold. A run that has not closed every threshold by frame 26
+* when VCMI is within 1% at ss_cold. A run that has not closed every threshold by frame 40
 * gives no figure.
-.param tstep={33.333n*(1+3*slow)} tf={6*tstep} tr=0.3n rl=500 tramp=20n ts=1.5u frames=26
+.param tstep={33.333n*(1+3*slow)} tf={6*tstep} tr=0.3n rl=500 tramp=20n ts=1.5u frames=40
 .csparam tstep={tstep}
 .csparam tf={tf}
 .csparam ts={ts}
@@ -145,18 +145,19 @@ ccmp cmp 0 10f
 *
 * A threshold is closed by latch decisions alone, to a bracket of 0.04 step whose middle is
 * reported; a flip outside the search range of +-0.32 step reports the range edge. The first
-* decision is taken at the flip that the schematic shows near 0.02 + 0.0075 L steps for a
-* threshold L steps from mid-scale, so that a second decision 0.04 step away, on the side the
-* first one points to, mostly closes the bracket. The latch input (preamplifier output just
-* before LCK) steers the decisions after that, once a slope is known: its zero on the line
-* through the last two points, or between the two tested ends, plus the mean difference between
-* decision and latch-input zero of the thresholds closed so far.
+* decision is taken at the flip typical of the schematic (seeds 1 to 4 at the four corners), so
+* that a second decision 0.04 step away, on the side the first one points to, mostly closes the
+* bracket. The latch input (preamplifier output just
+* before LCK) steers the decisions after that, once a slope is known. Every threshold shares
+* one latch, so every decision so far bounds the latch input at which the latch flips; the next
+* input is where the threshold's latch input reaches the middle of those bounds, on the line
+* through its last two points, or between its two tested ends.
 .control
 let lsb = 1.6/17
 let nc = 5
 compose tv values 1 3 2 (-8) 8
 let tv = tv*lsb
-compose first values 0.0275 0.0425 0.035 (-0.04) 0.08
+compose first values 0.04 0.05 0.025 (-0.04) 0.085
 let first = tv + first*lsb
 compose readstep values 1 2 3 3 3
 compose units1 values 9 9 9 3 13
@@ -183,9 +184,14 @@ let vhi = vector(5)*0
 * Latch-input gain in volts per input volt, unknown (0) until a threshold has two points; the
 * first step from a lone point is limited to 0.12 step.
 let slope = 0
+let gain = vector(5)*0
 let reach = 0.12*lsb
-let shiftsum = 0
-let shiftcount = 0
+
+* bounds of the latch input at which the latch flips, from decisions 0 and 1
+let flipdown = 0
+let flipup = 0
+let seendown = 0
+let seenup = 0
 
 * threshold, kind (1 read, 0 frame before) and input of every frame
 let turn = vector(frames + 3)*0
@@ -241,12 +247,26 @@ while busy > 0
     let step = (p - tv[$&c])/lsb
     echo "frame $&f threshold $&c input $&step steps, decision $&decision V, latch input $&latchin V"
     if decision > vddd/2
+      if seenup = 0
+        let flipup = latchin
+      end
+      if latchin < flipup
+        let flipup = latchin
+      end
+      let seenup = 1
       if p < hi[$&c]
         let hi[$&c] = p
         let vhi[$&c] = latchin
         let hitested[$&c] = 1
       end
     else
+      if seendown = 0
+        let flipdown = latchin
+      end
+      if latchin > flipdown
+        let flipdown = latchin
+      end
+      let seendown = 1
       if p > lo[$&c]
         let lo[$&c] = p
         let vlo[$&c] = latchin
@@ -259,18 +279,18 @@ while busy > 0
     let vb[$&c] = latchin
     let used[$&c] = used[$&c] + 1
     if used[$&c] >= 2
-      let rise = (vb[$&c] - va[$&c])/(ub[$&c] - ua[$&c])
+      let rise = 0
+      if abs(ub[$&c] - ua[$&c]) > 1e-9
+        let rise = (vb[$&c] - va[$&c])/(ub[$&c] - ua[$&c])
+      end
       if rise > 0
         let estimate[$&c] = ub[$&c] - vb[$&c]/rise
+        let gain[$&c] = rise
         let slope = rise
       end
     end
     if hi[$&c] - lo[$&c] <= width*1.001
       let closed[$&c] = 1
-      if used[$&c] >= 2
-        let shiftsum = shiftsum + (lo[$&c] + hi[$&c])/2 - estimate[$&c]
-        let shiftcount = shiftcount + 1
-      end
     end
   end
 
@@ -314,28 +334,42 @@ while busy > 0
           let p = lo[$&c] + width
         end
       else
+        * latch input at the flip: zero until bounded, then inside the bounds
+        let flipat = 0
+        if seenup = 1
+          if flipat > flipup
+            let flipat = flipup
+          end
+        end
+        if seendown = 1
+          if flipat < flipdown
+            let flipat = flipdown
+          end
+          if seenup = 1
+            let flipat = (flipdown + flipup)/2
+          end
+        end
+        let rise = gain[$&c]
+        if rise = 0
+          let rise = slope
+        end
+        let predicted = ub[$&c] + (flipat - vb[$&c])/rise
         if used[$&c] = 1
-          let predicted = ub[$&c] - vb[$&c]/slope
           if predicted > ub[$&c] + reach
             let predicted = ub[$&c] + reach
           end
           if predicted < ub[$&c] - reach
             let predicted = ub[$&c] - reach
           end
-        else
-          let predicted = estimate[$&c]
         end
-        * Between two tested ends the zero is interpolated, which stays inside the bracket
+        * Between two tested ends the flip is interpolated, which stays inside the bracket
         * when the preamplifier limits (ss_cold).
         if lotested[$&c] = 1
           if hitested[$&c] = 1
             if vhi[$&c] - vlo[$&c] > 1e-9
-              let predicted = lo[$&c] - vlo[$&c]*(hi[$&c] - lo[$&c])/(vhi[$&c] - vlo[$&c])
+              let predicted = lo[$&c] + (flipat - vlo[$&c])*(hi[$&c] - lo[$&c])/(vhi[$&c] - vlo[$&c])
             end
           end
-        end
-        if shiftcount > 0
-          let predicted = predicted + shiftsum/shiftcount
         end
 
         * Close the bracket when the predicted flip lies within 0.04 step of a tested end,
@@ -366,15 +400,21 @@ while busy > 0
           end
         end
       end
-      * Plain bisection after four decisions, or when the step would leave the bracket.
+      * Plain bisection after four decisions, or when the step would leave the bracket, on a
+      * grid of 0.04 step from the lower end so that it ends on a bracket of exactly 0.04 step.
+      let bisect = 0
       if used[$&c] >= 4
-        let p = (lo[$&c] + hi[$&c])/2
+        let bisect = 1
       end
       if p < lo[$&c] + width/8
-        let p = (lo[$&c] + hi[$&c])/2
+        let bisect = 1
       end
       if p > hi[$&c] - width/8
-        let p = (lo[$&c] + hi[$&c])/2
+        let bisect = 1
+      end
+      if bisect = 1
+        let cells = floor((hi[$&c] - lo[$&c])/width + 0.999)
+        let p = lo[$&c] + width*floor(cells/2)
       end
     end
   end
@@ -436,6 +476,7 @@ echo "decisions per threshold: $&used"
 print t10_lsb t12_lsb t11_lsb t1_lsb t17_lsb
 echo "frames = $&f"
 echo "late_halts = $&late"
+echo "latch flips between $&flipdown and $&flipup V of latch input"
 echo "resolution_lsb = $&resolution"
 if late = 0
   if vecmin(closed) > 0

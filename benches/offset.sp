@@ -137,21 +137,20 @@ ccmp cmp 0 10f
 * input sampled in frame f-1, so the input for frame f+2 and the path of frame f+1 are set at
 * the end of frame f.
 *
-* Every threshold is read after the same frame as in a fixed turn T(1), T(17), T(10), T(12),
-* T(11): the frame before has the path of the threshold before it in the turn, and that
-* threshold's input. Once that threshold is closed, the frame before repeats the middle of its
-* bracket and its decision is not used. Closed thresholds are otherwise left out, so a
-* threshold that needs a third or fourth decision costs one or two frames, not a whole turn.
+* The searches keep the turn T(1), T(17), T(10), T(12), T(11): the frame before a threshold's
+* frame always has the path and the input of the threshold before it in the turn. Once that one
+* is closed, the frame before repeats the middle of its bracket and its decision is not used.
+* Other closed thresholds are left out, so a threshold that needs a third decision costs one or
+* two frames, not a whole turn. T(1) and T(17) come first because they miss most often.
 *
 * A threshold is closed by latch decisions alone, to a bracket of 0.04 step whose middle is
 * reported; a flip outside the search range of +-0.32 step reports the range edge. The first
 * decision is taken at the flip typical of the schematic (seeds 1 to 4 at the four corners), so
 * that a second decision 0.04 step away, on the side the first one points to, mostly closes the
-* bracket. The latch input (preamplifier output just
-* before LCK) steers the decisions after that, once a slope is known. Every threshold shares
-* one latch, so every decision so far bounds the latch input at which the latch flips; the next
-* input is where the threshold's latch input reaches the middle of those bounds, on the line
-* through its last two points, or between its two tested ends.
+* bracket. After that the latch input (preamplifier output just before LCK) steers, once a slope
+* is known. All thresholds share one latch, so every decision so far bounds the latch input at
+* which the latch flips. The next input is where the threshold's latch input reaches the middle
+* of those bounds, on the line through its last two points or between its two tested ends.
 .control
 let lsb = 1.6/17
 let nc = 5

@@ -74,13 +74,17 @@ def microns(value):
     return number * scale[match.group(2)] if match.group(2) else number * 1e6
 
 
-# Drawing helpers
+# Drawing helpers. The transistor rows are drawn in cells of their own and placed, mirrored
+# where needed, once the buses between them are known.
 
 layout = pya.Layout()
 layout.dbu = 0.001
 top = layout.create_cell(TOP)
 library = pya.Library.library_by_name('SG13_dev')
 layers = {}
+target = top
+block = 'top'
+bus_name = 'summer'
 
 
 def layer(spec):
@@ -89,8 +93,8 @@ def layer(spec):
     return layers[spec]
 
 
-def box(spec, x1, y1, x2, y2):
-    top.shapes(layer(spec)).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+def box(spec, x1, y1, x2, y2, cell=None):
+    (cell or target).shapes(layer(spec)).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
 
 def square(spec, x, y, size):
@@ -113,29 +117,34 @@ def shapes_of(cell, spec):
 
 
 def place(cell, x, y):
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
+    target.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
 
 
-# Tracks: one Metal3 line a net below the devices, reached by Metal2 (diffusion) and Metal4
-# (gates, capacitors) verticals, so that verticals never cross on their own layer.
+def begin_block(name, bus):
+    global target, block, bus_name, x
+    target = layout.create_cell(name)
+    block = name
+    bus_name = bus
+    x = 0.0
 
-track_of = {}
-track_span = {}
-TRACK_TOP = -2.0
+
+# Tracks: one Metal3 line a net in a bus beside the row, reached by Metal2 (diffusion) and Metal4
+# (gates, capacitors) verticals, so that verticals never cross on their own layer. A drop is
+# only noted while its row is drawn and is drawn when the tracks are placed.
+
+drops = []
 SHIELD = None
 
 # The summing nodes, the capacitor plates that float at some point of the frame and the
 # preamplifier gates get tracks between VSSA shields or quiet rails, with a wide gap.
 # Unshielded, the neighbouring bottom-plate tracks added up to 60 fF to a 200 fF weight, and
 # 18 fF from TRKE to one side's Ck1 bottom plate gave the comparator half a step of offset.
-# The comparator and the summation have buses of their own, which share only the rails and the
-# summing nodes, so that the preamplifier's outputs stay short (90 fF each on a shared bus).
 SHARED = [SHIELD, 'SP', SHIELD, 'SN', SHIELD, 'VSSA', 'VDDA']
 FIRST = {
     'comparator': [SHIELD, 'XP.G1P', SHIELD, 'XP.G1N', SHIELD, 'XP.G2P', SHIELD, 'XP.G2N', SHIELD,
                    'OP', SHIELD, 'ON', SHIELD, 'O1P', SHIELD, 'O1N', SHIELD, 'LP', SHIELD, 'LN', SHIELD,
                    'XL.DP', SHIELD, 'XL.DN', SHIELD, 'XR.SET', SHIELD, 'XR.RESET', SHIELD],
-    'summer': [SHIELD] + [net for side in ('XSP.', 'XSN.') for plate in ('T0', 'T1', 'B1', 'B2', 'F0', 'F1')
+    'summer': [SHIELD] + [net for plate in ('T0', 'T1', 'B1', 'B2', 'F0', 'F1') for side in ('XSP.', 'XSN.')
                           for net in (side + plate, SHIELD)],
 }
 QUIET = {'SP', 'SN', 'OP', 'ON', 'O1P', 'O1N'} | {n for n in FIRST['summer'] + FIRST['comparator']
@@ -146,61 +155,39 @@ QUIET = {'SP', 'SN', 'OP', 'ON', 'O1P', 'O1N'} | {n for n in FIRST['summer'] + F
 # between shields over the same span.
 PAIRS = [('SP', 'SN'), ('XP.G1P', 'XP.G1N'), ('XP.G2P', 'XP.G2N'), ('OP', 'ON'), ('O1P', 'O1N'),
          ('LP', 'LN'), ('XL.DP', 'XL.DN'), ('XR.SET', 'XR.RESET')]
-bus = {region: SHARED + entries for region, entries in FIRST.items()}
-region = 'comparator'
-region_of = {}
+appended = {'summer': [], 'comparator': []}
 
 
-def bus_positions(entries):
-    positions = [TRACK_TOP]
-    for previous, entry in zip(entries, entries[1:]):
-        wide = SHIELD in (previous, entry) or previous in QUIET or entry in QUIET
-        positions.append(positions[-1] - (2 * TRACK_PITCH if wide else TRACK_PITCH))
-    return positions
-
-
-def track_y(net):
-    if net not in track_of:
-        if net not in bus[region]:
-            bus[region].append(net)
-        track_of[net] = bus_positions(bus[region])[bus[region].index(net)]
-        region_of[net] = region
-    elif region_of[net] != region and net not in SHARED:
-        raise ValueError('%s runs in both buses' % net)
-    return track_of[net]
-
-
-def note_span(net, x):
-    low, high = track_span.get(net, (x, x))
-    track_span[net] = (min(low, x), max(high, x))
+def drop(spec, net, x, y_attach):
+    if net not in appended[bus_name] and net not in FIRST[bus_name] and net not in SHARED:
+        appended[bus_name].append(net)
+    drops.append((block, bus_name, net, spec, x, y_attach))
 
 
 def drop_metal2(net, x, y_top):
-    y = track_y(net)
-    box(METAL2, x - 0.1, y - 0.145, x + 0.1, y_top)
-    square(VIA2, x, y, VIA)
-    note_span(net, x)
+    drop(METAL2, net, x, y_top)
 
 
 def drop_metal4(net, x, y_top):
-    net = 'VSSA' if net == SECOND_SHIELD else net
-    y = track_y(net)
-    box(METAL4, x - 0.1, y - 0.145, x + 0.1, y_top)
-    square(VIA3, x, y, VIA)
-    note_span(net, x)
+    drop(METAL4, 'VSSA' if net == SECOND_SHIELD else net, x, y_top)
 
 
-def contact_stack(x, y):
+def contact_stack(x, y, upper=METAL4):
     square(VIA1, x, y, VIA)
     square(METAL2, x, y, 0.4)
-    square(VIA2, x, y, VIA)
-    square(METAL3, x, y, 0.4)
-    square(VIA3, x, y, VIA)
-    square(METAL4, x, y, 0.4)
+    if upper == METAL4:
+        square(VIA2, x, y, VIA)
+        square(METAL3, x, y, 0.4)
+        square(VIA3, x, y, VIA)
+        square(METAL4, x, y, 0.4)
 
 
-# Transistors: one row above the tracks, diffusion reached at the stripe feet, gates strapped
-# above the fingers
+# Transistors: one row beside the tracks, diffusion reached at the stripe feet, gates strapped
+# past the fingers. Under the array the gates drop on Metal2, because the array's verticals
+# come down on Metal4.
+
+gate_layer = METAL4
+
 
 def transistor(kind, x, width, length, fingers, drain, gate, source, gate_left=False):
     cell = pcell(kind, {'w': '%gu' % width, 'l': '%gu' % length, 'ng': str(fingers)})
@@ -221,8 +208,8 @@ def transistor(kind, x, width, length, fingers, drain, gate, source, gate_left=F
         drop_metal2(drain if index % 2 == 0 else source, xc, 0.29)
     fingers_poly = sorted(shapes_of(cell, GATPOLY), key=lambda b: b.left)
     y_contact = max(height + 0.36, 0.8)
-    # The gate contact sits past the last finger, so its Metal4 drop runs in the gap to the
-    # next device instead of over the drain (7 fF of Miller load on the preamplifier input).
+    # The gate contact sits past the last finger, so its drop runs in the gap to the next
+    # device instead of over the drain (7 fF of Miller load on the preamplifier input).
     if gate_left:
         xg = activ.left + dx - DEVICE_GAP / 2
         box(GATPOLY, xg - 0.15, height + 0.18, fingers_poly[-1].right + dx, y_contact + 0.15)
@@ -232,8 +219,11 @@ def transistor(kind, x, width, length, fingers, drain, gate, source, gate_left=F
     box(GATPOLY, xg - 0.15, y_contact - 0.15, xg + 0.15, y_contact + 0.15)
     square(CONT, xg, y_contact, 0.16)
     square(METAL1, xg, y_contact, 0.31)
-    contact_stack(xg, y_contact)
-    drop_metal4(gate, xg, y_contact + 0.2)
+    contact_stack(xg, y_contact, gate_layer)
+    if gate_layer == METAL4:
+        drop_metal4(gate, xg, y_contact + 0.2)
+    else:
+        drop_metal2(gate, xg, y_contact + 0.2)
     return activ.width()
 
 
@@ -243,6 +233,10 @@ def tap(kind, x, net):
     place(cell, x, 0)
     xc = x + size / 2
     square(VIA1, xc, size / 2, VIA)
+    if block.startswith('units'):
+        if net == 'VSSA':
+            square(VIA2, xc, size / 2, VIA)
+        net = UNIT_RAIL[net]
     drop_metal2(net, xc, size / 2 + 0.145)
     return size
 
@@ -360,72 +354,47 @@ def sizes(device, split=False, swap=False):
     return (microns(p['w']), microns(p['l']), fingers, d, g, s)
 
 
+def well_row(nmos_items, pmos_items):
+    global x
+    transistor_row('nmos', nmos_items)
+    if pmos_items:
+        x += WELL_GAP
+        well_left = x - 0.5
+        transistor_row('pmos', pmos_items)
+        tallest = max(item[0] / item[2] for item in pmos_items if not isinstance(item, float))
+        box(NWELL, well_left, -0.5, x - DEVICE_GAP + 0.5, max(tallest, 1.0) + 0.31)
+        x += WELL_GAP
+
+
+def check_bulks(members):
+    for device in members:
+        rail = 'VSSA' if device['model'] == 'sg13_lv_nmos' else 'VDDA'
+        if device['nodes'][3] != rail:
+            raise ValueError('%s: bulk is not %s' % (device['name'], rail))
+
+
+# Comparator: the preamplifier, its offset-storage capacitors, the StrongARM and the SR latch in
+# one row above its own bus. The row is drawn facing down and placed mirrored under the
+# summation switches, so that its bus ends at the summing nodes' links.
+#
 # The StrongARM's devices in mirrored pairs: the left one of a pair has source and drain
 # exchanged and, where its partner's gate is on the right, its gate on the left. Its poly strap
 # then crosses the same kind of stripe as its partner's. The tail device stands apart at the
 # end, because its clock gate beside one output's gate gave the latch about 15 mV of offset.
 GATE_GAP = 1.0
-MIRRORED_ROWS = {
-    'XL': {'nmos': [('XM3', True, True), ('XM4', False, False), 1.0, 'pair', 3.0, ('XM0', False, False)],
-           'pmos': [('XM5', True, True), ('XM6', False, False), 1.0, ('XM7', False, False), ('XM8', True, True),
-                    1.0, ('XM9', False, False), ('XM10', True, True)]},
-}
+LATCH_ROWS = {'nmos': [('XM3', True, True), ('XM4', False, False), 1.0, 'pair', 3.0, ('XM0', False, False)],
+              'pmos': [('XM5', True, True), ('XM6', False, False), 1.0, ('XM7', False, False), ('XM8', True, True),
+                       1.0, ('XM9', False, False), ('XM10', True, True)]}
 
 
-x = 0.0
-blocks = ['XR', 'XL', 'XP', 'XSN', 'XSP']
-for block in blocks:
-    if block == 'XSN':
-        x += 2.0
-        region = 'summer'
-        summer_left = x - 1.0
-    members = [d for d in mos if d['name'].startswith(block + '.')]
-    nmos = [d for d in members if d['model'] == 'sg13_lv_nmos']
-    pmos = [d for d in members if d['model'] == 'sg13_lv_pmos']
-    for device in members:
-        rail = 'VSSA' if device in nmos else 'VDDA'
-        if device['nodes'][3] != rail:
-            raise ValueError('%s: bulk is not %s' % (device['name'], rail))
-
-    pair_items = []
+def pair_items(block_name):
+    items = []
     for first, second in pairs:
-        if first.startswith(block + '.'):
+        if first.startswith(block_name + '.'):
             a, b = by_name[first], by_name[second]
-            pair_items += [sizes(a, True, True), sizes(b, True), sizes(b, True, True), sizes(a, True)]
-    if block in MIRRORED_ROWS:
-        latch = {}
-        for kind, entries in MIRRORED_ROWS[block].items():
-            latch[kind] = []
-            for entry in entries:
-                if entry == 'pair':
-                    latch[kind] += pair_items
-                elif isinstance(entry, float):
-                    latch[kind].append(entry)
-                else:
-                    name, swap, gate_left = entry
-                    latch[kind].append(sizes(by_name[block + '.' + name], swap=swap) + (gate_left,))
-        items = latch['nmos']
-    else:
-        items = pair_items + [sizes(d) for d in nmos if d['name'] not in paired]
-    transistor_row('nmos', items)
+            items += [sizes(a, True, True), sizes(b, True), sizes(b, True, True), sizes(a, True)]
+    return items
 
-    if pmos:
-        x += WELL_GAP
-        well_left = x - 0.5
-        transistor_row('pmos', latch['pmos'] if block in MIRRORED_ROWS else [sizes(d) for d in pmos])
-        tallest = max(microns(d['params']['w']) / int(d['params'].get('ng', '1')) for d in pmos)
-        box(NWELL, well_left, -0.5, x - DEVICE_GAP + 0.5, max(tallest, 1.0) + 0.31)
-        x += WELL_GAP
-
-    if block == 'XP':
-        # offset-storage capacitors beside the preamplifier, one column a stage
-        storage = [d for d in caps if d['name'].startswith('XP.')]
-        side = microns(storage[0]['params']['w'])
-        for stage in ('XCC1', 'XCC2'):
-            members = [tuple(d['nodes']) for d in storage if d['name'].split('.')[-1].startswith(stage)]
-            capacitor_column(x + 0.6, 1.0, side + 3.2, side, members, spacing=1.5)
-            x += side + 2.4
-        x += 1.0
 
 # Summation array: one column a group, its units y-symmetric about the middle row, P and N
 # columns interleaved about one centre. The columns' x moments of every group sum to zero, so
@@ -463,6 +432,83 @@ columns = {}
 for index, entry in enumerate(entries):
     if entry != ['-']:
         columns[index - half] = (entry[0], entry[1], int(entry[2]))
+
+begin_block('comparator', 'comparator')
+for name in ['XP', 'XL', 'XR']:
+    members = [d for d in mos if d['name'].startswith(name + '.')]
+    check_bulks(members)
+    nmos = [d for d in members if d['model'] == 'sg13_lv_nmos']
+    pmos = [d for d in members if d['model'] == 'sg13_lv_pmos']
+    if name == 'XL':
+        rows = {}
+        for kind, entries in LATCH_ROWS.items():
+            rows[kind] = []
+            for entry in entries:
+                if entry == 'pair':
+                    rows[kind] += pair_items(name)
+                elif isinstance(entry, float):
+                    rows[kind].append(entry)
+                else:
+                    device, swap, gate_left = entry
+                    rows[kind].append(sizes(by_name[name + '.' + device], swap=swap) + (gate_left,))
+        well_row(rows['nmos'], rows['pmos'])
+    else:
+        well_row(pair_items(name) + [sizes(d) for d in nmos if d['name'] not in paired],
+                 [sizes(d) for d in pmos])
+    if name == 'XP':
+        # offset-storage capacitors beside the preamplifier, one column a stage
+        storage = [d for d in caps if d['name'].startswith('XP.')]
+        side = microns(storage[0]['params']['w'])
+        for stage in ('XCC1', 'XCC2'):
+            if stage == 'XCC1':
+                summing_x = x + 0.6 + side / 2
+            members = [tuple(d['nodes']) for d in storage if d['name'].split('.')[-1].startswith(stage)]
+            capacitor_column(x + 0.6, 1.0, side + 3.2, side, members, spacing=1.5)
+            x += side + 2.4
+        x += 1.0
+comparator_length = x
+
+# Summation switches: a row a side below the summation bus, facing it, the P side the mirror
+# image of the N side about the array's centre line. The summing-node switches stand at the
+# centre, next to the links to the comparator, and the Ck switches keep the two Cff banks'
+# switches apart, because a plate of one bank floats while the other bank's swings. The
+# threshold units stand in groups of eight
+# between the array and the bus, each group under the column that holds its capacitors, under
+# a VSSA Metal3 sheet that keeps the array's verticals off their drains and gates.
+SWITCH_NMOS = ['XMS0', 'XMT0', 'XMR', 'XMS1', 'XMT1', 'XMI0', 'XF0.XMN', 'XT1.XMN', 'XV1.XMN', 'XT2.XMN',
+               'XV2.XMN', 'XMI1', 'XF1.XMN']
+SWITCH_PMOS = ['XF0.XMP', 'XT1.XMP', 'XV1.XMP', 'XT2.XMP', 'XV2.XMP', 'XF1.XMP']
+UNIT_GROUPS = [range(0, 8), range(8, 16)]
+UNIT_RAIL = {'VSSA': 'VSSA units', 'VDDA': 'VDDA units'}
+CENTRE_GAP = 3.0
+switch_length = 0.0
+unit_blocks = []
+for side in ('XSN', 'XSP'):
+    members = [d for d in mos if d['name'].startswith(side + '.')]
+    check_bulks(members)
+    listed = ['%s.%s' % (side, name) for name in SWITCH_NMOS + SWITCH_PMOS]
+    listed += ['%s.XU%d.%s' % (side, unit, kind) for unit in range(16) for kind in ('XMN', 'XMP')]
+    if sorted(listed) != sorted(d['name'] for d in members):
+        raise ValueError('%s: the rows list other devices than the schematic' % side)
+
+    begin_block('switches_' + side, 'summer')
+    gate_layer = METAL4
+    x = CENTRE_GAP
+    well_row([sizes(by_name['%s.%s' % (side, name)]) for name in SWITCH_NMOS],
+             [sizes(by_name['%s.%s' % (side, name)]) for name in SWITCH_PMOS])
+    switch_length = max(switch_length, x)
+
+    gate_layer = METAL2
+    for index, group in enumerate(UNIT_GROUPS):
+        begin_block('units_%s_%d' % (side, index), 'summer')
+        well_row([sizes(by_name['%s.XU%d.XMN' % (side, unit)]) for unit in group],
+                 [sizes(by_name['%s.XU%d.XMP' % (side, unit)]) for unit in group])
+        threshold_columns = sorted(c for c, (s, g, _) in columns.items() if g == 'TH' and s == side[2])
+        unit_blocks.append((threshold_columns[index] * COLUMN_PITCH, block, x))
+block = 'top'
+target = top
+gate_layer = METAL4
+bus_name = 'summer'
 
 middle = ROWS // 2
 
@@ -502,10 +548,10 @@ for column, (side, group, _) in columns.items():
 # Top-plate headers on TopMetal2 below the array, with a VSSA line between the Cff tops and
 # the summing nodes, because the Cff tops float while the summing nodes move.
 HEADERS = ['XSP.T0', 'XSN.T0', 'VSSA', 'SP', 'SN', 'VSSA', 'XSP.T1', 'XSN.T1']
-drop_x = x + 2.0
 header_y = [2.0 + HEADER_PITCH * index for index in range(len(HEADERS))]
 band_top = header_y[-1] + 2.0
-array_x = drop_x + 2.2 * len(HEADERS) + 2.0 + 2.2
+array_x = -edge * COLUMN_PITCH
+drop_x = array_x - 2.2 * len(HEADERS) - 4.2
 array_y = band_top + 3.2
 
 
@@ -551,7 +597,7 @@ change_y = mesh_rows[0] - 1.0
 for column in range(-edge, edge + 2):
     xm = column_x(column) - COLUMN_PITCH / 2
     box(METAL5, xm - MESH / 2, 0.0, xm + MESH / 2, top_row + 2.2 + MESH / 2)
-    drop_metal4('VSSA', xm, change_y + 0.145)
+    drop_metal4('VSSA units', xm, change_y + 0.145)
     square(VIA3, xm, change_y, VIA)
     box(METAL3, xm - 0.1, change_y - 0.145, xm + 0.1, top_row + 2.6)
     if column in (-edge, edge + 1):
@@ -629,46 +675,183 @@ for column in range(-edge, edge + 1):
         square(TOPMETAL1, xc, y_header, 1.9)
         square(TOPVIA2, xc, y_header, 0.9)
 
-# tracks, shields and port labels
+# Buses and placement. The summation bus lies between the threshold-unit rows above it and the
+# switch rows below, the comparator's between the switch rows and the comparator. The
+# comparator's rails and the summing nodes sit at the far end of its bus, where Metal2 links in
+# the gap between the two switch rows join them to the summation bus.
+LINKS = {'SP': -1.35, 'SN': -0.45, 'VSSA': 0.45, 'VDDA': 1.35}
+comparator_x = -summing_x
+mirror_x = {'top': pya.DTrans(), 'switches_XSN': pya.DTrans(pya.DTrans.M0, 0.0, 0.0),
+            'switches_XSP': pya.DTrans(pya.DTrans.R180, 0.0, 0.0),
+            'comparator': pya.DTrans(pya.DTrans.M0, comparator_x, 0.0)}
+
+# threshold-unit groups centred under their columns where their neighbours leave room
+unit_left = {}
+edge_x = -1e9
+for centre, name, length in sorted(unit_blocks):
+    left = max(centre - length / 2, edge_x + 1.0)
+    unit_left[name] = left
+    mirror_x[name] = pya.DTrans(left, 0.0)
+    edge_x = left + length
+unit_span = (min(unit_left.values()), edge_x)
+
+spans = {'summer': {}, 'comparator': {}}
+
+
+def note_span(bus, net, x):
+    low, high = spans[bus].get(net, (x, x))
+    spans[bus][net] = (min(low, x), max(high, x))
+
+
+for blk, bus, net, _, xd, yd in drops:
+    note_span(bus, net, (mirror_x[blk] * pya.DPoint(xd, yd)).x)
+for net, xl in LINKS.items():
+    note_span('summer', net, xl)
+    note_span('comparator', net, xl)
+for net in set(spans['summer']) & set(spans['comparator']):
+    if net not in SHARED:
+        raise ValueError('%s runs in both buses' % net)
+
 for first, second in PAIRS:
-    span = track_span[first] + track_span[second]
-    track_span[first] = track_span[second] = (min(span), max(span))
+    for bus in spans:
+        if first in spans[bus]:
+            span = spans[bus][first] + spans[bus][second]
+            spans[bus][first] = spans[bus][second] = (min(span), max(span))
 
 # The second net of each pair runs deeper in the bus, so its drops are longer; the first gets
-# the same capacitance back as a longer track, um, trimmed on the extracted core.
-TRIM = {'XP.G1P': 10.8, 'XP.G2P': 6.2, 'OP': 50.0, 'O1P': 51.0, 'LP': 4.0, 'XL.DP': 11.3, 'XR.SET': 15.4}
+# the same capacitance back as a longer track, um, trimmed on the extracted core. The extension
+# runs towards the latch, where the row leaves room under the bus.
+TRIM = {'XP.G1P': 12.9, 'XP.G2P': 10.4, 'OP': 32.5, 'O1P': 48.0, 'LP': 5.6, 'XL.DP': 6.3, 'XR.SET': 12.8}
 for net, length in TRIM.items():
-    low, high = track_span[net]
-    track_span[net] = (low - length, high)
-for net in track_of:
-    low, high = track_span[net]
-    y = track_of[net]
-    box(METAL3, low - 0.2, y - 0.1, max(high + 0.2, low + 0.6), y + 0.1)
-right_end = right + 1.0
-extents = {'comparator': (-1.0, summer_left - 1.0), 'summer': (summer_left, right_end)}
-vssa = track_of['VSSA']
-box(METAL3, -1.2, vssa - 0.1, right_end + 0.2, vssa + 0.1)
-for name, entries in bus.items():
-    positions = bus_positions(entries)
-    left, right = extents[name]
-    joint = -1.0 if name == 'comparator' else right_end
-    shields = [y for entry, y in zip(entries, positions) if entry is SHIELD]
-    for index, y in enumerate(shields):
-        shared = index < SHARED.count(SHIELD)
-        box(METAL3, (-1.2 if shared else left - 0.2), y - 0.1, right_end + 0.2 if shared else right + 0.2,
-            y + 0.1)
+    low, high = spans['comparator'][net]
+    spans['comparator'][net] = (low, high + length)
+for bus in spans:
+    low = min(l for l, _ in spans[bus].values())
+    high = max(h for _, h in spans[bus].values())
+    spans[bus]['VSSA'] = (low, high)
+
+# The switching nets of the summation bus share levels where their spans leave room. Each row's
+# nets lie nearest that row and the plates between them, so that the Metal2 drops from the
+# two rows never overlap and no switch's gate drop runs beside a plate's vertical from the
+# array. The units' rails join the others at the bus's ends.
+unit_nets = {net for blk, bus, net, _, _, _ in drops if blk.startswith('units')}
+switch_nets = {net for blk, bus, net, _, _, _ in drops if blk.startswith('switches')}
+if unit_nets & switch_nets:
+    raise ValueError('both row kinds reach %s' % sorted(unit_nets & switch_nets))
+RAIL_JOINTS = {'VSSA units': 2.0, 'VDDA units': -2.0}
+for net, offset in RAIL_JOINTS.items():
+    rail = net.split()[0]
+    end = spans['summer']['VSSA'][1] + offset if offset > 0 else spans['summer']['VSSA'][0] + offset
+    note_span('summer', net, end)
+    note_span('summer', rail, end)
+
+
+def pack(nets):
+    levels = []
+    for net in sorted(nets, key=lambda n: spans['summer'][n][0]):
+        low, high = spans['summer'][net]
+        for level in levels:
+            if spans['summer'][level[-1]][1] + 1.2 < low:
+                level.append(net)
+                break
+        else:
+            levels.append([net])
+    return [tuple(level) for level in levels]
+
+
+switch_levels = pack([n for n in appended['summer'] if n not in unit_nets])
+unit_levels = pack([n for n in appended['summer'] if n in unit_nets])
+
+
+def distances(entries):
+    result = [2.0]
+    for previous, entry in zip(entries, entries[1:]):
+        wide = SHIELD in (previous, entry) or previous in QUIET or entry in QUIET
+        result.append(result[-1] + (2 * TRACK_PITCH if wide else TRACK_PITCH))
+    return result
+
+
+summer_entries = SHARED + switch_levels + FIRST['summer'] + unit_levels
+comparator_entries = FIRST['comparator'] + appended['comparator'] + SHARED[::-1]
+summer_distance = distances(summer_entries)
+comparator_distance = distances(comparator_entries)
+
+switch_height = max(layout.cell('switches_' + side).dbbox().top for side in ('XSN', 'XSP'))
+unit_height = max(layout.cell(name).dbbox().top for _, name, _ in unit_blocks)
+units_y = -unit_height - 1.5
+summer_y = units_y - 2.0 - summer_distance[-1]
+comparator_y = summer_y - switch_height - 2.0 - comparator_distance[-1]
+placement = {'top': pya.DTrans()}
+for side, mirror in (('XSN', 1), ('XSP', -1)):
+    placement['switches_' + side] = pya.DTrans(pya.DTrans.M0 if mirror > 0 else pya.DTrans.R180, 0.0, summer_y)
+for _, name, _ in unit_blocks:
+    placement[name] = pya.DTrans(unit_left[name], units_y)
+placement['comparator'] = pya.DTrans(pya.DTrans.M0, comparator_x, comparator_y)
+box(METAL3, unit_span[0] - 0.5, units_y - 1.0, unit_span[1] + 0.5, units_y + unit_height)
+for name, trans in placement.items():
+    if name != 'top':
+        top.insert(pya.DCellInstArray(layout.cell(name).cell_index(), trans))
+
+track_of = {'summer': {}, 'comparator': {}}
+shield_of = {'summer': [], 'comparator': []}
+for bus, entries, distance, origin in (('summer', summer_entries, summer_distance, summer_y),
+                                       ('comparator', comparator_entries, comparator_distance, comparator_y)):
+    for entry, d in zip(entries, distance):
+        if entry is SHIELD:
+            shield_of[bus].append(origin + d)
+        else:
+            for net in (entry if isinstance(entry, tuple) else (entry,)):
+                track_of[bus][net] = origin + d
+
+# drops, tracks, links, shields and port labels
+for blk, bus, net, spec, xd, yd in drops:
+    point = placement[blk] * pya.DPoint(xd, yd)
+    y = track_of[bus][net]
+    if y > point.y:
+        box(spec, point.x - 0.1, point.y, point.x + 0.1, y + 0.145)
+    else:
+        box(spec, point.x - 0.1, y - 0.145, point.x + 0.1, point.y)
+    square(VIA2 if spec == METAL2 else VIA3, point.x, y, VIA)
+for bus in spans:
+    for net, (low, high) in spans[bus].items():
+        y = track_of[bus][net]
+        box(METAL3, low - 0.2, y - 0.1, max(high + 0.2, low + 0.6), y + 0.1)
+for net, xl in LINKS.items():
+    low, high = track_of['comparator'][net], track_of['summer'][net]
+    box(METAL2, xl - 0.1, low - 0.145, xl + 0.1, high + 0.145)
+    square(VIA2, xl, low, VIA)
+    square(VIA2, xl, high, VIA)
+for net, offset in RAIL_JOINTS.items():
+    xj = spans['summer'][net][1] if offset > 0 else spans['summer'][net][0]
+    low, high = sorted((track_of['summer'][net], track_of['summer'][net.split()[0]]))
+    box(METAL2, xj - 0.1, low - 0.145, xj + 0.1, high + 0.145)
+    square(VIA2, xj, low, VIA)
+    square(VIA2, xj, high, VIA)
+for bus, side in (('summer', 1), ('comparator', -1)):
+    low, high = spans[bus]['VSSA']
+    joint = high + 1.0 if side > 0 else low - 1.0
+    for y in shield_of[bus]:
+        box(METAL3, min(low - 0.2, joint - 0.2), y - 0.1, max(high + 0.2, joint + 0.2), y + 0.1)
         square(VIA2, joint, y, VIA)
+    vssa = track_of[bus]['VSSA']
+    box(METAL3, min(low - 0.2, joint - 0.2), vssa - 0.1, max(high + 0.2, joint + 0.2), vssa + 0.1)
     square(VIA2, joint, vssa, VIA)
-    box(METAL2, joint - 0.1, min(shields + [vssa]) - 0.145, joint + 0.1, TRACK_TOP + 0.145)
+    ends = shield_of[bus] + [vssa]
+    box(METAL2, joint - 0.1, min(ends) - 0.145, joint + 0.1, max(ends) + 0.145)
+
 ports = subckts[TOP]['ports']
 for net in ports:
-    if net not in track_of:
+    bus = 'summer' if net in track_of['summer'] else 'comparator'
+    if net not in track_of[bus]:
         raise ValueError('port %s has no track' % net)
-    low, _ = track_span[net]
-    y = track_of[net]
+    low, _ = spans[bus][net]
+    y = track_of[bus][net]
     box(METAL3_PIN, low - 0.2, y - 0.1, low + 0.2, y + 0.1)
     top.shapes(layer(METAL3_PIN)).insert(pya.DText(net, pya.DTrans(low, y)))
 
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
 layout.write(OUTPUT)
-print('%s: %d transistors, %d capacitors, %d tracks' % (OUTPUT, len(mos), len(caps), len(track_of)))
+outline = top.dbbox()
+print('%s: %d transistors, %d capacitors, %d summation levels, %d comparator tracks, %.1f by %.1f um'
+      % (OUTPUT, len(mos), len(caps), len(summer_entries), len(comparator_entries), outline.width(),
+         outline.height()))

@@ -477,7 +477,7 @@ comparator_length = x
 # a VSSA Metal3 sheet that keeps the array's verticals off their drains and gates.
 SWITCH_NMOS = ['XMS0', 'XMT0', 'XMR', 'XMS1', 'XMT1', 'XMI0', 'XF0.XMN', 'XT1.XMN', 'XV1.XMN', 'XT2.XMN',
                'XV2.XMN', 'XMI1', 'XF1.XMN']
-SWITCH_PMOS = ['XF0.XMP', 'XT1.XMP', 'XV1.XMP', 'XT2.XMP', 'XV2.XMP', 'XF1.XMP']
+SWITCH_PMOS = ['XT1.XMP', 'XF0.XMP', 'XV1.XMP', 'XT2.XMP', 'XF1.XMP', 'XV2.XMP']
 UNIT_GROUPS = [range(0, 8), range(8, 16)]
 UNIT_RAIL = {'VSSA': 'VSSA units', 'VDDA': 'VDDA units'}
 CENTRE_GAP = 3.0

@@ -466,7 +466,6 @@ for name in ['XP', 'XL', 'XR']:
             capacitor_column(x + 0.6, 1.0, side + 3.2, side, members, spacing=1.5)
             x += side + 2.4
         x += 1.0
-comparator_length = x
 
 # Summation switches: a row a side below the summation bus, facing it, the P side the mirror
 # image of the N side about the array's centre line. The summing-node switches stand at the
@@ -481,7 +480,6 @@ SWITCH_PMOS = ['XT1.XMP', 'XF0.XMP', 'XV1.XMP', 'XT2.XMP', 'XF1.XMP', 'XV2.XMP']
 UNIT_GROUPS = [range(0, 8), range(8, 16)]
 UNIT_RAIL = {'VSSA': 'VSSA units', 'VDDA': 'VDDA units'}
 CENTRE_GAP = 3.0
-switch_length = 0.0
 unit_blocks = []
 for side in ('XSN', 'XSP'):
     members = [d for d in mos if d['name'].startswith(side + '.')]
@@ -496,7 +494,6 @@ for side in ('XSN', 'XSP'):
     x = CENTRE_GAP
     well_row([sizes(by_name['%s.%s' % (side, name)]) for name in SWITCH_NMOS],
              [sizes(by_name['%s.%s' % (side, name)]) for name in SWITCH_PMOS])
-    switch_length = max(switch_length, x)
 
     gate_layer = METAL2
     for index, group in enumerate(UNIT_GROUPS):

@@ -471,9 +471,13 @@ for name in ['XP', 'XL', 'XR']:
 # image of the N side about the array's centre line. The summing-node switches stand at the
 # centre, next to the links to the comparator, and the Ck switches keep the two Cff banks'
 # switches apart, because a plate of one bank floats while the other bank's swings. The
-# threshold units stand in groups of eight
-# between the array and the bus, each group under the column that holds its capacitors, under
-# a VSSA Metal3 sheet that keeps the array's verticals off their drains and gates.
+# threshold units stand in groups of eight between the array and the bus, each group under the
+# column that holds its capacitors, beneath a VSSA Metal3 sheet that keeps the array's
+# verticals off their drains and gates.
+#
+# The PMOS order XF0, XT1, XV1, XT2, XV2, XF1 doubled the offset testbench's Newton iterations
+# (chatter in the sequencer's FFSEL latch, cause unknown), so check any new order with a short
+# extracted run before a long one.
 SWITCH_NMOS = ['XMS0', 'XMT0', 'XMR', 'XMS1', 'XMT1', 'XMI0', 'XF0.XMN', 'XT1.XMN', 'XV1.XMN', 'XT2.XMN',
                'XV2.XMN', 'XMI1', 'XF1.XMN']
 SWITCH_PMOS = ['XT1.XMP', 'XF0.XMP', 'XV1.XMP', 'XT2.XMP', 'XF1.XMP', 'XV2.XMP']

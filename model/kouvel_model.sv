@@ -104,7 +104,8 @@ module kouvel_model #(
   end
 
   // Phase 2: both integrators step with the DAC bits of this frame, then clip at their swing.
-  // IRST moves on the edge that ends phase 2, so the step takes the IRST that phase 2 had.
+  // IRST moves on the edge that ends phase 2, so the step takes the IRST that phase 2 had. An
+  // IRST that is high here as well also clears them, since RSTN sets it at any instant.
 
   function automatic real clip(input real x);
     if (x > swing * STEP)  return swing * STEP;
@@ -127,7 +128,7 @@ module kouvel_model #(
     toggles = $countones(DAC ^ last_dac);
     last_dac = DAC;
     x1_before = x1;
-    if (reset_in_phase2) begin
+    if (reset_in_phase2 || IRST) begin
       x1 = 0.0;
       x2 = 0.0;
     end else begin

@@ -485,18 +485,126 @@ LCK edge of the first read frame, with the former and the decision-based testben
 without KLU and with the bias cell's resistors linear (scratch runs, with the threshold-order
 sequencer). The cause is not found (signoff/pending).
 
+## Drawn core, third layout
+
+The transistor rows are folded under the array (review L12): the threshold units in four groups
+of eight under the columns that hold their capacitors, the summation bus, the P and N switch rows
+mirrored about the core's centre line, and the comparator below them with the preamplifier's input
+capacitors right under the summing nodes. The array, its mesh, shields, bar widths and centroids
+are those of the second layout. The core is 177.4 by 207.7 um (0.0368 mm2) against 539.9 by
+160.8 um (0.0868 mm2), and its extracted netlist has 1942 wiring capacitors against 4481 (signoff
+extract, 2026-12-25). The Cff and Ck switches sit in one compact row at the centre rather than
+under their columns, because each of those groups spans two to four columns on both halves of
+the array, and the summing-node tracks still run about 90 um to the header drops at the array's
+left.
+
+The extracted coupling of the third layout, in fF from each switching net (P side / N side) to the
+summing nodes S and to the Cff and Ck plates (`signoff extract signoff/quantizer.toml`,
+2026-12-25). The core's schematic has no wire loads, so its estimate is 0 everywhere.
+
+| switching net | S | Cff0 top | Cff1 top | Cff0 bottom | Cff1 bottom | Ck1 bottom | Ck2 bottom |
+|---|---|---|---|---|---|---|---|
+| DP0 to DP15, summed | 0/0 | 0.04/0 | 0/0 | 0.16/0.09 | 0.01/0 | 0.06/0.50 | 0.13/0.01 |
+| DN0 to DN15, summed | 0/0 | 0.03/0 | 0/0 | 0.09/0.01 | 0.01/0.19 | 0/0 | 0.31/0.34 |
+| threshold-unit bottoms, summed | 4.26/4.42, the units' own weight | 0.27/0 | 0/0.19 | 0.16/0 | 0/0.31 | 0.05/0 | 0.13/0.35 |
+| TRKE, TRKEB | 0.11/0.11 | 0.06/0.06 | 0.06/0.06 | 0.17/0.17 | 0.09/0.09 | 0.36/0.36 | 0.29/0.30 |
+| IOSS | 0.07/0.07 | 0.04/0.04 | 0.04/0.04 | 0 | 0 | 0 | 0 |
+| IOS1, IOS1B, IOS2, IOS2B | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| SUM0, SUM1 | 0.14/0.15 | 0.13/0.13 | 0.08/0.08 | 0 | 0 | 0 | 0 |
+| CA0, CA0B, CA1, CA1B | 0.11/0.11 | 0.13/0.13 | 0.11/0.11 | 0.41/0.42 | 0.34/0.35 | 0.32/0.33 | 0.16/0.16 |
+| PHI1EF0, PHI1EF1 | 0.08/0.09 | 0.10/0.10 | 0.06/0.06 | 0.02/0.02 | 0 | 0 | 0 |
+| GFF0, GFF1 (own side) | 0.05/0 | 0 | 0 | 0.08/0.08 | 0.09/0.08 | 0 | 0 |
+| APPLY, APPLYB | 0.11/0.11 | 0.06/0.06 | 0.06/0.06 | 0.09/0.09 | 0.08/0.08 | 0.30/0.31 | 0.37/0.39 |
+| RST, RSTB | 0.02/0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| LCKI | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+
+The weights that set the summation moved by less than 0.2 fF (Cff0 bottom to top 5.61/5.50 fF,
+Ck1 bottom to S 11.43/11.27 fF, Ck2 bottom to S 5.71/5.59 fF). The thresholds' bottom-to-S total
+fell from 4.83/4.98 to 4.26/4.42 fF because the bus crossings are gone, the plate totals are now
+balanced between P and N (Cff0 bottom 111.4/111.0 fF against 132/163), the comparator's paired
+nets agree within 0.04 fF, and SP to SN rose from 31.95 to 34.92 fF.
+
+**Switch gates on Metal2 coupled to their own plates.** The first fold dropped the switch gates
+on Metal2, 0.45 um beside their own device's plate drop over the whole bus depth: TRKEB to Ck1
+bottom up to 9.3 fF, APPLYB to Ck2 bottom 9.8 fF, SUM to S 1.3 and 2.0 fF, unequal between P and
+N, and T(11) and T(17) read at the edge of the search range at tt. Metal4 gates moved 0.6 um
+clear of the plate verticals still left 6.2 fF from SUM to Ck1 bottom. The bus is now ordered so
+that no switch-gate drop runs through the plate section, and every control line carries at most
+0.42 fF to any plate.
+
+**The two Cff banks coupled through the switch row.** With XF0 beside XF1 and XMT0 beside XMT1
+there were 4.05/4.33 fF between the banks' bottom plates and 1.42/1.57 fF between their tops. One
+bank floats while the other swings, so part of one frame's input was summed into the next, and
+T(11) read beyond 0.32 step at tt. Removing only those four capacitors from the extracted netlist
+gave 0.124 step. The Ck switches now sit between the two banks' switches, the bank-to-bank
+coupling is under 0.3 fF at the bottoms and 0.5/0.6 fF at the tops, and T(11) reads 0.092 step
+at tt (latch-input figure).
+
+**The comparator's trims overcompensated.** Its drops are 5.4 um shorter than in the second
+layout, and the old trims left OP at 48.04 fF against ON at 45.36 fF. They were refitted with
+`signoff extract` at about 0.15 fF a micron of track, and every pair now agrees within 0.04 fF.
+
+**One PMOS order doubled the offset run's iterations.** With the switch row's PMOS in the order
+XF0, XT1, XV1, XT2, XV2, XF1 the tt offset run took 114337 Newton iterations against 48326 for the
+order XT1, XF0, XV1, XT2, XF1, XV2, with about the same number of time points; its first 1.2 us
+took 26870 iterations against 1324. The extra work is a Newton chatter of about 0.1 mV on FFSEL,
+FFSELB and LRESET in the schematic sequencer, which carry only device capacitance. Removing
+either the APPLY and APPLYB or the SUM and CA parasitics cured it, VSSA shields between the switch
+tracks did not. The cause is not understood, so a 1.2 us extracted run (about 5 s when healthy)
+screens every layout change.
+
+**T(10) at ss_cold ran to the search edge with the latch-input figure.** On the third layout the
+latch input at the nominal T(10) was -27.4 mV in frame 2 and -14.1 mV in frame 7, a slope of
+0.89 V/V against 1.4 to 2.1 V/V for the other thresholds at that corner, so the line through the
+two points landed beyond the search range (0.32 step). The two points came from opposite Cff banks,
+since a threshold was read every fifth frame. The second layout shows the same pattern, smaller
+(-7.7 and -0.4 mV, T(10) 0.170 step). Starting the sequence at 4.5 us, removing the remaining
+bank-to-bank capacitors, or removing the Cff bottom- or top-plate parasitics left it; removing the
+293 capacitors on the comparator's nets brought the row to 0.107 step, but that leaves the
+preamplifier unloaded, so it only points at the comparator's wiring. The decision figure below
+does not extrapolate, so it does not run away this way.
+
 ## Offset from the latch decision
 
-**The offset figure left the latch out (review L9).** benches/review/offset_decision.sp closes
-each threshold by CMP decisions to a 0.04-step bracket and reports its middle; the preamplifier
-output only steers the next input, from the line through the last two points, interpolation
-between tested ends and the mean shift of thresholds already closed. At tt, seed 1, the former
-figure was 0.0670 step and the decision figure 0.0771 (T(17) moved most). Sixteen schematic runs,
-seeds 1 to 4 at the four corners, read at most 0.1533 step (ff_cold, seed 4). A run takes 16 frames
-against 11, because only one comparison of a frame can sit near a flip and an input is summed
-two frames after it is chosen, so 72650 Newton iterations against 49754 at tt. For CI's time the
-locked rows keep the former figure (signoff/pending, offset-decision). A wider bracket (0.08 step)
-closed most thresholds in two tries but not the run: tt still took 72784 iterations.
+**The offset figure left the latch out (review L9).** benches/review/offset_decision.sp closed
+each threshold by CMP decisions to a 0.04-step bracket and reported its middle; the preamplifier
+output only steered the next input. At tt, seed 1, the former figure was 0.0670 step and the
+decision figure 0.0771. A run took 16 frames against 11, because only one comparison of a frame
+can sit near a flip and an input is summed two frames after it is chosen, so 72650 Newton
+iterations against 49754 at tt, and the locked rows kept the former figure for CI's time.
+
+**The offset rows take the latch decision.** benches/offset.sp now closes each threshold by CMP
+decisions to a 0.04-step bracket and reports its middle, and prints each threshold's latch-input
+zero beside it. Three changes bring a run near the former 11 frames. Closed thresholds leave the
+turn T(1), T(17), T(10), T(12), T(11): the frame before a read keeps the path and input of the
+threshold before it in the turn, repeating its bracket middle once that one is closed, so a third
+decision costs one or two frames rather than a whole turn. Every threshold's first decision sits
+at the flip typical of the schematic (+0.04, +0.05, +0.025, -0.04 and +0.085 step from seeds 1 to
+4 at the four corners), and the second 0.04 step away on the side the first points to. After that,
+every decision of every threshold bounds the latch input at which the one latch flips, and the
+next input is where the threshold's latch input reaches the middle of those bounds, with bisection
+on a 0.04-step grid as the fallback. A run that has not closed every threshold by frame 40 prints
+no figure and fails. Paired schematic runs against offset_decision.sp, seeds 1 to 4 at the four
+corners (`signoff sim signoff/kouvel.toml offset` and `offset_decision --samples 4`, 2026-12-25):
+79 of 80 brackets overlap, the worst run read 0.181 step (ff_cold, seed 4) against 0.153, and a
+run took 11 to 20 frames and 59654 Newton iterations on average, against 76960 for
+offset_decision.sp and 50346 for the latch-input figure (seeds 1 and 2). Seeds 5 and 6, which did
+not set the start points, took 13 to 16 frames. At tt, seed 1, the latch-input figure read 0.0670
+step (T(10) 0.0033, T(12) 0.0224, T(11) 0.0154, T(1) -0.0527, T(17) 0.0670) and the decision
+figure 0.065 (0.020, 0.030, 0.045, -0.060, 0.065); the latch flipped between 3.2 and 7.1 mV of
+latch input.
+
+**The two feedforward banks flip apart.** With every input held for 21 frames (schematic, ff_cold,
+seeds 1 and 2, scratch runs) the latch input alternates with frame parity, that is with the Cff
+bank summed, and repeats within 0.5 mV. At seed 2 T(17) and T(1) differ by about 0.016 step
+between the banks, at seed 1 by 1 to 2 mV. A threshold read every fifth frame alternates banks,
+so each bracket holds decisions of both; this is why T(17) at that seed read [0.125, 0.165] here
+and [0.077, 0.117] in offset_decision.sp, the one pair of brackets that did not overlap.
+
+**The drawn core's first decision figure did not close at ss_cold.** On the extracted core the
+latch input moves 0.06 to 0.2 V a step (0.3 to 0.6 on the schematic), its flip level differs
+between thresholds, and plain bisection from a bracket of 0.082 step ended on 0.041 step at a
+26-frame limit. Bisection now steps on a 0.04-step grid, and a run may take 40 frames.
 
 **Steering at ss_cold.** The latch-input gain there is about four times the tt value, so the tt
 start gain threw the second point to 0.31 step and runs needed 18 to 22 frames. The first step is
@@ -559,3 +667,15 @@ change its reference while phase 2 is off, and phase 2 starts 0.94 ns (ff_cold),
 the transistor runs every logic output leaves d_cosim at the same instant, so nothing there shows
 a skew. The constraints therefore hold every DAC bit to within 0.9 ns of PH1's fall at both
 standard-cell corners, a data check that the flow meets with 0.49 ns to spare at the slow corner.
+
+## Logic testbench around the model
+
+**A PH1 fall without a code load was counted three times.** An early cut of benches/logic_bench.sv
+dropped RSTN on the CKL edge that it was watching, so the reset's own PH1 fall looked like a frame.
+A fall is now counted only while RSTN stays high. A start-up check that the integrators move after
+IRST also failed, because VIN sat at the exact level of code 11, u - v was zero and x1 stayed at
+zero; the input is now set 0.3 step off the code's level.
+
+**The model read IRST in a race when RSTN fell with PH1 high.** The reset drops PH1 and raises IRST
+in the same instant, and the model copied IRST at PH1's fall. The testbench never relied on that
+frame, but the model now also clears both integrators whenever IRST is high at the end of phase 2.

@@ -14,7 +14,7 @@ XSCHEM_HOME := $(abspath build/xschem-home)
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile cells/xschemrc \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all cells logic layout test sine review crossings extracted speed-toggle overload clean
+.PHONY: all cells logic layout test model sine review crossings extracted speed-toggle overload clean
 all: cells logic layout
 
 cells: $(NETLISTS)
@@ -56,7 +56,11 @@ test: all build/python-packages
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 	$(MAKE) --no-print-directory test-logic
 
-# The main job: the whole-circuit sine run at typical, then a plot of its codes
+# The main job: the real-number model at typical on a -3 dBFS sine, with a plot of its spectrum
+model: build/python-packages
+	$(PYTHON) -m kouvel.model model/tt.params --plot doc/model_spectrum.png
+
+# The whole-circuit sine run at typical on transistors, then a plot of its codes
 sine: all build/python-packages
 	signoff sim signoff/kouvel.toml sine --corner tt
 	$(PYTHON) -m kouvel.plot_sine build/signoff/kouvel.sim.sine/spec/sine/tt_slow_0/sine.dat doc/sine_tt.png
@@ -70,7 +74,7 @@ review: all
 	signoff sim signoff/quantizer.toml q_codes --corner tt,ss_cold
 	signoff sim signoff/kouvel.toml sampler --corner tt,ss_hot --at slow=0,1
 	signoff sim signoff/kouvel.toml ota1_offset --corner ss_cold --at slow=0 --samples 30
-	signoff sim signoff/kouvel.toml offset_decision --corner tt,ss_hot,ss_cold,ff_cold --samples 4
+	signoff sim signoff/kouvel.toml offset_decision --corner tt,ss_hot,ss_cold,ff_cold --samples 4 --at slow=0
 
 # Each block's shortest bench at the crossings of benches/crossings.toml, outside CI.
 # Every bench runs even when an earlier one misses a row; the target fails at the end.

@@ -28,6 +28,8 @@ C {opin.sym} -300 180 0 0 {name=p21 lab=CA1B}
 C {opin.sym} -300 200 0 0 {name=p22 lab=RST}
 C {opin.sym} -300 220 0 0 {name=p23 lab=RSTB}
 C {opin.sym} -300 240 0 0 {name=p24 lab=LCKI}
+C {opin.sym} -300 260 0 0 {name=p25 lab=THE}
+C {opin.sym} -300 280 0 0 {name=p26 lab=THEB}
 T {offset storage release, input side first} 0 -80 0 0 0.3 0.3 {}
 C {q_inv.sym} 0 0 0 0 {name=XI1}
 C {lab_pin.sym} 0 -40 0 0 {name=l1 lab=VDDA}
@@ -204,13 +206,136 @@ C {lab_pin.sym} 800 990 0 0 {name=l135 lab=VSSA}
 C {lab_pin.sym} 760 940 0 0 {name=l136 lab=LCKB}
 C {lab_pin.sym} 760 960 0 0 {name=l137 lab=LCKD}
 C {lab_pin.sym} 840 950 0 0 {name=l138 lab=RSTN}
-C {q_inv.sym} 1000 950 0 0 {name=XI7}
+C {q_nand3.sym} 1000 950 0 0 {name=XR1}
 C {lab_pin.sym} 1000 910 0 0 {name=l139 lab=VDDA}
 C {lab_pin.sym} 1000 990 0 0 {name=l140 lab=VSSA}
-C {lab_pin.sym} 960 950 0 0 {name=l141 lab=RSTN}
+C {lab_pin.sym} 960 940 0 0 {name=l141 lab=RSTN}
+C {lab_pin.sym} 960 950 0 0 {name=l147 lab=RSTHN}
+C {lab_pin.sym} 960 960 0 0 {name=l148 lab=RSTAN}
 C {lab_pin.sym} 1040 950 0 0 {name=l142 lab=RST}
 C {q_inv.sym} 1200 950 0 0 {name=XI8}
 C {lab_pin.sym} 1200 910 0 0 {name=l143 lab=VDDA}
 C {lab_pin.sym} 1200 990 0 0 {name=l144 lab=VSSA}
 C {lab_pin.sym} 1160 950 0 0 {name=l145 lab=RST}
 C {lab_pin.sym} 1240 950 0 0 {name=l146 lab=RSTB}
+T {decision count, cleared while APPLY is low} 0 1040 0 0 0.3 0.3 {}
+T {Each stage is set on another kind of edge than the stage before it, so no pulse can set two stages: LCK fall, LCK rise, LCK fall, then LCK and LCKD both high in step 3.} 0 1070 0 0 0.2 0.2 {}
+C {q_nand2.sym} 0 1150 0 0 {name=XS2}
+C {lab_pin.sym} 0 1110 0 0 {name=l201 lab=VDDA}
+C {lab_pin.sym} 0 1190 0 0 {name=l202 lab=VSSA}
+C {lab_pin.sym} -40 1140 0 0 {name=l203 lab=LCK}
+C {lab_pin.sym} -40 1160 0 0 {name=l204 lab=COUNT1}
+C {lab_pin.sym} 40 1150 0 0 {name=l205 lab=SET2N}
+C {q_nand2.sym} 200 1150 0 0 {name=XS3}
+C {lab_pin.sym} 200 1110 0 0 {name=l206 lab=VDDA}
+C {lab_pin.sym} 200 1190 0 0 {name=l207 lab=VSSA}
+C {lab_pin.sym} 160 1140 0 0 {name=l208 lab=RST}
+C {lab_pin.sym} 160 1160 0 0 {name=l209 lab=COUNT2}
+C {lab_pin.sym} 240 1150 0 0 {name=l210 lab=SET3N}
+C {q_nand3.sym} 400 1150 0 0 {name=XS4}
+C {lab_pin.sym} 400 1110 0 0 {name=l211 lab=VDDA}
+C {lab_pin.sym} 400 1190 0 0 {name=l212 lab=VSSA}
+C {lab_pin.sym} 360 1140 0 0 {name=l213 lab=LCK}
+C {lab_pin.sym} 360 1150 0 0 {name=l214 lab=LCKD}
+C {lab_pin.sym} 360 1160 0 0 {name=l215 lab=COUNT3}
+C {lab_pin.sym} 440 1150 0 0 {name=l216 lab=SET4N}
+C {q_nand2.sym} 0 1300 0 0 {name=XL1S}
+C {lab_pin.sym} 0 1260 0 0 {name=l217 lab=VDDA}
+C {lab_pin.sym} 0 1340 0 0 {name=l218 lab=VSSA}
+C {lab_pin.sym} -40 1290 0 0 {name=l219 lab=RSTN}
+C {lab_pin.sym} -40 1310 0 0 {name=l220 lab=COUNT1B}
+C {lab_pin.sym} 40 1300 0 0 {name=l221 lab=COUNT1}
+C {q_nand2.sym} 0 1450 0 0 {name=XL1R}
+C {lab_pin.sym} 0 1410 0 0 {name=l222 lab=VDDA}
+C {lab_pin.sym} 0 1490 0 0 {name=l223 lab=VSSA}
+C {lab_pin.sym} -40 1440 0 0 {name=l224 lab=APPLY}
+C {lab_pin.sym} -40 1460 0 0 {name=l225 lab=COUNT1}
+C {lab_pin.sym} 40 1450 0 0 {name=l226 lab=COUNT1B}
+C {q_nand2.sym} 200 1300 0 0 {name=XL2S}
+C {lab_pin.sym} 200 1260 0 0 {name=l227 lab=VDDA}
+C {lab_pin.sym} 200 1340 0 0 {name=l228 lab=VSSA}
+C {lab_pin.sym} 160 1290 0 0 {name=l229 lab=SET2N}
+C {lab_pin.sym} 160 1310 0 0 {name=l230 lab=COUNT2B}
+C {lab_pin.sym} 240 1300 0 0 {name=l231 lab=COUNT2}
+C {q_nand2.sym} 200 1450 0 0 {name=XL2R}
+C {lab_pin.sym} 200 1410 0 0 {name=l232 lab=VDDA}
+C {lab_pin.sym} 200 1490 0 0 {name=l233 lab=VSSA}
+C {lab_pin.sym} 160 1440 0 0 {name=l234 lab=APPLY}
+C {lab_pin.sym} 160 1460 0 0 {name=l235 lab=COUNT2}
+C {lab_pin.sym} 240 1450 0 0 {name=l236 lab=COUNT2B}
+C {q_nand2.sym} 400 1300 0 0 {name=XL3S}
+C {lab_pin.sym} 400 1260 0 0 {name=l237 lab=VDDA}
+C {lab_pin.sym} 400 1340 0 0 {name=l238 lab=VSSA}
+C {lab_pin.sym} 360 1290 0 0 {name=l239 lab=SET3N}
+C {lab_pin.sym} 360 1310 0 0 {name=l240 lab=COUNT3B}
+C {lab_pin.sym} 440 1300 0 0 {name=l241 lab=COUNT3}
+C {q_nand2.sym} 400 1450 0 0 {name=XL3R}
+C {lab_pin.sym} 400 1410 0 0 {name=l242 lab=VDDA}
+C {lab_pin.sym} 400 1490 0 0 {name=l243 lab=VSSA}
+C {lab_pin.sym} 360 1440 0 0 {name=l244 lab=APPLY}
+C {lab_pin.sym} 360 1460 0 0 {name=l245 lab=COUNT3}
+C {lab_pin.sym} 440 1450 0 0 {name=l246 lab=COUNT3B}
+C {q_nand2.sym} 600 1300 0 0 {name=XL4S}
+C {lab_pin.sym} 600 1260 0 0 {name=l247 lab=VDDA}
+C {lab_pin.sym} 600 1340 0 0 {name=l248 lab=VSSA}
+C {lab_pin.sym} 560 1290 0 0 {name=l249 lab=SET4N}
+C {lab_pin.sym} 560 1310 0 0 {name=l250 lab=DONEB}
+C {lab_pin.sym} 640 1300 0 0 {name=l251 lab=DONE}
+C {q_nand2.sym} 600 1450 0 0 {name=XL4R}
+C {lab_pin.sym} 600 1410 0 0 {name=l252 lab=VDDA}
+C {lab_pin.sym} 600 1490 0 0 {name=l253 lab=VSSA}
+C {lab_pin.sym} 560 1440 0 0 {name=l254 lab=APPLY}
+C {lab_pin.sym} 560 1460 0 0 {name=l255 lab=DONE}
+C {lab_pin.sym} 640 1450 0 0 {name=l256 lab=DONEB}
+T {threshold enable} 0 1560 0 0 0.3 0.3 {}
+T {The units return to neutral once DONE is set, about 3 ns after the third LCK rise, while PHI1EF still drives the Cff plates, and stay there until APPLY falls.} 0 1590 0 0 0.2 0.2 {}
+C {q_nand2.sym} 0 1650 0 0 {name=XA10}
+C {lab_pin.sym} 0 1610 0 0 {name=l257 lab=VDDA}
+C {lab_pin.sym} 0 1690 0 0 {name=l258 lab=VSSA}
+C {lab_pin.sym} -40 1640 0 0 {name=l259 lab=APPLY}
+C {lab_pin.sym} -40 1660 0 0 {name=l260 lab=DONEB}
+C {lab_pin.sym} 40 1650 0 0 {name=l261 lab=THEN}
+C {q_invx4.sym} 200 1650 0 0 {name=XB10}
+C {lab_pin.sym} 200 1610 0 0 {name=l262 lab=VDDA}
+C {lab_pin.sym} 200 1690 0 0 {name=l263 lab=VSSA}
+C {lab_pin.sym} 160 1650 0 0 {name=l264 lab=THEN}
+C {lab_pin.sym} 240 1650 0 0 {name=l265 lab=THE}
+C {q_invx4.sym} 400 1650 0 0 {name=XB11}
+C {lab_pin.sym} 400 1610 0 0 {name=l266 lab=VDDA}
+C {lab_pin.sym} 400 1690 0 0 {name=l267 lab=VSSA}
+C {lab_pin.sym} 360 1650 0 0 {name=l268 lab=THE}
+C {lab_pin.sym} 440 1650 0 0 {name=l269 lab=THEB}
+T {more preamplifier reset} 0 1720 0 0 0.3 0.3 {}
+T {RST is also held from DONE to the end of the pulse after the third decision, over the swing of the units, and for about 2 ns after APPLY rises, which clears what the plate moves at APPLY leave in the first decision.} 0 1750 0 0 0.2 0.2 {}
+C {q_dly.sym} 0 1800 0 0 {name=XD8}
+C {lab_pin.sym} 0 1760 0 0 {name=l270 lab=VDDA}
+C {lab_pin.sym} 0 1840 0 0 {name=l271 lab=VSSA}
+C {lab_pin.sym} -40 1800 0 0 {name=l272 lab=APPLYN}
+C {lab_pin.sym} 40 1800 0 0 {name=l273 lab=AD1}
+C {q_dly.sym} 200 1800 0 0 {name=XD9}
+C {lab_pin.sym} 200 1760 0 0 {name=l274 lab=VDDA}
+C {lab_pin.sym} 200 1840 0 0 {name=l275 lab=VSSA}
+C {lab_pin.sym} 160 1800 0 0 {name=l276 lab=AD1}
+C {lab_pin.sym} 240 1800 0 0 {name=l277 lab=AD2}
+C {q_dly.sym} 400 1800 0 0 {name=XD10}
+C {lab_pin.sym} 400 1760 0 0 {name=l278 lab=VDDA}
+C {lab_pin.sym} 400 1840 0 0 {name=l279 lab=VSSA}
+C {lab_pin.sym} 360 1800 0 0 {name=l280 lab=AD2}
+C {lab_pin.sym} 440 1800 0 0 {name=l281 lab=AD3}
+C {q_dly.sym} 600 1800 0 0 {name=XD11}
+C {lab_pin.sym} 600 1760 0 0 {name=l282 lab=VDDA}
+C {lab_pin.sym} 600 1840 0 0 {name=l283 lab=VSSA}
+C {lab_pin.sym} 560 1800 0 0 {name=l284 lab=AD3}
+C {lab_pin.sym} 640 1800 0 0 {name=l285 lab=APPLYND}
+C {q_nand2.sym} 800 1800 0 0 {name=XA11}
+C {lab_pin.sym} 800 1760 0 0 {name=l286 lab=VDDA}
+C {lab_pin.sym} 800 1840 0 0 {name=l287 lab=VSSA}
+C {lab_pin.sym} 760 1790 0 0 {name=l288 lab=APPLY}
+C {lab_pin.sym} 760 1810 0 0 {name=l289 lab=APPLYND}
+C {lab_pin.sym} 840 1800 0 0 {name=l290 lab=RSTAN}
+C {q_nand2.sym} 1000 1800 0 0 {name=XA12}
+C {lab_pin.sym} 1000 1760 0 0 {name=l291 lab=VDDA}
+C {lab_pin.sym} 1000 1840 0 0 {name=l292 lab=VSSA}
+C {lab_pin.sym} 960 1790 0 0 {name=l293 lab=DONE}
+C {lab_pin.sym} 960 1810 0 0 {name=l294 lab=LCKD}
+C {lab_pin.sym} 1040 1800 0 0 {name=l295 lab=RSTHN}

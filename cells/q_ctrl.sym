@@ -7,9 +7,9 @@ template="name=X1"
 V {}
 S {}
 E {}
-P 4 5 -60 -60 60 -60 60 300 -60 300 -60 -60 {}
+P 4 5 -60 -60 60 -60 60 340 -60 340 -60 -60 {}
 L 4 0 -80 0 -60 {}
-L 4 0 300 0 320 {}
+L 4 0 340 0 360 {}
 L 4 -80 -40 -60 -40 {}
 L 4 -80 -20 -60 -20 {}
 L 4 -80 0 -60 0 {}
@@ -32,7 +32,7 @@ L 4 60 240 80 240 {}
 L 4 60 260 80 260 {}
 L 4 60 280 80 280 {}
 B 5 -2.5 -82.5 2.5 -77.5 {name=VDDA dir=inout}
-B 5 -2.5 317.5 2.5 322.5 {name=VSSA dir=inout}
+B 5 -2.5 357.5 2.5 362.5 {name=VSSA dir=inout}
 B 5 -82.5 -42.5 -77.5 -37.5 {name=IOS dir=in}
 B 5 -82.5 -22.5 -77.5 -17.5 {name=TRK dir=in}
 B 5 -82.5 -2.5 -77.5 2.5 {name=LCK dir=in}
@@ -56,6 +56,10 @@ B 5 77.5 257.5 82.5 262.5 {name=RST dir=out}
 B 5 77.5 277.5 82.5 282.5 {name=RSTB dir=out}
 L 4 60 300 80 300 {}
 B 5 77.5 297.5 82.5 302.5 {name=LCKI dir=out}
+L 4 60 320 80 320 {}
+B 5 77.5 317.5 82.5 322.5 {name=THE dir=out}
+L 4 60 340 80 340 {}
+B 5 77.5 337.5 82.5 342.5 {name=THEB dir=out}
 T {IOS} -55 -45 0 0 0.15 0.15 {}
 T {TRK} -55 -25 0 0 0.15 0.15 {}
 T {LCK} -55 -5 0 0 0.15 0.15 {}
@@ -78,5 +82,7 @@ T {CA1B} 55 235 0 1 0.15 0.15 {}
 T {RST} 55 255 0 1 0.15 0.15 {}
 T {RSTB} 55 275 0 1 0.15 0.15 {}
 T {LCKI} 55 295 0 1 0.15 0.15 {}
+T {THE} 55 315 0 1 0.15 0.15 {}
+T {THEB} 55 335 0 1 0.15 0.15 {}
 T {@name} 65 -75 0 0 0.2 0.2 {}
-T {@symname} -40 280 0 0 0.15 0.15 {}
+T {@symname} -40 320 0 0 0.15 0.15 {}

@@ -79,7 +79,7 @@ C {opin.sym} -900 580 0 0 {name=p72 lab=DN15}
 T {sequencing} -600 -500 0 0 0.3 0.3 {}
 C {q_ctrl.sym} -600 -300 0 0 {name=XC}
 C {lab_pin.sym} -600 -380 0 0 {name=l1 lab=VDDA}
-C {lab_pin.sym} -600 20 0 0 {name=l2 lab=VSSA}
+C {lab_pin.sym} -600 60 0 0 {name=l2 lab=VSSA}
 C {lab_pin.sym} -680 -340 0 0 {name=l3 lab=IOS}
 C {lab_pin.sym} -680 -320 0 0 {name=l4 lab=TRK}
 C {lab_pin.sym} -680 -300 0 0 {name=l5 lab=LCK}
@@ -102,116 +102,118 @@ C {lab_pin.sym} -520 -60 0 0 {name=l21 lab=CA1B}
 C {lab_pin.sym} -520 -40 0 0 {name=l22 lab=RST}
 C {lab_pin.sym} -520 -20 0 0 {name=l23 lab=RSTB}
 C {lab_pin.sym} -520 0 0 0 {name=l24 lab=LCKI}
-T {threshold drive: THR0 to THR7 read high and THR8 to THR15 low until APPLY rises} -600 100 0 0 0.3 0.3 {}
+C {lab_pin.sym} -520 20 0 0 {name=l200 lab=THE}
+C {lab_pin.sym} -520 40 0 0 {name=l201 lab=THEB}
+T {threshold drive: THR0 to THR7 read high and THR8 to THR15 low until THE rises} -600 100 0 0 0.3 0.3 {}
 C {q_thlo.sym} -700 220 0 0 {name=XG0}
 C {lab_pin.sym} -700 180 0 0 {name=l25 lab=VDDA}
 C {lab_pin.sym} -700 260 0 0 {name=l26 lab=VSSA}
 C {lab_pin.sym} -740 210 0 0 {name=l27 lab=THR0}
-C {lab_pin.sym} -740 230 0 0 {name=l28 lab=APPLYB}
+C {lab_pin.sym} -740 230 0 0 {name=l28 lab=THEB}
 C {lab_pin.sym} -660 210 0 0 {name=l29 lab=DP0}
 C {lab_pin.sym} -660 230 0 0 {name=l30 lab=DN0}
 C {q_thlo.sym} -550 220 0 0 {name=XG1}
 C {lab_pin.sym} -550 180 0 0 {name=l31 lab=VDDA}
 C {lab_pin.sym} -550 260 0 0 {name=l32 lab=VSSA}
 C {lab_pin.sym} -590 210 0 0 {name=l33 lab=THR1}
-C {lab_pin.sym} -590 230 0 0 {name=l34 lab=APPLYB}
+C {lab_pin.sym} -590 230 0 0 {name=l34 lab=THEB}
 C {lab_pin.sym} -510 210 0 0 {name=l35 lab=DP1}
 C {lab_pin.sym} -510 230 0 0 {name=l36 lab=DN1}
 C {q_thlo.sym} -400 220 0 0 {name=XG2}
 C {lab_pin.sym} -400 180 0 0 {name=l37 lab=VDDA}
 C {lab_pin.sym} -400 260 0 0 {name=l38 lab=VSSA}
 C {lab_pin.sym} -440 210 0 0 {name=l39 lab=THR2}
-C {lab_pin.sym} -440 230 0 0 {name=l40 lab=APPLYB}
+C {lab_pin.sym} -440 230 0 0 {name=l40 lab=THEB}
 C {lab_pin.sym} -360 210 0 0 {name=l41 lab=DP2}
 C {lab_pin.sym} -360 230 0 0 {name=l42 lab=DN2}
 C {q_thlo.sym} -250 220 0 0 {name=XG3}
 C {lab_pin.sym} -250 180 0 0 {name=l43 lab=VDDA}
 C {lab_pin.sym} -250 260 0 0 {name=l44 lab=VSSA}
 C {lab_pin.sym} -290 210 0 0 {name=l45 lab=THR3}
-C {lab_pin.sym} -290 230 0 0 {name=l46 lab=APPLYB}
+C {lab_pin.sym} -290 230 0 0 {name=l46 lab=THEB}
 C {lab_pin.sym} -210 210 0 0 {name=l47 lab=DP3}
 C {lab_pin.sym} -210 230 0 0 {name=l48 lab=DN3}
 C {q_thlo.sym} -100 220 0 0 {name=XG4}
 C {lab_pin.sym} -100 180 0 0 {name=l49 lab=VDDA}
 C {lab_pin.sym} -100 260 0 0 {name=l50 lab=VSSA}
 C {lab_pin.sym} -140 210 0 0 {name=l51 lab=THR4}
-C {lab_pin.sym} -140 230 0 0 {name=l52 lab=APPLYB}
+C {lab_pin.sym} -140 230 0 0 {name=l52 lab=THEB}
 C {lab_pin.sym} -60 210 0 0 {name=l53 lab=DP4}
 C {lab_pin.sym} -60 230 0 0 {name=l54 lab=DN4}
 C {q_thlo.sym} 50 220 0 0 {name=XG5}
 C {lab_pin.sym} 50 180 0 0 {name=l55 lab=VDDA}
 C {lab_pin.sym} 50 260 0 0 {name=l56 lab=VSSA}
 C {lab_pin.sym} 10 210 0 0 {name=l57 lab=THR5}
-C {lab_pin.sym} 10 230 0 0 {name=l58 lab=APPLYB}
+C {lab_pin.sym} 10 230 0 0 {name=l58 lab=THEB}
 C {lab_pin.sym} 90 210 0 0 {name=l59 lab=DP5}
 C {lab_pin.sym} 90 230 0 0 {name=l60 lab=DN5}
 C {q_thlo.sym} 200 220 0 0 {name=XG6}
 C {lab_pin.sym} 200 180 0 0 {name=l61 lab=VDDA}
 C {lab_pin.sym} 200 260 0 0 {name=l62 lab=VSSA}
 C {lab_pin.sym} 160 210 0 0 {name=l63 lab=THR6}
-C {lab_pin.sym} 160 230 0 0 {name=l64 lab=APPLYB}
+C {lab_pin.sym} 160 230 0 0 {name=l64 lab=THEB}
 C {lab_pin.sym} 240 210 0 0 {name=l65 lab=DP6}
 C {lab_pin.sym} 240 230 0 0 {name=l66 lab=DN6}
 C {q_thlo.sym} 350 220 0 0 {name=XG7}
 C {lab_pin.sym} 350 180 0 0 {name=l67 lab=VDDA}
 C {lab_pin.sym} 350 260 0 0 {name=l68 lab=VSSA}
 C {lab_pin.sym} 310 210 0 0 {name=l69 lab=THR7}
-C {lab_pin.sym} 310 230 0 0 {name=l70 lab=APPLYB}
+C {lab_pin.sym} 310 230 0 0 {name=l70 lab=THEB}
 C {lab_pin.sym} 390 210 0 0 {name=l71 lab=DP7}
 C {lab_pin.sym} 390 230 0 0 {name=l72 lab=DN7}
 C {q_thhi.sym} -700 370 0 0 {name=XG8}
 C {lab_pin.sym} -700 330 0 0 {name=l73 lab=VDDA}
 C {lab_pin.sym} -700 410 0 0 {name=l74 lab=VSSA}
 C {lab_pin.sym} -740 360 0 0 {name=l75 lab=THR8}
-C {lab_pin.sym} -740 380 0 0 {name=l76 lab=APPLY}
+C {lab_pin.sym} -740 380 0 0 {name=l76 lab=THE}
 C {lab_pin.sym} -660 360 0 0 {name=l77 lab=DP8}
 C {lab_pin.sym} -660 380 0 0 {name=l78 lab=DN8}
 C {q_thhi.sym} -550 370 0 0 {name=XG9}
 C {lab_pin.sym} -550 330 0 0 {name=l79 lab=VDDA}
 C {lab_pin.sym} -550 410 0 0 {name=l80 lab=VSSA}
 C {lab_pin.sym} -590 360 0 0 {name=l81 lab=THR9}
-C {lab_pin.sym} -590 380 0 0 {name=l82 lab=APPLY}
+C {lab_pin.sym} -590 380 0 0 {name=l82 lab=THE}
 C {lab_pin.sym} -510 360 0 0 {name=l83 lab=DP9}
 C {lab_pin.sym} -510 380 0 0 {name=l84 lab=DN9}
 C {q_thhi.sym} -400 370 0 0 {name=XG10}
 C {lab_pin.sym} -400 330 0 0 {name=l85 lab=VDDA}
 C {lab_pin.sym} -400 410 0 0 {name=l86 lab=VSSA}
 C {lab_pin.sym} -440 360 0 0 {name=l87 lab=THR10}
-C {lab_pin.sym} -440 380 0 0 {name=l88 lab=APPLY}
+C {lab_pin.sym} -440 380 0 0 {name=l88 lab=THE}
 C {lab_pin.sym} -360 360 0 0 {name=l89 lab=DP10}
 C {lab_pin.sym} -360 380 0 0 {name=l90 lab=DN10}
 C {q_thhi.sym} -250 370 0 0 {name=XG11}
 C {lab_pin.sym} -250 330 0 0 {name=l91 lab=VDDA}
 C {lab_pin.sym} -250 410 0 0 {name=l92 lab=VSSA}
 C {lab_pin.sym} -290 360 0 0 {name=l93 lab=THR11}
-C {lab_pin.sym} -290 380 0 0 {name=l94 lab=APPLY}
+C {lab_pin.sym} -290 380 0 0 {name=l94 lab=THE}
 C {lab_pin.sym} -210 360 0 0 {name=l95 lab=DP11}
 C {lab_pin.sym} -210 380 0 0 {name=l96 lab=DN11}
 C {q_thhi.sym} -100 370 0 0 {name=XG12}
 C {lab_pin.sym} -100 330 0 0 {name=l97 lab=VDDA}
 C {lab_pin.sym} -100 410 0 0 {name=l98 lab=VSSA}
 C {lab_pin.sym} -140 360 0 0 {name=l99 lab=THR12}
-C {lab_pin.sym} -140 380 0 0 {name=l100 lab=APPLY}
+C {lab_pin.sym} -140 380 0 0 {name=l100 lab=THE}
 C {lab_pin.sym} -60 360 0 0 {name=l101 lab=DP12}
 C {lab_pin.sym} -60 380 0 0 {name=l102 lab=DN12}
 C {q_thhi.sym} 50 370 0 0 {name=XG13}
 C {lab_pin.sym} 50 330 0 0 {name=l103 lab=VDDA}
 C {lab_pin.sym} 50 410 0 0 {name=l104 lab=VSSA}
 C {lab_pin.sym} 10 360 0 0 {name=l105 lab=THR13}
-C {lab_pin.sym} 10 380 0 0 {name=l106 lab=APPLY}
+C {lab_pin.sym} 10 380 0 0 {name=l106 lab=THE}
 C {lab_pin.sym} 90 360 0 0 {name=l107 lab=DP13}
 C {lab_pin.sym} 90 380 0 0 {name=l108 lab=DN13}
 C {q_thhi.sym} 200 370 0 0 {name=XG14}
 C {lab_pin.sym} 200 330 0 0 {name=l109 lab=VDDA}
 C {lab_pin.sym} 200 410 0 0 {name=l110 lab=VSSA}
 C {lab_pin.sym} 160 360 0 0 {name=l111 lab=THR14}
-C {lab_pin.sym} 160 380 0 0 {name=l112 lab=APPLY}
+C {lab_pin.sym} 160 380 0 0 {name=l112 lab=THE}
 C {lab_pin.sym} 240 360 0 0 {name=l113 lab=DP14}
 C {lab_pin.sym} 240 380 0 0 {name=l114 lab=DN14}
 C {q_thhi.sym} 350 370 0 0 {name=XG15}
 C {lab_pin.sym} 350 330 0 0 {name=l115 lab=VDDA}
 C {lab_pin.sym} 350 410 0 0 {name=l116 lab=VSSA}
 C {lab_pin.sym} 310 360 0 0 {name=l117 lab=THR15}
-C {lab_pin.sym} 310 380 0 0 {name=l118 lab=APPLY}
+C {lab_pin.sym} 310 380 0 0 {name=l118 lab=THE}
 C {lab_pin.sym} 390 360 0 0 {name=l119 lab=DP15}
 C {lab_pin.sym} 390 380 0 0 {name=l120 lab=DN15}

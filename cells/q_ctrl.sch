@@ -219,12 +219,11 @@ C {lab_pin.sym} 1200 990 0 0 {name=l144 lab=VSSA}
 C {lab_pin.sym} 1160 950 0 0 {name=l145 lab=RST}
 C {lab_pin.sym} 1240 950 0 0 {name=l146 lab=RSTB}
 T {decision count, cleared while APPLY is low} 0 1040 0 0 0.3 0.3 {}
-T {Each stage is set on another kind of edge than the stage before it, so no pulse can set two stages: LCK fall, LCK rise, LCK fall, then LCK and LCKD both high in step 3. The second stage waits for LD1 as well, so that it does not switch on the LCK edge where the latch regenerates (an offset run stopped there with a time step too small).} 0 1070 0 0 0.2 0.2 {}
-C {q_nand3.sym} 0 1150 0 0 {name=XS2}
+T {Each stage is set on another kind of edge than the stage before it, so no pulse can set two stages: LCK fall, LCK rise, LCK fall, then LCK and LCKD both high in step 3.} 0 1070 0 0 0.2 0.2 {}
+C {q_nand2.sym} 0 1150 0 0 {name=XS2}
 C {lab_pin.sym} 0 1110 0 0 {name=l201 lab=VDDA}
 C {lab_pin.sym} 0 1190 0 0 {name=l202 lab=VSSA}
 C {lab_pin.sym} -40 1140 0 0 {name=l203 lab=LCK}
-C {lab_pin.sym} -40 1150 0 0 {name=l900 lab=LD1}
 C {lab_pin.sym} -40 1160 0 0 {name=l204 lab=COUNT1}
 C {lab_pin.sym} 40 1150 0 0 {name=l205 lab=SET2N}
 C {q_nand2.sym} 200 1150 0 0 {name=XS3}

@@ -86,13 +86,23 @@ the input.
 each figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list (signoff/pending), which CI prints.
 
-The main job, the whole-circuit sine run at typical with a plot of its codes (doc/sine_tt.png):
+The main job runs the real-number model (model/kouvel_model.sv, around the logic itself) at
+typical on a -3 dBFS sine for 65536 samples in Icarus, prints its SNDR and SFDR in the 25 kHz band,
+and plots its output spectrum (doc/model_spectrum.png), in about 15 seconds:
+
+    make model
+
+The whole-circuit sine run on transistors at typical, with a plot of its codes (doc/sine_tt.png),
+takes about an hour of one core:
 
     make sine
 
-The tests (measurement code and the logic's testbench):
+The tests (measurement code, the model against the loop's equations, the logic's testbench):
 
     make test
+
+`make extracted` runs the dc_accuracy and comparator_offset rows on the drawn core's extracted
+netlist, which CI's time does not hold (doc/verification.md).
 
 CI (`.ci/run`) builds everything, runs `make test`, then `signoff run` on every configuration in
 signoff/: the modulator's on every core and the drawn core's beside it on two. It prints each
@@ -113,7 +123,8 @@ The tools below must be on the PATH. The versions are those that the recorded ru
 | ngspice | 45, with KLU, XSPICE and d_cosim | every testbench |
 | Verilator | 5.046 | the logic inside ngspice (vlnggen) |
 | xschem | 3.4.7 | schematic netlists |
-| Icarus Verilog | 13.0 | the logic testbench |
+| Icarus Verilog | 13.0 | the logic's testbenches and the model |
+| OpenROAD, Yosys | 26Q2, 0.69 with read_slang | the logic through the stock OpenROAD flow in `$FLOW_HOME` (ihp-sg13g2 platform) |
 | KLayout | 0.30.8 | the quantizer layout script and DRC |
 | Magic, Netgen | 8.3.629, 1.5.321 | extraction and LVS (through signoff) |
 | Python | 3.11 with NumPy | measurement code and tests |
@@ -127,8 +138,10 @@ The tools below must be on the PATH. The versions are those that the recorded ru
 | layout/ | the KLayout script that draws the quantizer core into build/gds (never committed), and its picture script |
 | spice/ | the levels above them: integ1, integ2, quantizer, kouvel_analog |
 | rtl/ | kouvel_logic in SystemVerilog and its d_cosim wrapper |
+| model/ | the real-number SystemVerilog model of the modulator and its sine testbench |
+| flow/ | the logic's OpenROAD flow configuration, constraints and sign-off timing script |
 | benches/ | ngspice testbenches, one for each row of the specification, and design-review benches in benches/review |
-| kouvel/ | measurement code that reads the bench records |
+| kouvel/ | measurement code that reads the bench records, the SNDR measurement and the model's runner |
 | tests/ | tests of the measurement code, the logic testbench, test inputs in tests/cases |
 | signoff/ | the signoff configurations (kouvel for the modulator, quantizer for the drawn core), the locked limits and the pending list |
 | doc/ | datasheet, design review, design notes, verification record |

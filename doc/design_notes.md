@@ -458,6 +458,32 @@ The schematic offset row stayed met (0.059 to 0.122 step, two seeds a corner). T
 grows from 34 to 54 gates and every whole-circuit run carries it, while CI already runs about
 100 of its 120 minutes, so it did not go in (scratch runs with `signoff sim`, 2026-12-24).
 
+**The threshold units return to neutral after the third decision (review L5).** The second
+count above is now in the design. Four NAND latches count a frame's decisions. They are cleared
+while APPLY is low, and each is set on an edge the sequencer already has: the reset after the
+first LCK fall, the second LCK rise, the reset after the second LCK fall, then LCK and LCKD in step
+3. The last latch, DONE, clears the threshold enable (THE = APPLY and not DONE), so the units go
+to neutral 3.1 ns after the third LCK rise at tt (3.5 ns at ss_cold, 12 ns before PHI1EF falls) and
+stay there until APPLY falls. RST, now a three-input NAND, is held from DONE to the end of the
+reset after the third decision, and for about 2.5 ns after APPLY rises. The sequencer grows from
+34 to 54 gates. On the second layout (extracted, nominal) q_codes then made 4 wrong decisions of
+84 at tt against 6 with the former sequencer, and 0 at ss_cold; the schematic made 0 at tt. The
+four left were first decisions at T(4) and second decisions at T(2) with y 0.2 step above the
+threshold: the summing node came out 0.07 to 0.09 step short with either sequencer, the
+preamplifier gave only about 7 times its input at LCK, and the latch decided 0 at OP - ON =
+-7.5 mV and 1 at -9.7 mV, about 0.12 step at the sum, so the drawn core's own offset, not the
+order, took q_codes' 0.2-step margin. The schematic offset testbench (latch-input figure) took
+59647 and 59399 Newton iterations at tt for seeds 1 and 2 against 49754 and 49947, and moved the
+thresholds by +0.02 to +0.05 step. A paired 16-frame dc run at tt (fast, +0.75 FS, schematic) gave
+the same codes at every TRK fall with x1 and x2 within 10 uV, and took 82443 iterations and 22399
+time points against 72688 and 20165, about 527 iterations and 121 time points more a frame, or
+about 40000 iterations more for a whole dc run. The drawn row (latch-input figure, second layout)
+read 0.111, 0.185, 0.206 and 0.151 step at tt, ss_hot, ss_cold and ff_cold. With that figure the
+schematic offset run at ss_cold, seed 1, stopped with a time step too small on the step-2 LCK rise
+(1.78333 us, node vrefp), twice the same. Setting the second count stage 0.5 ns after the LCK rise
+let that run through, but q_codes on the extracted core at tt then stopped on the same edge (node
+vcm), so that variant was taken out (scratch and `signoff sim` runs, 2026-12-25).
+
 **T(1) read -0.24 step because the thresholds weighed more than the input.** On the redrawn core
 (extracted, nominal) the offset row read T(1) at -0.241, -0.288, -0.305 and -0.214 step at tt,
 ss_hot, ss_cold and ff_cold, every other threshold within 0.15. Runs of the tt offset deck with

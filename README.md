@@ -94,7 +94,7 @@ and plots its output spectrum (doc/model_spectrum.png), in about 15 seconds:
 
 Its parameters (model/tt.params) take the first integrator's gain and input delay from a fit of a
 transistor sine record at typical; the rest are still nominal, with no noise, so its 110 dB is the
-loop's quantisation noise and not a figure of the circuit (signoff/pending, model).
+loop's quantization noise and not a figure of the circuit (signoff/pending, model).
 
 The whole-circuit sine run on transistors at typical, with a plot of its codes (doc/sine_tt.png),
 takes about an hour of one core:

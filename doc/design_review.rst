@@ -270,16 +270,16 @@ step in the drawn offset row.
        while PHI1EF and GFF opened and Cff was being isolated. ``q_codes`` moved its thresholds
        1 ns after PHI1EF ended, so it reproduced the fault instead of exposing it.
      - wrong decisions far from neutral
-     - Not in the design yet. A q_ctrl that counts the delayed LCK edges and returns the units to
-       neutral about 3 ns after the third decision, with a preamplifier reset after APPLY, was
-       built and taken out again: it doubled the sequencer's gates and added 42% to the
-       quantizer's Newton iterations, which CI's time cannot take. A second one counts on the
-       RST, LCK and LCKD edges that already exist and costs 16% (54 gates against 34), which CI
-       cannot take either (signoff/pending, quantizer-threshold-order).
-     - ``q_codes`` now holds the thresholds to mid step 4 and tries T(2) and T(16), from the bias
-       cell. With either counting sequencer the extracted core made 0 wrong decisions of 84 at tt
-       and at ss_cold, with the present one 4 at tt (signoff sim through signoff/quantizer.toml
-       and signoff/kouvel.toml, 2026-12-24, design notes).
+     - q_ctrl counts a frame's decisions with four NAND latches set on edges that it already
+       has, and its last latch clears the threshold enable, so the units return to neutral
+       3.1 ns after the third LCK rise at tt and stay there until APPLY falls (54 gates against
+       34, about 527 Newton iterations more a frame in the whole-circuit runs). A first counter
+       on the delayed LCK edges cost 42% more in the offset testbench and was dropped.
+     - ``q_codes`` holds the thresholds to mid step 4 and tries T(2) and T(16), from the bias
+       cell. On the third layout (extracted, nominal, 2026-12-25) it makes 1 wrong decision of
+       84 at tt (the second frame's first decision at T(4)) and 0 at ss_cold, against 4 at tt
+       on the second layout with the same sequencer and 6 with the former one. The one left
+       comes from the drawn comparator's low latch-input gain (signoff/pending, quantizer-extracted-decisions).
    * - L6
      - Every Metal5 bottom plate spanned its column, and threshold verticals ran under the
        floating Cff and Ck plates.

@@ -590,6 +590,16 @@ bank-to-bank capacitors, or removing the Cff bottom- or top-plate parasitics lef
 preamplifier unloaded, so it only points at the comparator's wiring. The decision figure below
 does not extrapolate, so it does not run away this way.
 
+**One wrong decision is left on the third layout (review L5).** With the counting sequencer,
+q_codes on the extracted core made 1 wrong decision of 84 at tt and none at ss_cold (`signoff sim
+signoff/quantizer.toml q_codes`, nominal, 2026-12-25). The wrong one is case 2, the second frame's
+first decision at T(4), with y 0.2 step from the threshold. On the extracted core the latch input
+moves 0.06 to 0.2 V a step against 0.3 to 0.6 V on the schematic, because the preamplifier gives
+about 7 times its input at LCK instead of about 25, and the latch flips near -8.5 mV of latch input,
+about 0.12 step at the sum. So the drawn comparator's own offset takes most of q_codes' 0.2-step
+margin, and the fix lies in the comparator's wiring, not in the threshold order
+(signoff/pending, quantizer-extracted-decisions).
+
 ## Offset from the latch decision
 
 **The offset figure left the latch out (review L9).** benches/review/offset_decision.sp closed

@@ -23,7 +23,10 @@ do.
 | power | power_fast, power_slow | whole modulator, mean power of VDDA and the three references over 5 frames after reset release |
 | ota1_ac, ota2_ac | ota1_gain, ota1_pm, ota1_cm_pm, ota2_pm, ota2_cm_pm | OTA with its integrator network in phase 1 and in phase 2, Middlebrook double injection, the lower margin of the two phases |
 | preamp_ac | preamp_storage_pm | each preamp stage in its offset-storage loop, the worse margin |
-| offset | comparator_offset, comparator_offset_drawn | quantizer in its real sequence, 30 mismatch seeds a corner, five comparisons bisected in turn, two rounds each (T(10), T(12) and T(11) on the path from code 9, T(1) and T(17) on the paths from codes 0 and 17), the flip on the line through the last two points, worst kept in steps at the input |
+| offset | comparator_offset, comparator_offset_drawn | quantizer in its real sequence, 30 mismatch seeds a corner; each of five thresholds (T(10), T(12) and T(11) on the path from code 9, T(1) and T(17) on the paths from codes 0 and 17) closed by CMP decisions to a 0.04-step bracket, whose middle is its offset; worst kept in steps at the input |
+| logic_reset | logic_reset | command: Icarus run of the logic from power-up through reset, counting outputs still unknown |
+| logic_bench | logic_bench | command: self-checking SystemVerilog testbench of the logic inside the real-number model (window tracking, DWA and its wrap, reset, overload, speed changes both ways, wrong CKS rates, review L4 and L7) |
+| logic_flow | logic_setup_slow and the other logic_* rows | command: the OpenROAD flow of the logic with sg13g2_stdcell at 30 MHz, 5% derate, slow and fast standard-cell corners (flow/), printing setup and hold slack, the derate and route violations |
 | startup | bias_startup | bias block and its loads from a 0 to VDD supply ramp, time from the 90% point until every output is within 5% |
 
 The whole-circuit testbenches share benches/modulator.inc. The input comes through 1 kohm a side
@@ -41,21 +44,18 @@ and 0.20 V at ss_cold, 6.6 uA and 0.36 V at ff and 85 C). The offset testbench r
 configuration's tolerances. chgtol 1e-13, reltol 1e-3 and trapezoidal integration each made it
 cheaper and each stopped some seeds with a time step too small (design notes).
 
-The offset testbench bisects each threshold in two rounds from a bracket of +-0.32 step and
-places the flip where the line through the last two points crosses zero. Paired runs against
-three rounds (`signoff sim signoff/kouvel.toml offset --samples 2`, seeds 1 and 2, schematic,
-2026-12-23), worst threshold of each run in steps:
-
-| corner, seed | three rounds | two rounds | largest change of one threshold |
-|---|---|---|---|
-| tt, 1 | 0.0693 | 0.0670 | 0.0023 |
-| tt, 2 | 0.0858 | 0.0778 | 0.0080 |
-| ss_cold, 1 | 0.0618 | 0.0668 | 0.0082 |
-| ss_cold, 2 | 0.0812 | 0.0846 | 0.0046 |
-| ff_cold, 1 | 0.0701 | 0.0729 | 0.0028 |
-| ff_cold, 2 | 0.1028 | 0.0985 | 0.0043 |
-
-A run takes about 50000 Newton iterations with two rounds against 72000 with three.
+The offset testbench decides each threshold with the latch itself (review L9). The first
+decision sits at the flip typical of the schematic and the second 0.04 step away on the side that
+the first points to; after that every decision bounds the latch input at which the latch flips,
+and the next input is steered to the middle of those bounds, with bisection on a 0.04-step grid
+as the fallback. Closed thresholds leave the turn, and a run that has not closed all five by
+frame 40 prints no figure and fails. Paired schematic runs against the reference testbench
+offset_decision.sp, seeds 1 to 4 at the four corners (`signoff sim signoff/kouvel.toml offset`
+and `offset_decision --samples 4`, 2026-12-25): 79 of 80 brackets overlap, the worst run read
+0.181 step (ff_cold, seed 4) against 0.153, and a run took 11 to 20 frames and 59654 Newton
+iterations on average, against 76960 for offset_decision.sp and 50346 for the former latch-input
+figure. The one pair that does not overlap is T(17) at ff_cold, seed 2, where the two feedforward
+banks flip 0.016 step apart (design notes).
 
 ## Design-review testbenches
 
@@ -70,10 +70,10 @@ benches/crossings.toml.
 | sw_res | resistance of the boosted unit switch and of a 1u/2u transmission gate over 0.2 to 1.0 V | at ss_cold at most 2.05 kohm and 23.5 kohm; the boosted gate keeps 0.93 V over its source |
 | q_latch | StrongARM and SR latch with a 1 mV input, delay from LCK to CMP, bias from the bias cell | resolves at tt and ss_cold, 0.85 ns and 2.54 ns (2026-12-24; 1.74 ns at ss_cold with the former ideal 5 uA) |
 | q_memory | preamp memory after a 2-step threshold change, bias from the bias cell | at most 0.28% at LCK (ss_cold, fast), limit 1% |
-| q_codes | the three decisions with x1, x2 and u held, last codes 3 and 14, T(2) and T(16), IOS 0.5 ns late and early, thresholds held to mid step 4, bias from the bias cell; also on the extracted core through signoff/quantizer.toml | with either counting sequencer (2026-12-24): 0 wrong of 84 on the extracted core at tt and ss_cold and 0 on the schematic at tt; with the sequencer that the design has now 4 wrong of 84 on the extracted core at tt, all first decisions at T(4) (review L5), not rerun at ss_cold |
+| q_codes | the three decisions with x1, x2 and u held, last codes 3 and 14, T(2) and T(16), IOS 0.5 ns late and early, thresholds held to mid step 4, bias from the bias cell; also on the extracted core through signoff/quantizer.toml | on the third layout with the counting sequencer of the design (2026-12-25): 1 wrong of 84 on the extracted core at tt (the second frame's first decision at T(4)) and 0 at ss_cold; on the second layout with the same sequencer 4 wrong at tt, 0 at ss_cold, and 0 on the schematic at tt (2026-12-24) |
 | sampler | charge of one sample against input level through integ1, the DAC at the nearest code | -88 dBc fitted third harmonic at ss_hot, fast; the scatter of single levels is open (design notes) |
 | ota1_offset | OTA1 in its integrating phase, unity differential feedback around VCMI, 30 seeds at ss_cold | -2.58 to +1.88 mV, sigma 1.02 mV (2026-12-24); a whole dc run at the worst seed read 0.1838% of FS (design notes) |
-| offset_decision | the offset testbench with each threshold closed by CMP decisions to 0.02 step | seeds 1 to 4 at the four corners: at most 0.1533 step (ff_cold, seed 4), 69000 to 92000 Newton iterations a run (2026-12-24) |
+| offset_decision | the reference for the offset testbench: each threshold closed by CMP decisions to 0.02 step, by plain bisection | seeds 1 to 4 at the four corners: at most 0.1533 step (ff_cold, seed 4), 69000 to 92000 Newton iterations a run (2026-12-24) |
 | speed_toggle | fast to slow with CKS moving with SLOW, then slow to fast with CKS moving 4 CKL cycles before SLOW, at +0.5 FS | IRST for 16 whole frames with VALID low after each change, SYNC_ERR never set, mean of 32 codes within 0.37% (slow) and 0.74% (fast) of the input; 23.6 CPU minutes, run at trtol 7 |
 | overload | a step from -0.75 to +0.75 FS at tt, fast mode | the overload rule fires at sample 2 and VALID returns at sample 9, both as tests/logic/loop_model.py predicts; the mean of 32 codes afterwards equals the input's level; 10.7 CPU minutes, run at trtol 7 |
 

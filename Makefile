@@ -73,6 +73,7 @@ review: all
 	signoff sim signoff/kouvel.toml q_codes --corner tt,ss_cold
 	signoff sim signoff/quantizer.toml q_codes --corner tt,ss_cold
 	signoff sim signoff/kouvel.toml sampler --corner tt,ss_hot --at slow=0,1
+	signoff sim signoff/kouvel.toml noise --corner tt,ss_hot
 	signoff sim signoff/kouvel.toml ota1_offset --corner ss_cold --at slow=0 --samples 30
 	signoff sim signoff/kouvel.toml offset_decision --corner tt,ss_hot,ss_cold,ff_cold --samples 4 --at slow=0
 

@@ -82,10 +82,10 @@ xlatch vdda 0 on op lo lp ln q_strongarm
 
 * DC state of the floating nodes
 * Each virtual ground and each stored gate takes its operating point through an ideal inductor,
-* which makes no noise and is open at every frequency integrated. A conductance would instead set
-* a noise-gain corner inside the slow band, and the input pair's gate leakage moves the virtual
-* ground by 0.2 V through 1e-10 S. The CMFB control nodes get the level that the
-* switched-capacitor refresh converges to, as in ota1_ac, through 1e-7 S that makes no noise.
+* which makes no noise and is open at every frequency integrated. A conductance of 1e-9 S sets a
+* noise-gain corner inside the slow band, and at 1e-10 S ngspice finds no operating point. The
+* CMFB control nodes get the level that the switched-capacitor refresh converges to, as in
+* ota1_ac, through 1e-7 S that makes no noise.
 l1ip xph2.inp vcmi 1e9
 l1in xph2.inn vcmi 1e9
 l2ip xs2b.inp vcmi 1e9

@@ -705,3 +705,69 @@ zero; the input is now set 0.3 step off the code's level.
 **The model read IRST in a race when RSTN fell with PH1 high.** The reset drops PH1 and raises IRST
 in the same instant, and the model copied IRST at PH1's fall. The testbench never relied on that
 frame, but the model now also clears both integrators whenever IRST is high at the end of phase 2.
+
+## In-band noise
+
+ngspice has no periodic noise analysis, so the noise figures here are an estimate from .noise.
+benches/noise.sp holds each phase of the two integrators in its DC configuration (integ1 and
+integ2 with the phase levels on their clock ports, the preamplifier amplifying with offset
+storage open) and reads the charge that each phase leaves behind. Phase 1 gives the charge on the
+units' top plates as phi1e opens, read inside cap_cmim, and phase 2 the charge on Ci1 as phi2
+opens. The part of each density inside the band enters directly. The part above fs/2 aliases into
+the band as white noise, which is a fraction 2(fB - flo)/fs of it. The band starts at bin 2 of
+the model's 65536-sample record (153 Hz fast, 38 Hz slow), the lowest bin that the SNDR
+measurement counts. The second integrator is referred back through (1 - 1/z), which keeps 3.3e-4
+of a white noise's in-band power, and the preamplifier through (1 - 1/z)^2, which keeps 2.0e-7,
+with the summer's gain of 0.174. The DAC sits at code 13 (0.53 FS), near the rms level of a
+-3 dBFS sine. Devices are nominal, so VCMI's noise cancels between the two sides.
+
+Two checks run with every estimate. The phase 1 charge integrates to 1.041 (tt) and 1.052
+(ss_hot) times 2kT/Cs, against 1.03 expected from the 60 fF top-plate wire, so the fully-on
+sampling switches make their whole thermal noise. One rppd and one rhigh, each on a 2 pF cmim,
+integrate to 0.997 of kT/C between them, so both poly resistors make noise in .noise. The bench
+selects the sparse solver because ngspice refuses .noise under KLU.
+
+The table gives the shares at the input in 1e-12 V^2 (differential), from `signoff sim
+signoff/kouvel.toml noise --corner tt` and `--corner ss_hot` at b1c3efb on 2026-12-25, schematic.
+The tt run took 55 CPU seconds and the ss_hot run 37.
+
+| share | tt, fast | tt, slow | ss_hot, fast | ss_hot, slow |
+|---|---|---|---|---|
+| sampling switches and units, phase 1 | 20.0 | 20.0 | 30.1 | 30.1 |
+| switches and the rest of phase 2 outside OTA1 | 12.2 | 8.9 | 17.1 | 11.5 |
+| OTA1, white (thermal, and flicker above fs/2) | 94.3 | 95.8 | 88.9 | 98.5 |
+| OTA1, flicker in the band | 457.9 | 426.7 | 586.5 | 551.3 |
+| input resistors, 1 kohm a side | 22.8 | 22.8 | 16.8 | 16.8 |
+| reference resistors, 50 ohm | 0.10 | 0.05 | 0.09 | 0.05 |
+| leakage into the virtual ground | 0.005 | 0.016 | 0.001 | 0.003 |
+| second integrator (OTA2, C2s, switches) | 0.31 | 0.30 | 0.36 | 0.36 |
+| preamplifier | 0.001 | 0.001 | 0.001 | 0.001 |
+| total | 607.6 | 574.5 | 739.8 | 708.6 |
+| below a -3 dBFS sine (0.16 V^2) | 84.2 dB | 84.5 dB | 83.4 dB | 83.5 dB |
+| noise_rms for the model, a sample | 3.09e-4 FS | 3.01e-4 FS | 3.41e-4 FS | 3.34e-4 FS |
+
+The switch, resistor and OTA1 white parts add up to 1.5e-10 V^2, the architecture's 6kT/(Cs OSR).
+OTA1's flicker does not fit its budget: at 4.3e-10 to 5.9e-10 V^2 it is 8.5 to 12 times the
+budgeted 5e-11 and three quarters of the total, which leaves 3.4 to 4.5 dB between the noise and
+the specification's 80 dB SNDR. Most of it comes from the input pair (40u/0.5u PMOS), 0.59 uV/rtHz
+each at 100 Hz at the Ci1 output, and the PMOS current sources XMP5 and XMP6, 0.32 uV/rtHz each
+(scratch run of the bench's phase 2 at tt, fast mode). The rppd of the bias cell and VCMI was not
+broken out, since its noise is common to both sides. Left out are OTA1's output noise in phase 1,
+the summer's sampled noise, the offset-storage kT/C and the StrongARM. They enter at the second
+integrator or at the quantizer, where a sample's variance reaches the band times 3.3e-6 and 2.0e-9
+(in input volts), so they would need 0.5 mV rms at x1 and 4 mV rms at the preamplifier to add 1e-12
+V^2.
+
+**The gate leakage's shot noise first swamped the flicker.** In a stationary phase 2 the virtual
+ground floats, so the shot noise of the input pair's gate current integrates on it and rises as
+1/f^2. At 100 Hz the input pair's igs and igd gave 1.87 and 1.02 uV/rtHz at the Ci1 output
+against 0.59 uV/rtHz of flicker (same scratch run). The real integrator accumulates that charge
+as a small input current, so the bench takes the gate and junction leakage sources of the devices
+on the virtual ground out of the phase 2 charge and refers them through the integrator's gain
+(2 pi f/fs), which leaves the leakage row above.
+
+**Conductances could not hold the virtual grounds.** With 1e-11 or 1e-10 S from each virtual
+ground to VCMI ngspice found no operating point and fell back to a transient one, which left
+OTA1's outputs 0.31 V apart (1e-11 S), and the bench took 7 minutes. 1e-9 S converges but sets a
+noise-gain corner at 40 Hz, inside the slow band. Each floating node now takes its operating
+point through a 1e9 H inductor, which makes no noise and is open at every frequency integrated.

@@ -59,7 +59,7 @@ A run takes about 50000 Newton iterations with two rounds against 72000 with thr
 
 ## Design-review testbenches
 
-`make review` runs the first seven. They print figures that no locked row holds. The results are
+`make review` runs the first eight. They print figures that no locked row holds. The results are
 `signoff sim` runs of these testbenches on the schematic, at the corners named, on 2026-12-23
 unless a date is given. `make speed-toggle` and `make overload` run whole-circuit testbenches at
 tt, and `make crossings` runs each block's shortest testbench at the crossings of
@@ -72,6 +72,7 @@ benches/crossings.toml.
 | q_memory | preamp memory after a 2-step threshold change, bias from the bias cell | at most 0.28% at LCK (ss_cold, fast), limit 1% |
 | q_codes | the three decisions with x1, x2 and u held, last codes 3 and 14, T(2) and T(16), IOS 0.5 ns late and early, thresholds held to mid step 4, bias from the bias cell; also on the extracted core through signoff/quantizer.toml | with either counting sequencer (2026-12-24): 0 wrong of 84 on the extracted core at tt and ss_cold and 0 on the schematic at tt; with the sequencer that the design has now 4 wrong of 84 on the extracted core at tt, all first decisions at T(4) (review L5), not rerun at ss_cold |
 | sampler | charge of one sample against input level through integ1, the DAC at the nearest code | -88 dBc fitted third harmonic at ss_hot, fast; the scatter of single levels is open (design notes) |
+| noise | in-band noise at the input, an estimate from .noise in each phase of the integrators, both modes | 6.1e-10 V^2 fast and 5.7e-10 slow at tt (84.2 and 84.5 dB below a -3 dBFS sine), 7.4e-10 and 7.1e-10 at ss_hot (83.4 and 83.5 dB), three quarters of it OTA1's flicker (2026-12-25, design notes) |
 | ota1_offset | OTA1 in its integrating phase, unity differential feedback around VCMI, 30 seeds at ss_cold | -2.58 to +1.88 mV, sigma 1.02 mV (2026-12-24); a whole dc run at the worst seed read 0.1838% of FS (design notes) |
 | offset_decision | the offset testbench with each threshold closed by CMP decisions to 0.02 step | seeds 1 to 4 at the four corners: at most 0.1533 step (ff_cold, seed 4), 69000 to 92000 Newton iterations a run (2026-12-24) |
 | speed_toggle | fast to slow with CKS moving with SLOW, then slow to fast with CKS moving 4 CKL cycles before SLOW, at +0.5 FS | IRST for 16 whole frames with VALID low after each change, SYNC_ERR never set, mean of 32 codes within 0.37% (slow) and 0.74% (fast) of the input; 23.6 CPU minutes, run at trtol 7 |

@@ -93,8 +93,9 @@ and plots its output spectrum (doc/model_spectrum.png), in about 15 seconds:
     make model
 
 Its parameters (model/tt.params) take the first integrator's gain and input delay from a fit of a
-transistor sine record at typical; the rest are still nominal, with no noise, so its 110 dB is the
-loop's quantization noise and not a figure of the circuit (signoff/pending, model).
+transistor sine record at typical and a white input noise from the .noise estimate of
+benches/noise.sp at typical (84.8 dB SNDR, an estimate, most of it OTA1's flicker noise). The
+comparator offsets, DAC units and the other parameters are still nominal (signoff/pending, model).
 
 The whole-circuit sine run on transistors at typical, with a plot of its codes (doc/sine_tt.png),
 takes about an hour of one core:

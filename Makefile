@@ -76,6 +76,7 @@ review: all
 	signoff sim signoff/kouvel.toml noise --corner tt,ss_hot
 	signoff sim signoff/kouvel.toml ota1_offset --corner ss_cold --at slow=0 --samples 30
 	signoff sim signoff/kouvel.toml offset_decision --corner tt,ss_hot,ss_cold,ff_cold --samples 4 --at slow=0
+	signoff sim signoff/kouvel.toml power_blocks --corner tt --at slow=0,1
 
 # Each block's shortest bench at the crossings of benches/crossings.toml, outside CI.
 # Every bench runs even when an earlier one misses a row; the target fails at the end.

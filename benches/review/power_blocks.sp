@@ -17,7 +17,7 @@ Power by block: each analog block on its own supply, fed, clocked and loaded as 
 .param t_to={t_from+2*tframe}
 
 * One supply a block, ramped as in the whole-circuit testbenches. The integrators' supplies
-* feed their OTAs, and beside them only the DAC bit inverters and switch wells.
+* feed their OTAs, and beside them only the DAC bit and reset inverters and switch wells.
 vbias vdd_bias 0 pwl(0 0 0.5u {vdd})
 vclk vdd_clk 0 pwl(0 0 0.5u {vdd})
 vboot vdd_boot 0 pwl(0 0 0.5u {vdd})

@@ -781,3 +781,62 @@ ground to VCMI ngspice found no operating point and fell back to a transient one
 OTA1's outputs 0.31 V apart (1e-11 S), and the bench took 7 minutes. 1e-9 S converges but sets a
 noise-gain corner at 40 Hz, inside the slow band. Each floating node now takes its operating
 point through a 1e9 H inductor, which makes no noise and is open at every frequency integrated.
+
+## Power by block
+
+The power rows measure the whole modulator, so benches/review/power_blocks.sp splits the analog
+power by block for the datasheet. Every block is its own instance with its own VDDA source, ramped
+from 0 V in 0.5 us as in the whole-circuit testbenches, and is biased, clocked and loaded as in
+kouvel_analog. The bias cell feeds OTA1, OTA2 and the preamplifier, and its three output currents
+pass through ammeters. PH1, FFSEL, IRST, SLOWQ and the DAC bits come from sources with 0.3 ns edges
+behind 1 kohm, as the logic's bridges do. The clock generator drives its real loads: the six
+bootstrapped switches, the switches and DAC units of integ1 and integ2, the OTAs' common-mode
+switches and the feedforward switches of two q_summer instances. The bootstrapped switches drive
+the 17 unit switches a side with their wire estimate and the summation's four feedforward
+switches. The input sits at mid-scale and the DAC code is 8 and 9 in turn, so x1 stays near zero.
+
+OTA1 and OTA2 are read at the supplies of integ1 and integ2, which also feed the DAC bit inverters
+(only bit 8 moves, once a frame), the reset inverters (still in the window) and the switches'
+wells. The preamplifier sits on the two
+summation nodes with the StrongARM as its load, held in offset storage at the step 0 levels. Its
+supply current is that of its tails and bias branch, which no switch state changes. The summation
+and the latch are on a supply of their own that is not reported.
+
+OTA1's switched-capacitor common-mode loop takes about ten frames to forget the cold start, so
+the means are taken over two frames (one FFSEL period) starting 9 frames after the first clock.
+The deck prints OTA1's change from the two frames before as a check. It was 0.31 uW in fast mode
+and 0.02 uW in slow mode. The means are integrals over the window, because ngspice's avg does not
+interpolate at the window's ends.
+
+The table comes from `signoff sim signoff/kouvel.toml power_blocks --corner tt --at slow=0,1`
+at 97708d9 on 2026-12-25, schematic, tt (1.2 V, 27 C). Each run took 29 CPU seconds.
+
+| block | fast mode (uW) | slow mode (uW) |
+|---|---|---|
+| OTA1 (integ1's supply) | 110.0 | 31.6 |
+| OTA2 (integ2's supply) | 45.3 | 13.0 |
+| preamplifier | 32.0 | 9.6 |
+| bias cell with VCMI | 24.4 | 11.3 |
+| clock generator and switch drivers | 3.2 | 0.80 |
+| bootstrapped switches (six) | 7.6 | 1.87 |
+| VDDA, sum of the blocks | 222.4 | 68.1 |
+| references (VREFP, VREFN and VCM) | 4.1 | 0.99 |
+| analog power, sum | 226.5 | 69.0 |
+
+The bias cell's row includes the three reference currents that it delivers, 5.84 uW each in fast
+mode and 1.47 uW in slow mode. Added to their blocks, OTA1 takes 115.8 uW in fast mode. Only the
+output mirrors follow SLOWQ, so the cell's own 6.9 uW stays the same in both modes. The references
+row covers the DAC, the integrators and the two summers held at step 0. VREFN absorbs the charge
+that the units bring down from the input's level, so its share is negative (-0.69 and -0.17 uW).
+
+The power bench gave 234.97 uW in fast mode and 71.194 uW in slow mode for the whole modulator in
+the run of .ci/run at f2f064b (doc/verification.md). That record keeps analog_uw alone, without its
+split into supply_w and the references, so we compare analog power. The sum of the blocks is 8.5 uW
+(3.6%) lower in fast mode and 2.2 uW (3.0%) lower in slow mode. This difference is the switching
+that this testbench leaves out or holds still. It contains the quantizer's sequencer and threshold
+gating, the threshold units and the summation switches that they drive, the StrongARM's three
+decisions a frame with the SR latch, and the DAC bits that data-weighted averaging rotates, with
+the reference charge of the threshold units. The logic's bridges are ideal and count in neither
+figure. All of these follow the clock, and the difference falls by 3.9 times in slow mode, close
+to the frame rate's 4. The power bench's input (u = 0.025 FS) also differs slightly from the
+mid-scale input here.

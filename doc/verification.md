@@ -59,7 +59,7 @@ banks flip 0.016 step apart (design notes).
 
 ## Design-review testbenches
 
-`make review` runs the first eight. They print figures that no locked row holds. The results are
+`make review` runs the first nine. They print figures that no locked row holds. The results are
 `signoff sim` runs of these testbenches on the schematic, at the corners named, on 2026-12-23
 unless a date is given. `make speed-toggle` and `make overload` run whole-circuit testbenches at
 tt, and `make crossings` runs each block's shortest testbench at the crossings of
@@ -75,6 +75,7 @@ benches/crossings.toml.
 | noise | in-band noise at the input, an estimate from .noise in each phase of the integrators, both modes | 6.1e-10 V^2 fast and 5.7e-10 slow at tt (84.2 and 84.5 dB below a -3 dBFS sine), 7.4e-10 and 7.1e-10 at ss_hot (83.4 and 83.5 dB), three quarters of it OTA1's flicker (2026-12-25, design notes) |
 | ota1_offset | OTA1 in its integrating phase, unity differential feedback around VCMI, 30 seeds at ss_cold | -2.58 to +1.88 mV, sigma 1.02 mV (2026-12-24); a whole dc run at the worst seed read 0.1838% of FS (design notes) |
 | offset_decision | the reference for the offset testbench: each threshold closed by CMP decisions to 0.02 step, by plain bisection | seeds 1 to 4 at the four corners: at most 0.1533 step (ff_cold, seed 4), 69000 to 92000 Newton iterations a run (2026-12-24) |
+| power_blocks | mean power of each analog block on its own supply, fed, clocked and loaded as in the modulator, tt, both modes | design notes, Power by block |
 | speed_toggle | fast to slow with CKS moving with SLOW, then slow to fast with CKS moving 4 CKL cycles before SLOW, at +0.5 FS | IRST for 16 whole frames with VALID low after each change, SYNC_ERR never set, mean of 32 codes within 0.37% (slow) and 0.74% (fast) of the input; 23.6 CPU minutes, run at trtol 7 |
 | overload | a step from -0.75 to +0.75 FS at tt, fast mode | the overload rule fires at sample 2 and VALID returns at sample 9, both as tests/logic/loop_model.py predicts; the mean of 32 codes afterwards equals the input's level; 10.7 CPU minutes, run at trtol 7 |
 

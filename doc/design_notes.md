@@ -796,11 +796,11 @@ the 17 unit switches a side with their wire estimate and the summation's four fe
 switches. The input sits at mid-scale and the DAC code is 8 and 9 in turn, so x1 stays near zero.
 
 OTA1 and OTA2 are read at the supplies of integ1 and integ2, which also feed the DAC bit inverters
-(only bit 8 moves, once a frame), the reset inverters (still in the window) and the switches'
-wells. The preamplifier sits on the two
-summation nodes with the StrongARM as its load, held in offset storage at the step 0 levels. Its
-supply current is that of its tails and bias branch, which no switch state changes. The summation
-and the latch are on a supply of their own that is not reported.
+(only bit 8 moves, once a frame), the reset inverters (quiet in the window) and the switches' wells.
+The preamplifier sits on the two summation nodes with the StrongARM as its load, held in offset
+storage at the step 0 levels. Its supply current is that of its tails and bias branch, which no
+switch state changes. The summation and the latch are on a supply of their own that is not reported.
+Their controls also sit at the step 0 levels, and only the feedforward switches follow the clocks.
 
 OTA1's switched-capacitor common-mode loop takes about ten frames to forget the cold start, so
 the means are taken over two frames (one FFSEL period) starting 9 frames after the first clock.

@@ -58,6 +58,13 @@ def fit_steps_with_delay(frames):
     return gain, -slope_term / gain * period, code_term, constant, float(numpy.sqrt(numpy.mean(residual ** 2)))
 
 
+def delay_fit_frames(frames):
+    """The frames that the fit with the input delay takes: valid ones from FIRST_FITTED after release."""
+    released = after_reset(frames, FIRST_FITTED + 16)
+    first = frames.index(released[0])
+    return [frame for frame in frames[first + FIRST_FITTED:] if frame.valid]
+
+
 def main(argv):
     delay = "--delay" in argv[1:]
     paths = [argument for argument in argv[1:] if argument != "--delay"]
@@ -67,9 +74,7 @@ def main(argv):
     try:
         frames = read_frames(paths[0])
         if delay:
-            released = after_reset(frames, FIRST_FITTED + 16)
-            first = frames.index(released[0])
-            frames = [frame for frame in frames[first + FIRST_FITTED:] if frame.valid]
+            frames = delay_fit_frames(frames)
         else:
             frames = after_reset(frames, SETTLE + AVERAGED)[SETTLE:]
     except RecordError as error:

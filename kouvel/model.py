@@ -28,8 +28,14 @@ def sample_rate(slow):
     return CKL_HZ / (24 if slow else 6)
 
 
-def run_model(params, slow, folder, samples=SAMPLES, cycles=CYCLES):
-    """Codes, x1, inputs and times (ns) of the PH1 falls of one run, from the first valid frame on."""
+def run_model(params, slow, folder, samples=SAMPLES, cycles=CYCLES, amplitude=None,
+              reset_ns=None, cks_cycle=None, sine_start_ns=None):
+    """Codes, x1, inputs and times (ns) of the PH1 falls of one run, from the first valid frame on.
+
+    amplitude is in FS. reset_ns and cks_cycle set when RSTN rises and on which CKL fall of a
+    frame CKS rises, and sine_start_ns when the sine leaves zero; the testbench's own timing
+    stands where they are None.
+    """
     os.makedirs(folder, exist_ok=True)
     codes_path = os.path.join(folder, "codes.txt")
     program = os.path.join(folder, "model.vvp")
@@ -40,7 +46,16 @@ def run_model(params, slow, folder, samples=SAMPLES, cycles=CYCLES):
         f"-Pmodel_tb.SLOW_MODE={int(slow)}",
         f"-Pmodel_tb.SAMPLES={samples}",
         f"-Pmodel_tb.CYCLES={cycles}",
-    ] + [os.path.join(ROOT, source) for source in SOURCES]
+    ]
+    if amplitude is not None:
+        compile_command.append(f"-Pmodel_tb.AMPLITUDE={amplitude!r}")
+    if reset_ns is not None:
+        compile_command.append(f"-Pmodel_tb.RESET_NS={float(reset_ns)!r}")
+    if cks_cycle is not None:
+        compile_command.append(f"-Pmodel_tb.CKS_CYCLE={int(cks_cycle)}")
+    if sine_start_ns is not None:
+        compile_command.append(f"-Pmodel_tb.SINE_START_NS={float(sine_start_ns)!r}")
+    compile_command += [os.path.join(ROOT, source) for source in SOURCES]
     subprocess.run(compile_command, check=True, capture_output=True, text=True)
     run = subprocess.run(["vvp", "-n", program, "-none"], capture_output=True, text=True)
     if run.returncode != 0 or "FATAL" in run.stdout + run.stderr:

@@ -10,6 +10,9 @@ module model_tb;
   parameter integer SAMPLES = 65536;
   parameter integer CYCLES = 23;         // sine periods in the record
   parameter real AMPLITUDE = 0.7079458;  // -3 dBFS
+  parameter real RESET_NS = 1000.0;      // RSTN rise
+  parameter integer CKS_CYCLE = 0;       // CKL fall, counted in the frame, that raises CKS
+  parameter real SINE_START_NS = -1.0;   // zero phase here when set, else at reset release
 
   localparam real HALF_PERIOD = 50.0 / 3.0;
   localparam integer FRAME_CYCLES = SLOW_MODE ? 24 : 6;
@@ -32,18 +35,21 @@ module model_tb;
 
   always @(negedge CKL) begin
     cycle = (cycle + 1) % FRAME_CYCLES;
-    CKS <= (cycle == 0);
+    CKS <= (cycle == CKS_CYCLE);
   end
 
-  // The sine starts at zero phase on the first PH1 fall after IRST is released. It is set on
-  // every CKL rising edge, ahead of the registers that drop PH1 on the same edge, so the model
-  // samples its exact value.
-  real omega;
-  initial omega = TWO_PI * CYCLES / (SAMPLES * FRAME);
+  // The sine starts at zero phase on the first PH1 fall after IRST is released, or at
+  // SINE_START_NS. It is set on every CKL rising edge, ahead of the registers that drop PH1 on
+  // the same edge, so the model samples its exact value.
+  real omega, origin = -1.0;
+  initial begin
+    omega = TWO_PI * CYCLES / (SAMPLES * FRAME);
+    if (SINE_START_NS >= 0.0) origin = SINE_START_NS;
+  end
 
-  always @(posedge CKL) if (start >= 0.0) begin
-    vin = AMPLITUDE * $sin(omega * ($realtime - start));
-    slope = AMPLITUDE * omega * $cos(omega * ($realtime - start));
+  always @(posedge CKL) if (origin >= 0.0 && $realtime >= origin) begin
+    vin = AMPLITUDE * $sin(omega * ($realtime - origin));
+    slope = AMPLITUDE * omega * $cos(omega * ($realtime - origin));
   end
 
   integer file, written = 0;
@@ -51,12 +57,15 @@ module model_tb;
 
   initial begin
     file = $fopen(CODES, "w");
-    #1000 RSTN = 1'b1;
+    #(RESET_NS) RSTN = 1'b1;
   end
 
   always @(negedge dut.PH1) begin
     real sampled_at, sampled;
-    if (start < 0.0 && !dut.IRST) start = $realtime;
+    if (start < 0.0 && !dut.IRST) begin
+      start = $realtime;
+      if (origin < 0.0) origin = start;
+    end
     sampled_at = $realtime;
     sampled = vin;
     #10;

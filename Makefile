@@ -14,7 +14,8 @@ XSCHEM_HOME := $(abspath build/xschem-home)
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile cells/xschemrc \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all cells logic layout test model sine review crossings extracted speed-toggle overload clean
+.PHONY: all cells logic layout test model sine curves sndr-curve ota1-bode offset-histogram review \
+	crossings extracted speed-toggle overload clean
 all: cells logic layout
 
 cells: $(NETLISTS)
@@ -64,6 +65,21 @@ model: build/python-packages
 sine: all build/python-packages
 	signoff sim signoff/kouvel.toml sine --corner tt
 	$(PYTHON) -m kouvel.plot_sine build/signoff/kouvel.sim.sine/spec/sine/tt_slow_0/sine.dat doc/sine_tt.png
+
+# Datasheet curves. The offset histogram reads the folder of a finished signoff run, CI's by
+# default, and names that checkout's commit.
+OFFSET_RUN ?= build/ci/kouvel
+curves: sndr-curve ota1-bode offset-histogram
+
+sndr-curve: build/python-packages
+	$(PYTHON) -m kouvel.curves sndr model/tt.params doc/sndr_amplitude.png
+
+ota1-bode: cells build/python-packages
+	signoff sim signoff/kouvel.toml ota1_ac --corner tt --out build/sim_ota1_ac
+	$(PYTHON) -m kouvel.curves bode build/sim_ota1_ac/spec/ota1_ac/tt_slow_0/ota1_bode.dat doc/ota1_bode.png
+
+offset-histogram: build/python-packages
+	$(PYTHON) -m kouvel.curves offset $(OFFSET_RUN) doc/offset_histogram.png
 
 # Design-review benches: own figures, not locked rows
 review: all

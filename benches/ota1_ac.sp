@@ -140,6 +140,11 @@ let t1ph = 180 + cph(t1)*180/pi
 let t2ph = 180 + cph(t2)*180/pi
 let a1db = db(ac1.a1)
 let a2db = db(ac1.a2)
+
+* Bode data for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata ota1_bode.dat t1db t1ph t2db t2ph a1db a2db
 meas ac gain1 find a1db at=10
 meas ac gain2 find a2db at=10
 meas ac fc1 when t1db=0 fall=1

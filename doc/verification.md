@@ -18,7 +18,7 @@ do.
 
 | testbench | rows | circuit and method |
 |---|---|---|
-| sine | sine_tracking, model_agreement | whole modulator, -3 dBFS 25 kHz sine from zero phase at reset release, 200 codes; `kouvel.sine_post` takes the 16-code boxcar against the input interpolated 7.5 codes earlier, judged from code 32 |
+| sine | sine_tracking, model_agreement | whole modulator, -3 dBFS 25 kHz sine from zero phase at reset release, 200 codes; `kouvel.sine_post` takes the 16-code boxcar against the input interpolated 7.5 codes earlier, judged from code 32. For model_agreement it fits the first integrator's gain and input delay to the same record, runs the model with them (the rest nominal) on the bench's reset, CKS phase and sine, and compares the x1 peaks over the same codes, read at TRK's fall |
 | dc | dc_accuracy | whole modulator, DC input of vin_fs, the mean of 64 codes after 2 settling codes; also prints the EDGE count and the x1 and x2 peaks |
 | power | power_fast, power_slow | whole modulator, mean power of VDDA and the three references over 5 frames after reset release |
 | ota1_ac, ota2_ac | ota1_gain, ota1_pm, ota1_cm_pm, ota2_pm, ota2_cm_pm | OTA with its integrator network in phase 1 and in phase 2, Middlebrook double injection, the lower margin of the two phases |

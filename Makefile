@@ -67,8 +67,12 @@ sine: all build/python-packages
 	$(PYTHON) -m kouvel.plot_sine build/signoff/kouvel.sim.sine/spec/sine/tt_slow_0/sine.dat doc/sine_tt.png
 
 # Datasheet curves. The offset histogram reads the folder of a finished signoff run, CI's by
-# default, and names that checkout's commit.
+# default, and names that checkout's commit. When a run of the row gave no value, signoff leaves
+# none in values.csv, and the seeds are read from the runs' logs once OFFSET_NETLIST names their
+# netlist.
 OFFSET_RUN ?= build/ci/kouvel
+OFFSET_NETLIST ?=
+OFFSET_RUN_NAME ?=
 curves: sndr-curve ota1-bode offset-histogram
 
 sndr-curve: build/python-packages
@@ -79,7 +83,8 @@ ota1-bode: cells build/python-packages
 	$(PYTHON) -m kouvel.curves bode build/sim_ota1_ac/spec/ota1_ac/tt_slow_0/ota1_bode.dat doc/ota1_bode.png
 
 offset-histogram: build/python-packages
-	$(PYTHON) -m kouvel.curves offset $(OFFSET_RUN) doc/offset_histogram.png
+	$(PYTHON) -m kouvel.curves offset $(OFFSET_RUN) doc/offset_histogram.png \
+		$(if $(OFFSET_NETLIST),--netlist "$(OFFSET_NETLIST)") $(if $(OFFSET_RUN_NAME),--run-name "$(OFFSET_RUN_NAME)")
 
 # Design-review benches: own figures, not locked rows
 review: all

@@ -12,6 +12,7 @@ import os
 import re
 import subprocess
 import sys
+from dataclasses import dataclass
 
 import numpy
 
@@ -25,6 +26,8 @@ SWEEP_CYCLES = 17
 SNDR_TARGET_DB = 80
 
 OFFSET_ROW = "comparator_offset"
+OFFSET_BENCH = "offset"
+OFFSET_FIGURE = "abs_lsb"
 OFFSET_LIMIT_STEPS = 0.25
 OFFSET_SAMPLES = 30
 OFFSET_CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
@@ -107,18 +110,22 @@ def plot_sndr(params, picture, folder):
 
 
 # Comparator offset histogram
+#
+# signoff leaves a row's values in spec/values.csv only when every run gave one. Otherwise the
+# seeds are read from the offset testbench's own line in each run's log, and a run that gave no
+# value is named in the figure.
 
-def offset_values(run):
-    """Per-seed offsets of the run's comparator_offset row, by corner, and the netlist they used."""
-    path = os.path.join(run, "spec", "values.csv")
-    try:
-        with open(path, newline="") as handle:
-            rows = [row for row in csv.DictReader(handle) if row.get("row") == OFFSET_ROW]
-    except OSError as error:
-        raise CurveError(f"cannot read {path}: {error}") from error
-    if not rows:
-        raise CurveError(f"{path} holds no {OFFSET_ROW} values")
+@dataclass
+class OffsetSeeds:
+    values: dict
+    missing: list
+    netlist: str
+    source: str
 
+
+def offsets_from_table(path):
+    with open(path, newline="") as handle:
+        rows = [row for row in csv.DictReader(handle) if row.get("row") == OFFSET_ROW]
     values = {corner: {} for corner in OFFSET_CORNERS}
     netlists = set()
     for row in rows:
@@ -128,43 +135,99 @@ def offset_values(run):
         corner, sample = match.group(1), int(match.group(2))
         if sample in values[corner]:
             raise CurveError(f"{path}: {corner} sample {sample} appears twice")
-        try:
-            value = float(row["value"])
-        except ValueError as error:
-            raise CurveError(f"{path}: {corner} sample {sample}: {error}") from error
-        if not math.isfinite(value):
-            raise CurveError(f"{path}: {corner} sample {sample} is not finite")
-        values[corner][sample] = value
+        values[corner][sample] = finite(row["value"], f"{path}: {corner} sample {sample}")
         netlists.add(row.get("netlist", ""))
-    for corner, samples in values.items():
-        if len(samples) != OFFSET_SAMPLES:
-            raise CurveError(f"{path}: {corner} has {len(samples)} samples, expected {OFFSET_SAMPLES}")
-    return {corner: [samples[key] for key in sorted(samples)] for corner, samples in values.items()}, \
-        ", ".join(sorted(netlists))
+    return values, ", ".join(sorted(netlists))
 
 
-def plot_offset(run, picture, run_name=None):
-    values, netlist = offset_values(run)
+def offsets_from_logs(run):
+    values = {corner: {} for corner in OFFSET_CORNERS}
+    missing = []
+    for corner in OFFSET_CORNERS:
+        for sample in range(1, OFFSET_SAMPLES + 1):
+            log = os.path.join(run, "spec", OFFSET_BENCH, f"{corner}_slow_0_sample_{sample}", "run.log")
+            try:
+                with open(log) as handle:
+                    text = handle.read()
+            except OSError as error:
+                raise CurveError(f"cannot read {log}: {error}") from error
+            found = re.findall(rf"^{OFFSET_FIGURE} = (\S+)$", text, re.M)
+            if len(found) > 1:
+                raise CurveError(f"{log} prints {OFFSET_FIGURE} {len(found)} times")
+            if found:
+                values[corner][sample] = finite(found[0], log)
+            else:
+                stopped = "Timestep too small" in text
+                missing.append(f"{corner} sample {sample}"
+                               + (" stopped with a time step too small" if stopped else " gave no value"))
+    return values, missing
+
+
+def finite(text, where):
+    try:
+        value = float(text)
+    except ValueError as error:
+        raise CurveError(f"{where}: {error}") from error
+    if not math.isfinite(value):
+        raise CurveError(f"{where}: {text} is not finite")
+    return value
+
+
+def offset_values(run, netlist=None):
+    """Per-seed offsets of a run's comparator_offset row, by corner."""
+    path = os.path.join(run, "spec", "values.csv")
+    try:
+        values, table_netlist = offsets_from_table(path)
+    except OSError as error:
+        raise CurveError(f"cannot read {path}: {error}") from error
+    missing, source = [], "values.csv"
+    if not any(values.values()):
+        if not netlist:
+            raise CurveError(f"{path} holds no {OFFSET_ROW} values; to read the runs' logs "
+                             "instead, name their netlist (--netlist)")
+        values, missing = offsets_from_logs(run)
+        source = "the runs' logs"
+    else:
+        netlist = table_netlist
+        for corner, samples in values.items():
+            if len(samples) != OFFSET_SAMPLES:
+                raise CurveError(f"{path}: {corner} has {len(samples)} samples, expected {OFFSET_SAMPLES}")
+    ordered = {corner: [samples[key] for key in sorted(samples)] for corner, samples in values.items()}
+    if not all(ordered.values()):
+        raise CurveError(f"{run}: a corner has no offset value at all")
+    return OffsetSeeds(ordered, missing, netlist, source)
+
+
+def plot_offset(run, picture, run_name=None, netlist=None):
+    seeds = offset_values(run, netlist)
     name = run_name or f"signoff run at {commit(run)}"
     for corner in OFFSET_CORNERS:
-        print(f"{corner}: {len(values[corner])} seeds, mean {numpy.mean(values[corner]):.4f}, "
-              f"largest {max(values[corner]):.4f} steps")
+        values = seeds.values[corner]
+        print(f"{corner}: {len(values)} seeds, mean {numpy.mean(values):.4f}, "
+              f"largest {max(values):.4f} steps")
+    for text in seeds.missing:
+        print(f"no value: {text}", file=sys.stderr)
 
     plt = pyplot()
-    figure, axes = plt.subplots(2, 2, figsize=(6.4, 4.2), dpi=100, sharex=True, sharey=True)
+    figure, axes = plt.subplots(2, 2, figsize=(6.4, 4.4), dpi=100, sharex=True, sharey=True)
     edges = numpy.linspace(0, 0.3, 25)
     for axis, corner in zip(axes.flat, OFFSET_CORNERS):
-        axis.hist(values[corner], bins=edges, color="tab:blue", edgecolor="white", linewidth=0.5)
+        values = seeds.values[corner]
+        axis.hist(values, bins=edges, color="tab:blue", edgecolor="white", linewidth=0.5)
         axis.axvline(OFFSET_LIMIT_STEPS, color="tab:red", linestyle="--", linewidth=0.8)
-        axis.set_title(f"{corner}: largest {max(values[corner]):.3f}", fontsize=8)
+        axis.set_title(f"{corner}: {len(values)} seeds, largest {max(values):.3f}", fontsize=8)
         axis.grid(True, linewidth=0.3)
     for axis in axes[1]:
         axis.set_xlabel("|offset| (quantizer steps)", fontsize=8)
     for axis in axes[:, 0]:
         axis.set_ylabel("seeds", fontsize=8)
     figure.suptitle(f"Comparator offset referred to the input, {OFFSET_SAMPLES} seeds a corner, "
-                    f"fast mode, {netlist}\n{name}", fontsize=8)
-    figure.tight_layout()
+                    f"fast mode, {seeds.netlist}\n{name}, from {seeds.source}", fontsize=8)
+    bottom = 0
+    if seeds.missing:
+        figure.text(0.01, 0.01, "No value: " + "; ".join(seeds.missing) + ".", fontsize=7)
+        bottom = 0.04
+    figure.tight_layout(rect=(0, bottom, 1, 1))
     figure.savefig(picture)
     plt.close(figure)
 
@@ -239,13 +302,14 @@ def main(argv):
     parser.add_argument("source")
     parser.add_argument("picture")
     parser.add_argument("--run-name", help="the run named in the title, when not the checkout's commit")
+    parser.add_argument("--netlist", help="the offset runs' netlist, when read from their logs")
     parser.add_argument("--out", default=os.path.join(model.ROOT, "build", "sndr_curve"))
     arguments = parser.parse_args(argv[1:])
     try:
         if arguments.curve == "sndr":
             plot_sndr(arguments.source, arguments.picture, arguments.out)
         elif arguments.curve == "offset":
-            plot_offset(arguments.source, arguments.picture, arguments.run_name)
+            plot_offset(arguments.source, arguments.picture, arguments.run_name, arguments.netlist)
         else:
             plot_bode(arguments.source, arguments.picture, arguments.run_name)
     except (CurveError, RuntimeError, subprocess.CalledProcessError, spectrum.SpectrumError,

@@ -28,12 +28,12 @@ def write_values(folder, skip=None, extra=None):
 
 def test_offset_values_by_corner(tmp_path):
     write_values(tmp_path)
-    values, netlist = curves.offset_values(tmp_path)
-    assert netlist == "schematic"
-    assert list(values) == curves.OFFSET_CORNERS
-    assert values["ss_cold"][0] == pytest.approx(0.201)
-    assert values["ff_cold"][-1] == pytest.approx(0.33)
-    assert all(len(samples) == 30 for samples in values.values())
+    seeds = curves.offset_values(tmp_path)
+    assert (seeds.netlist, seeds.source, seeds.missing) == ("schematic", "values.csv", [])
+    assert list(seeds.values) == curves.OFFSET_CORNERS
+    assert seeds.values["ss_cold"][0] == pytest.approx(0.201)
+    assert seeds.values["ff_cold"][-1] == pytest.approx(0.33)
+    assert all(len(samples) == 30 for samples in seeds.values.values())
 
 
 def test_missing_seed_fails(tmp_path):
@@ -45,6 +45,36 @@ def test_missing_seed_fails(tmp_path):
 def test_repeated_seed_fails(tmp_path):
     write_values(tmp_path, extra=["comparator_offset", "tt slow=0 sample 3", "0.1", "", "schematic"])
     with pytest.raises(curves.CurveError, match="twice"):
+        curves.offset_values(tmp_path)
+
+
+def write_logs(folder, stopped=None):
+    # a row with a run that gave no value leaves nothing in values.csv
+    (folder / "spec").mkdir(parents=True)
+    (folder / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n")
+    for corner_index, corner in enumerate(curves.OFFSET_CORNERS):
+        for sample in range(1, 31):
+            run = folder / "spec" / "offset" / f"{corner}_slow_0_sample_{sample}"
+            run.mkdir(parents=True)
+            if (corner, sample) == stopped:
+                text = "doAnalyses: TRAN:  Timestep too small; time = 4.2e-06\n"
+            else:
+                text = f"echo line\nabs_lsb = {0.001 * sample + 0.1 * corner_index:.6g}\n"
+            (run / "run.log").write_text(text)
+
+
+def test_offsets_from_logs(tmp_path):
+    write_logs(tmp_path, stopped=("ss_cold", 6))
+    seeds = curves.offset_values(tmp_path, netlist="schematic")
+    assert seeds.source == "the runs' logs"
+    assert seeds.missing == ["ss_cold sample 6 stopped with a time step too small"]
+    assert len(seeds.values["ss_cold"]) == 29 and len(seeds.values["tt"]) == 30
+    assert seeds.values["ss_cold"][5] == pytest.approx(0.207)
+
+
+def test_logs_need_their_netlist(tmp_path):
+    write_logs(tmp_path)
+    with pytest.raises(curves.CurveError, match="--netlist"):
         curves.offset_values(tmp_path)
 
 

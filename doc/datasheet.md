@@ -84,3 +84,41 @@ are not met or not built stand in signoff/pending with their reasons.
 | Worst hold slack at the fast corner | at least 0 |  | ns |  |  |  | not measured |
 | The on-chip-variation derate that the flow's timing applied, early and late | at least 5 |  | % |  |  |  | not measured |
 | Routed with no violation: the detailed router's count after the last iteration | at most 0 |  |  |  |  |  | not measured |
+
+## Curves
+
+The model's output spectrum at typical comes from `make model` on a -3 dBFS sine of 65536
+samples in the fast mode (model/tt.params, plotted at 7fd2551). Only the first integrator's gain
+and input delay in that file are fitted to a transistor record. Every other parameter is nominal
+and there is no noise, so its 110 dB is the loop's own quantization noise, not a figure of the
+circuit.
+
+![Output spectrum of the model at typical](model_spectrum.png)
+
+SNDR against input amplitude uses the same model and parameters in both modes, 16384 samples a
+point, from `make sndr-curve` at 5b772a6. The SNDR peaks at 112 dB near -3 dBFS (fast) and 114 dB
+at -1 dBFS (slow), and drops to 80 dB at 0 dBFS.
+
+![SNDR of the model against input amplitude](sndr_amplitude.png)
+
+The sine tracking plot shows the codes of the whole-circuit sine run on the schematic at tt, fast
+mode, in the run of .ci/run at ba0b2ca, with the input and the 16-code boxcar that
+sine_tracking judges (`make sine`).
+
+![Codes of the tt sine run against the input](sine_tt.png)
+
+OFFSET_PARAGRAPH
+
+OTA1's loop gain with its integrator load comes from benches/ota1_ac.sp on the schematic at tt,
+fast mode (`make ota1-bode` at 5b772a6). The loop crosses 0 dB at 65 MHz with 82 degrees of
+margin in phase 1 and at 19.5 MHz with 90 degrees in phase 2, and the OTA's own gain is 70.3 dB.
+Below about 1 kHz the testbench's 100 Mohm and 10 Gohm bias resistors, not the capacitors, set
+the feedback, so the loop gain falls there.
+
+![Bode plot of OTA1's loop gain at typical](ota1_bode.png)
+
+The drawn quantizer core is written by layout/picture.py from the GDS that layout/quantizer.py
+draws, last at 3e05d5f. The transistor row and its bus are on the left and the common-centroid
+summation array on the right.
+
+![The drawn quantizer core](quantizer_layout.png)

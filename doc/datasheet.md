@@ -107,7 +107,14 @@ sine_tracking judges (`make sine`).
 
 ![Codes of the tt sine run against the input](sine_tt.png)
 
-OFFSET_PARAGRAPH
+The comparator offset histogram holds comparator_offset's 30 seeds at each corner, fast mode, on
+the quantizer core's schematic, from the run of .ci/run at 1048d9f (`make offset-histogram`). The
+largest offsets are 0.145 step at tt and ss_hot, 0.105 at ss_cold and 0.185 at ff_cold, against a
+limit of 0.25. Most seeds fall on a few values between 0.06 and 0.145 step. In that run seed 6
+at ss_cold stopped with a time step too small, so the row gave no value and ss_cold shows 29
+seeds, read from the runs' logs.
+
+![Comparator offset over 30 seeds at each corner](offset_histogram.png)
 
 OTA1's loop gain with its integrator load comes from benches/ota1_ac.sp on the schematic at tt,
 fast mode (`make ota1-bode` at 5b772a6). The loop crosses 0 dB at 65 MHz with 82 degrees of

@@ -8,6 +8,9 @@ Quantizer offset referred to the modulator input, from the latch decision in the
 * Supplies and references are ramped together. Frame 1 starts at ts, 1.5 us after the ramp,
 * when VCMI is within 1% at ss_cold. A run that has not closed every threshold by frame 40
 * gives no figure.
+* KLU: with the sparse solver seed 6 at ss_cold (schematic) stopped with a time step too small on
+* the step-2 LCK rise of frame 13, and ran through with KLU (design notes)
+.option klu
 .param tstep={33.333n*(1+3*slow)} tf={6*tstep} tr=0.3n rl=500 tramp=20n ts=1.5u frames=40
 .csparam tstep={tstep}
 .csparam tf={tf}

@@ -315,6 +315,126 @@ step in the drawn offset row.
      - The offset figure was the zero of the preamplifier's output, so the StrongARM's own
        offset and kickback were outside it.
      - comparator_offset reads low
+     - benches/offset.sp closes each threshold by CMP decisions to a 0.04-step bracket and
+       reports its middle, steering each next input to the middle of the latch-input bounds that
+       the decisions so far give. Both offset rows take this figure.
+     - Paired schematic runs against benches/review/offset_decision.sp (plain bisection to
+       0.02 step), seeds 1 to 4 at the four corners: 79 of 80 brackets overlap, worst 0.181
+       against 0.153 step (ff_cold, seed 4). The run of .ci/run at 1048d9f: comparator_offset
+       at most 0.185 step over the 119 seeds that ended (schematic) and comparator_offset_drawn
+       0.105 to 0.185 step (extracted, nominal, four corners).
+
+Repairs of the same round:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Case
+     - Fix
+     - Covered by
+   * - ``make sine`` needed matplotlib, which nothing installed, so it failed after its run.
+     - make installs pytest and matplotlib from PyPI and imports both before any long run.
+     - ``.ci/run`` on a clean clone with an empty HOME.
+   * - The README named a machine kind for its tools.
+     - The README lists each tool with its version.
+     - Reading the README.
+   * - The datasheet said that a decimation filter gives 80 dB SNDR, which nothing had measured.
+     - The datasheet gives 80 dB as the specification's target.
+     - Reading the datasheet.
+   * - The dc deck's operating point needs gmin stepping or the transient fallback.
+     - Not fixed. A start that ramps the supply, references and inputs together gave an all-zero
+       operating point and the same figures in paired fast-mode dc runs, but it doubled the
+       Newton iterations a point of the slow-mode runs at tt and ff_cold, so that .ci/run took
+       133 minutes, and it was taken out again (signoff/pending, dc-operating-point).
+     - Paired dc runs at ss_cold and tt, runs of 12 frames at tt in slow mode (design notes), and
+       the run of .ci/run at 03139b0 (doc/verification.md).
+   * - Single sampler levels scatter by up to 0.21% of FS at ss_hot, fast mode.
+     - Not fixed. The error follows the number of DAC units that change between frames. The
+       bits now change at PH1's fall, as in the chip, which did not remove it.
+     - ``sampler`` (make review); signoff/pending, sampler-scatter.
+   * - CI took 97 minutes at ba0b2ca and 179 minutes on a busier machine, and the CI run of the
+       next round ended at its 120-minute limit.
+     - trtol 7 and 3, a 100 ps maximum step, trapezoidal integration, chgtol 1e-13 and reltol
+       1e-3 were tried and each stopped runs with a time step too small, so none is used (design
+       notes). The configurations run one after the other, so the sine run never shares a core.
+       The offset testbench bisects in two rounds (31% fewer iterations, figures within 0.008
+       step of three rounds), and the dc testbench ends one frame after its last code. The dc
+       testbench now reads 2 settling codes instead of 8 (9% fewer frames, on the same time
+       steps as before) and the drawn core's offset runs use KLU. trtol 2 stopped 2 of 9 dc
+       runs and a 10 ns largest step stopped one; neither is used. Not fixed: the run of
+       .ci/run at 86df007 took 134 minutes for about 1015 CPU minutes, the CI run of 8638dc1
+       reached its limit with only the two power runs left, and about 80% of a run's time is
+       the kit's PSP model. The locked rows need a decision on CI's time or on the number of
+       transistor runs.
+     - The runs' times and iteration counts, per testbench, in doc/verification.md.
+
+Review of the drawn-core landing
+--------------------------------
+
+The logic, the layout script, the quantizer testbenches and the drawn core's records were read
+against the plan. The extracted core made 13 wrong decisions in ``q_codes`` at tt and read 0.271
+step in the drawn offset row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L5
+     - THR returned to neutral on the CKL edge where PH1 falls, so the threshold units swung
+       while PHI1EF and GFF opened and Cff was being isolated. ``q_codes`` moved its thresholds
+       1 ns after PHI1EF ended, so it reproduced the fault instead of exposing it.
+     - wrong decisions far from neutral
+     - q_ctrl counts a frame's decisions with four NAND latches set on edges that it already
+       has, and its last latch clears the threshold enable, so the units return to neutral
+       3.1 ns after the third LCK rise at tt and stay there until APPLY falls (54 gates against
+       34, about 527 Newton iterations more a frame in the whole-circuit runs). A first counter
+       on the delayed LCK edges cost 42% more in the offset testbench and was dropped.
+     - ``q_codes`` holds the thresholds to mid step 4 and tries T(2) and T(16), from the bias
+       cell. On the third layout (extracted, nominal, 2026-12-25) it makes 1 wrong decision of
+       84 at tt (the second frame's first decision at T(4)) and 0 at ss_cold, against 4 at tt
+       on the second layout with the same sequencer and 6 with the former one. The one left
+       comes from the drawn comparator's low latch-input gain (signoff/pending, quantizer-extracted-decisions).
+   * - L6
+     - Every Metal5 bottom plate spanned its column, and threshold verticals ran under the
+       floating Cff and Ck plates.
+     - wrong decisions on the extracted core
+     - Each plate is its unit and enclosure inside a grounded Metal5 mesh. Verticals run on
+       Metal3 under a VSSA Metal4 sheet, open only under their own plate, with VSSA Metal3 lines
+       between columns.
+     - The coupling table in the design notes: threshold-unit bottoms to the Cff and Ck bottom
+       plates fell from 18 to 55 fF a group to 0.8 to 4 fF. ``q_codes`` as in L5, with the
+       counting sequencer; the redraw alone with it left 12 wrong decisions at tt until the latch
+       was balanced (design notes).
+   * - L7
+     - SLOW set while CKS kept the fast rate cut every frame, so the settling count never ended,
+       the period check stayed masked, SYNC_ERR never rose and VALID stayed high over a frozen
+       CODE. A genuine SYNC_ERR was cleared by any speed change.
+     - silent stale output
+     - VALID falls at a speed change and on every frame that a CKS edge cuts. The CKS period
+       check runs through the hold, only the first CKS edge after SLOWQ moves is excused, and
+       only RSTN clears SYNC_ERR.
+     - ``make test-logic``: SLOW set with CKS left at 6 cycles and SLOW cleared with CKS left at
+       24, a slow frame cut in step 2, a wrong rate kept through a speed change, and the L4 case
+       with SLOW moved at every CKL cycle around the CKS edge, both directions (627 checks pass;
+       the former logic fails 8).
+   * - L8
+     - CF0, CF1 and CK2 have 17 units, and the seventeenth paired with a dummy, about 0.2 of a
+       column pitch off centre.
+     - offset and tones
+     - Each odd group spans two or three columns whose x moments cancel, each column symmetric
+       in y.
+     - ``make layout`` prints every group's centroid: all ten groups at x = 0.000 um and
+       y = 0.000 um.
+   * - L9
+     - The offset figure was the zero of the preamplifier's output, so the StrongARM's own
+       offset and kickback were outside it.
+     - comparator_offset reads low
      - benches/review/offset_decision.sp closes each threshold by CMP decisions to a 0.04-step
        bracket (0.02-step resolution), steered by the preamplifier output. It takes 46% more
        Newton iterations a run, so the locked rows keep the former figure for CI's time
@@ -362,3 +482,64 @@ Repairs of the same round:
      - Scratch runs of the offset deck on edited copies of the extracted netlist found the
        cause; ``signoff sim signoff/quantizer.toml offset`` at the four corners then read 0.109
        to 0.202 step (design notes), and the run of .ci/run in doc/verification.md.
+
+Third review
+------------
+
+The drawn core's second landing was read against the second review, and main's whole-circuit
+decks were rerun as scratch runs. The redrawn array and the logic's speed-change rules were as
+L6 to L8 asked, and the drawn core met its own row at the four corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L10
+     - Two repairs were built, shown to work and taken out again for CI's time: the counting
+       sequencer of L5 and the decision-based offset figure of L9.
+     - wrong decisions on the extracted core; offset rows read low
+     - Both are in the design and the testbenches (L5 and L9 above). CI's time is not won
+       back by easing either.
+     - ``q_codes`` on the extracted core at tt and ss_cold (1 and 0 wrong decisions of 84,
+       2026-12-25); both offset rows on the decision figure in the run of .ci/run at 1048d9f.
+       That run took 125 minutes against CI's 120, and one schematic offset run stopped
+       (doc/verification.md, signoff/pending ci-time).
+   * - L11
+     - No simulator setting removes the time-step stops at xtrtol 7. sw_lin on the bias
+       cell's rppd let some dc cases run past their stops, but the tt and ss_hot sines still
+       stopped, and so did the ss_hot sine with both bias resistors ideal.
+     - CI time
+     - None adopted. The whole-circuit testbenches stay at trtol 1, and time has to come from
+       fewer events a frame, a cheaper circuit or method, or a smaller extracted netlist.
+     - The kit notes and the design notes ("Neither the bias loop nor its resistors start the
+       stops"). The run of .ci/run at 1048d9f at trtol 1: no whole-circuit run stopped.
+   * - L12
+     - The transistor row and bus of the drawn core were not redrawn: 540 by 161 um for 156
+       transistors, with summing nodes and switch lines crossing a long channel, and an
+       extracted offset run cost about twice a schematic one.
+     - area, extracted-run cost
+     - The third layout folds the row under the array: threshold units under their columns,
+       the switch rows mirrored about the centre line, the preamplifier's input capacitors
+       under the summing nodes.
+     - 177.4 by 207.7 um (0.0368 mm2) against 539.9 by 160.8 um, and 1942 extracted wiring
+       capacitors against 4481 (``signoff extract``, design notes). In the run of .ci/run at
+       1048d9f an extracted offset run with the decision figure took 4.1 to 5.6 CPU minutes
+       with KLU (4.7 on average, nominal) against 2.6 on average for the schematic's (120
+       seeds), so it still costs about 1.8 times as much.
+   * - L13
+     - Checked, not a fault: the sampler testbench's scatter would cap SNDR near 60 dB if it
+       were in the loop, but a fit of the first integrator's steps in 200-frame sine records
+       bounds the error a toggling unit at 2e-6 step (tt) and 1e-5 (ss_hot), with a gain of
+       1.0024 and 0.9907 and an input delay of 3.6 and 5.6 ns.
+     - a trap for the model's parameters
+     - The model takes the first integrator's gain and input delay from such a fit:
+       model/tt.params from the fit, and the sine testbench's post fits its own record before
+       it runs the model beside it.
+     - tests/test_model.py recovers gain 0.9907 and 5.6 ns from the model's own codes. The tt
+       sine record of the run of .ci/run at 1048d9f gives a gain of 1.00269 and 3.608 ns
+       (``kouvel.sine_post``'s fit), against 1.0024 and 3.6 ns in model/tt.params.

@@ -102,9 +102,9 @@ def plot_sndr(params, picture, folder):
     set_names = ", ".join(parameter_names(params)) or "none"
     axis.set_title(f"Model, {label}, {SWEEP_SAMPLES} samples a point\nmake sndr-curve at "
                    f"{commit(model.ROOT)}", fontsize=8)
-    figure.text(0.01, 0.01, f"Set from the file: {set_names}. Every other parameter is nominal "
-                "(no offsets, mismatch, memory or noise).", fontsize=7)
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    figure.text(0.01, 0.01, f"Set from the file: {set_names}.\nEvery other parameter is "
+                "nominal; noise_rms, where set, is an estimate from .noise.", fontsize=7)
+    figure.tight_layout(rect=(0, 0.07, 1, 1))
     figure.savefig(picture)
     plt.close(figure)
 

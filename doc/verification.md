@@ -107,8 +107,41 @@ The common-mode loops keep at least 82 degrees at every crossing.
 
 ## Simulation time
 
-The run of .ci/run at f2f064b (2026-12-25 02:26 to 03:48, clean clone, shared/ beside it, empty
-HOME, eight cores, nothing else running) took 4911 s, 82 minutes: build and tests under a minute,
+The run of .ci/run at 1048d9f (2026-12-25 11:48 to 13:53, clean clone, shared/ beside it, empty
+HOME, eight cores) took 7503 s, 125 minutes: build and tests about a minute,
+signoff/kouvel.toml 7479 s on eight cores, and signoff/quantizer.toml 622 s beside it on two.
+Three helpers' scratch runs, each under about a CPU-minute and one at a time, ran beside it. The
+drawn core's configuration ended SIGNOFF PASS and the modulator's SIGNOFF FAIL, because one of
+the 120 comparator_offset runs (ss_cold, seed 6) stopped with a time step too small at 4.183 us,
+on the step-2 LCK rise of frame 13, so the row gave no value (below). CPU minutes are ngspice's
+analysis time summed over the runs (the `Total analysis time` of each run's log), one thread a
+run:
+
+| configuration, testbench | runs | CPU minutes | one run |
+|---|---|---|---|
+| kouvel, dc (schematic, trtol 1) | 16 | 556 | 30.7 to 40.5 minutes (fast mode 30.7 to 36.4, slow 32.8 to 40.5) |
+| kouvel, offset (decision figure, schematic) | 120 | 310 | 1.7 to 5.5 minutes |
+| kouvel, sine (schematic, trtol 1) | 1 | 90 | 90 minutes |
+| kouvel, power (schematic, trtol 1) | 2 | 10 | 4.5 and 5.3 minutes |
+| kouvel, ota1_ac, ota2_ac, preamp_ac, startup, the planted circuit fault | 32 and the fault | about 2 | seconds |
+| kouvel, logic_flow, logic_bench, logic_reset, the planted logic fault | 4 | about 5 | the flow about 4.7 minutes, the rest seconds |
+| quantizer, offset (nominal, extracted core, third layout, decision figure, KLU) | 4 | 19 | 4.1 to 5.6 minutes |
+
+That is about 990 CPU minutes, against a budget of about 550, and 125 minutes against CI's 120
+and its aim of 75, so the budget is not met and this run would not pass in CI's time
+(signoff/pending, ci-time). Newton iterations tell the decks from the machine: the dc run at tt,
+fast, +0.75 FS took 375472 iterations in 2183 s, 5.8 ms an iteration, against 4.1 to 6.3 ms in
+the runs below. The threshold order of review L5 adds about 13% to a whole-circuit frame (paired
+16-frame runs in the design notes: 82443 iterations against 72688) and about 19% to an offset
+run (59647 against 49754 at tt, seed 1), and the decision figure of review L9 about 18% to an
+offset run (59654 against 50346 on average). At this run's speed that is about 65 CPU minutes in
+the dc row and 10 in the sine for L5, and about 90 in the offset row for L5 and L9 together; the
+logic's flow and testbenches add about 5. The rest of the growth since f2f064b is the machine's
+state. The drawn core's four runs took 19 CPU minutes with the decision figure on the third
+layout (9 at f2f064b with the latch-input figure on the second).
+
+The run of .ci/run at f2f064b (2026-12-25 02:26 to 03:48, same conditions, nothing else
+running) took 4911 s, 82 minutes: build and tests under a minute,
 signoff/kouvel.toml 4889 s on eight cores, and signoff/quantizer.toml 296 s beside it on two.
 The modulator's configuration ended SIGNOFF OPEN and the drawn core's SIGNOFF PASS. CPU minutes
 are ngspice's analysis time summed over the runs (the `Total analysis time` of each run's log),
@@ -275,8 +308,22 @@ machine speed.
 
 ## Notes from the CI run
 
-The run at f2f064b had 119 "XSPICE time is behind vtime" messages from d_cosim, as many as the run
-at a673fd8: 5 in the sine, 2 in the fast-mode power run, 112 in the dc runs (22 to 30 in each
+The run at 1048d9f had 150 d_cosim rollbacks ("XSPICE time is behind vtime"): 25 in the sine, 5
+in the fast-mode power run, 120 in the dc runs (24 to 28 in each fast-mode run at ss_hot and
+ss_cold, 8 and 9 at tt, 0 and 1 at ff_cold, none in slow mode). .ci/run reads each against the
+CKL phase and the saved CMP: 133 came at CKL falling edges, where the logic reads no input, and
+17 at rising edges, where it reads CMP. At 16 of these CMP had held its value since the decision
+before, so the logic read the same CMP; the power deck does not save CMP, so for its one rising
+edge (3.683 us, fast mode) this is not checked. No whole-circuit run stopped.
+
+One offset run stopped: ss_cold, seed 6 (schematic), at 4.18331 us, the step-2 LCK rise of frame
+13, with the sparse solver's time step cut to 6.25e-21 s at node vcm. The run is repeatable.
+Scratch copies of its run folder (2026-12-25) ran through, each with the same figure of 0.06
+step, with KLU, with rshunt 1e12, with trtol 3, and with vntol 1e-5 and abstol 1e-11, and stopped
+at the same point with gmin 1e-11 and with every node saved. As in the design notes, a small
+change of the time steps moves the stop away. The offset testbench now selects KLU (next section).
+
+The run at f2f064b had 119 rollbacks, as many as the run at a673fd8: 5 in the sine, 2 in the fast-mode power run, 112 in the dc runs (22 to 30 in each
 fast-mode run at ss_hot and ss_cold, 1 to 3 at tt and ff_cold, none in slow mode). No run stopped
 with a time step too small. Read against the CKL phase of each message's time, 117 came at CKL
 falling edges, where the logic reads no input, and two at CKL rising edges, where it reads CMP:
@@ -284,11 +331,6 @@ both inside the reset frames of the ss_cold fast-mode dc runs (0.817 and 0.850 u
 and 0.48 ns rolled back), where the codes are not judged, the same two places as at a673fd8. CMP
 has held its value there since the decision about 14 ns earlier, so the logic read the same CMP;
 CMP itself is not recorded, so this was not checked on the waveform.
-
-The full .ci/run was not rerun after f2f064b. At 6b3f4cc, on a clean clone with shared/ beside it
-and an empty HOME, `make all`, `make test` and `signoff run signoff/quantizer.toml -j 2` ran
-(2026-12-25, 4 minutes): the 31 Python tests and 627 logic checks passed, and the drawn core ended SIGNOFF PASS, with the
-same offset table. signoff/kouvel.toml was not rerun there.
 
 ## What is not verified yet
 

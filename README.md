@@ -22,19 +22,23 @@ quantizer needs a single StrongARM latch.
 
 ## Results
 
-The modulator's table is spec/table.md of `signoff run signoff/kouvel.toml` in a run of .ci/run
-on 2026-12-25 at commit f2f064b (clean clone, shared/ beside it, empty HOME, eight cores, nothing
-else running), on the schematic. The run took 82 minutes; signoff/kouvel.toml ended SIGNOFF OPEN
-and signoff/quantizer.toml SIGNOFF PASS. Rows that are not met or not built stand in
-signoff/pending with their reasons. The commits after f2f064b change documents, the wording
-of signoff/pending and one row of it that lists the stretch rows, and a comment and an expression
-of layout/quantizer.py that leave its GDS identical (KLayout's LayoutDiff against the CI run's).
+The modulator's table is spec/table.md of `signoff run signoff/kouvel.toml` in the run of .ci/run
+on 2026-12-25 at commit 1048d9f (clean clone, shared/ beside it, empty HOME, eight cores), on the
+schematic, with one row taken from a later run. That CI run took 125 minutes, over CI's 120
+(signoff/pending, ci-time), and signoff/kouvel.toml ended SIGNOFF FAIL: one of the 120
+comparator_offset runs (ss_cold, seed 6) stopped with a time step too small, so the row gave no
+value. The offset testbench now selects the KLU solver, and the comparator_offset row below is
+`signoff sim signoff/kouvel.toml offset` with the deck as committed at 27924b8, all 120 runs
+(doc/verification.md); .ci/run was not run again. Rows that are not met or not built stand in
+signoff/pending with their reasons, and the model's rows are not measured yet. The commits after
+1048d9f add the noise and power-by-block testbenches, the model's agreement with the sine run in
+kouvel.sine_post, the datasheet's curves and documents; make test passes at the last of them.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Transistors, schematic, typical, fast mode: a -3 dBFS, 25 kHz sine for 200 sampling cycles; a 16-code boxcar, aligned for its delay, follows the input | at most 3 | 1.6211 | % of FS, largest deviation | tt slow=0 | 1.6211 | 1.6211 | met on the schematic |
 | Transistors, extracted quantizer, every corner, both speeds: for DC inputs of -0.75 and +0.75 FS the mean of 64 codes lies within 1% of FS of the input | at most 1 | 0.1838 | % of FS | ss_hot slow=0 vin_fs=-0.75 | 0 | 0.1838 | met on the schematic |
-| Transistors, extracted quantizer, 30 fixed-seed mismatch runs per corner: comparator offset referred to the modulator input, untrimmed | at most 0.25 | 0.15782 | quantizer steps | ff_cold slow=0 sample 25 | 0.037655 | 0.15782 | met on the schematic |
+| Transistors, extracted quantizer, 30 fixed-seed mismatch runs per corner: comparator offset referred to the modulator input, untrimmed | at most 0.25 | 0.1854 | quantizer steps | ff_cold slow=0 sample 2 | 0.06 | 0.1854 | met on the schematic |
 | Transistors, schematic, every corner, both speeds: the first OTA with its integrator load | at least 55 | 65.294 | dB | ss_hot slow=0 | 65.294 | 74.245 | met on the schematic |
 | Transistors, schematic, every corner, both speeds: the first OTA with its integrator load, differential loop | at least 60 | 78.461 | degrees | ff_cold slow=0 | 78.461 | 89.186 | met on the schematic |
 | Stability of the first OTA's switched-capacitor common-mode loop, in its integrating phase | at least 45 | 88.499 | degrees | tt slow=1 | 88.499 | 92.619 | met on the schematic |
@@ -42,8 +46,8 @@ of layout/quantizer.py that leave its GDS identical (KLayout's LayoutDiff agains
 | Stability of the second OTA's switched-capacitor common-mode loop, in its integrating phase | at least 45 | 82.869 | degrees | ss_cold slow=0 | 82.869 | 87.219 | met on the schematic |
 | Stability of each preamplifier stage in its offset-storage loop, the worse of the two | at least 45 | 98.5 | degrees | ss_cold slow=0 | 98.5 | 108.47 | met on the schematic |
 | The self-biased current reference starts from a supply ramp: time from the supply's 90% point until every bias current is within 5% of its final value | at most 10 | 0.43855 | us | ff_cold slow=1 | 0.19393 | 0.43855 | met on the schematic |
-| Transistors, schematic, typical: analog power (analog supply and references, logic excluded), fast mode | at most 550 | 234.97 | uW | tt slow=0 | 234.97 | 234.97 | met on the schematic |
-| Transistors, schematic, typical: analog power (analog supply and references, logic excluded), slow mode | at most 200 | 71.194 | uW | tt slow=1 | 71.194 | 71.194 | met on the schematic |
+| Transistors, schematic, typical: analog power (analog supply and references, logic excluded), fast mode | at most 550 | 237.69 | uW | tt slow=0 | 237.69 | 237.69 | met on the schematic |
+| Transistors, schematic, typical: analog power (analog supply and references, logic excluded), slow mode | at most 200 | 71.872 | uW | tt slow=1 | 71.872 | 71.872 | met on the schematic |
 | Model, slow corner at 85 C, -3 dBFS input, data-weighted averaging on: peak SNDR in the 25 kHz band, each of 5 fixed-seed mismatch draws (comparator offset and DAC units from ngspice) | at least 80 |  | dB |  |  |  | not measured |
 | Model, slow corner at 85 C, -3 dBFS input, data-weighted averaging on: peak SNDR in the 6.25 kHz band, each of 5 fixed-seed mismatch draws (comparator offset and DAC units from ngspice) | at least 80 |  | dB |  |  |  | not measured |
 | The model's first-integrator peak against the transistor sine run's, same corner and stimulus | at most 20 |  | % |  |  |  | not measured |
@@ -51,30 +55,31 @@ of layout/quantizer.py that leave its GDS identical (KLayout's LayoutDiff agains
 | Stretch, model only: SNDR in the 6.25 kHz band | at least 88 |  | dB |  |  |  | not measured (stretch) |
 | Stretch, model only: SFDR with DAC unit mismatch, 25 kHz band | at least 95 |  | dB |  |  |  | not measured (stretch) |
 | Stretch, model only: SFDR with DAC unit mismatch, 6.25 kHz band | at least 95 |  | dB |  |  |  | not measured (stretch) |
-| Self-checking SystemVerilog bench of the logic around the modulator's model: failed checks | at most 0 |  |  |  |  |  | not measured |
-| Reset test in Icarus: outputs still unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| Stock OpenROAD flow, sg13g2_stdcell at 30 MHz, 5% derate: worst setup slack at the slow corner | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack at the slow corner | at least 0 |  | ns |  |  |  | not measured |
-| Worst setup slack at the fast corner | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack at the fast corner | at least 0 |  | ns |  |  |  | not measured |
-| The on-chip-variation derate that the flow's timing applied, early and late | at least 5 |  | % |  |  |  | not measured |
-| Routed with no violation: the detailed router's count after the last iteration | at most 0 |  |  |  |  |  | not measured |
+| Self-checking SystemVerilog bench of the logic around the modulator's model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Reset test in Icarus: outputs still unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Stock OpenROAD flow, sg13g2_stdcell at 30 MHz, 5% derate: worst setup slack at the slow corner | at least 0 | 0.4938 | ns | tt | 0.4938 | 0.4938 | met |
+| Worst hold slack at the slow corner | at least 0 | 0.6769 | ns | tt | 0.6769 | 0.6769 | met |
+| Worst setup slack at the fast corner | at least 0 | 0.5631 | ns | tt | 0.5631 | 0.5631 | met |
+| Worst hold slack at the fast corner | at least 0 | 0.106 | ns | tt | 0.106 | 0.106 | met |
+| The on-chip-variation derate that the flow's timing applied, early and late | at least 5 | 5 | % | tt | 5 | 5 | met |
+| Routed with no violation: the detailed router's count after the last iteration | at most 0 | 0 |  | tt | 0 | 0 | met |
 
 The dc_accuracy and comparator_offset rows name the extracted quantizer, and they still run on
-its schematic: the extracted core costs about twice a schematic offset run and CI's time is full
-(signoff/pending, quantizer-layout). The drawn core's own configuration, signoff/quantizer.toml,
-ended SIGNOFF PASS in the same run: zero DRC errors, an LVS match, a caught layout fault and this
-table for its row on the extracted netlist (the worst threshold is T(11) at tt and ff_cold and
-T(1) at ss_hot and ss_cold):
+its schematic in CI, because an extracted run costs about 1.8 (offset) and 1.4 (dc) times a
+schematic one and CI is already over its time (signoff/pending, quantizer-layout). `make
+extracted` runs both rows on the extracted core (doc/verification.md). The drawn core's own
+configuration, signoff/quantizer.toml, ended SIGNOFF PASS in the same CI run: zero DRC errors, an
+LVS match, a caught layout fault and this table for its row on the extracted netlist:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Transistors, extracted quantizer alone, nominal devices at every corner: comparator offset referred to the modulator input, untrimmed | at most 0.25 | 0.20162 | quantizer steps | ss_cold slow=0 | 0.1089 | 0.20162 | met |
+| Transistors, extracted quantizer alone, nominal devices at every corner: comparator offset referred to the modulator input, untrimmed | at most 0.25 | 0.185 | quantizer steps | tt slow=0 | 0.105 | 0.185 | met |
 
-The first picture below is the redrawn quantizer core (layout/picture.py): the transistor row and
-its bus on the left, the common-centroid summation array on the right. The plot after it is
-written by `make sine` (kouvel/plot_sine.py) and shows the codes of the ba0b2ca run's sine against
-the input.
+The first picture below is the drawn quantizer core (layout/picture.py): the common-centroid
+summation array at the top, the threshold units in four groups under it, then the switch rows and,
+at the bottom, the comparator with the preamplifier's input capacitors. The plot after
+it is written by `make sine` (kouvel/plot_sine.py) and shows the codes of the ba0b2ca run's sine
+against the input. More curves are in doc/datasheet.md.
 
 ![The drawn quantizer core](doc/quantizer_layout.png)
 

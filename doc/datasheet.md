@@ -2,10 +2,12 @@
 
 Kouvel converts a differential voltage of up to +-0.8 V (FS, the DAC reference span) into 18-level
 codes at 5 MHz (fast mode) or 1.25 MHz (slow mode), for a decimation filter outside this IP. The
-specification's target is 80 dB SNDR in a 25 kHz band (6.25 kHz in slow mode). That figure is to
-be measured on the real-number model, which is not built yet, so no SNDR is claimed here. Figures
-below come from the schematic through ngspice, with the run named beside each. Noise is not simulated in transient runs, and no
-noise figure is given yet.
+specification's target is 80 dB SNDR in a 25 kHz band (6.25 kHz in slow mode), judged on the
+real-number model at the slow corner at 85 C over 5 mismatch draws. That model testbench is not
+finished, so no SNDR is claimed here. At typical the model gives 84.8 dB at -3 dBFS in the fast
+mode with the first integrator fitted to a transistor record and the in-band noise estimated from
+.noise (below); its offsets and DAC units are still nominal. Figures below come from the schematic
+through ngspice unless they say extracted or model, with the run named beside each.
 
 ## Operating conditions
 
@@ -85,6 +87,49 @@ are not met or not built stand in signoff/pending with their reasons.
 | The on-chip-variation derate that the flow's timing applied, early and late | at least 5 |  | % |  |  |  | not measured |
 | Routed with no violation: the detailed router's count after the last iteration | at most 0 |  |  |  |  |  | not measured |
 
+## Power by block
+
+Analog power at tt (1.2 V, 27 C) on the schematic. The whole-modulator figures are the power rows
+of the run of .ci/run at 1048d9f. The split comes from benches/review/power_blocks.sp
+(`make review`, at 97708d9), which runs each block alone, biased, clocked and loaded as in the
+modulator; its sum is 4.6% (fast) and 3.8% (slow) below the whole modulator's VDDA figure,
+the switching of the quantizer's sequencer, latch and DWA that it holds still.
+
+| block | fast mode (uW) | slow mode (uW) |
+|---|---|---|
+| OTA1 | 110.0 | 31.6 |
+| OTA2 | 45.3 | 13.0 |
+| preamplifier | 32.0 | 9.6 |
+| bias cell with VCMI, including the three currents it delivers | 24.4 | 11.3 |
+| clock generator and switch drivers | 3.2 | 0.8 |
+| bootstrapped switches | 7.6 | 1.9 |
+| quantizer switching, sequencer and DWA (whole modulator less the blocks) | 10.8 | 2.7 |
+| VDDA, whole modulator | 233.2 | 70.8 |
+| references VREFP, VREFN and VCM, whole modulator | 4.5 | 1.1 |
+| analog power, whole modulator (limits 550 and 200) | 237.7 | 71.9 |
+
+## Noise
+
+ngspice has no periodic noise analysis, so these figures are an estimate from .noise
+(benches/noise.sp, `make review`, at b1c3efb, schematic, nominal devices). Each phase is held in
+its DC configuration and the charge it leaves is integrated over the band, with the noise above
+fs/2 folded in. In-band noise referred to the input, differential:
+
+| share (1e-12 V^2) | tt, fast | tt, slow | ss_hot, fast | ss_hot, slow |
+|---|---|---|---|---|
+| OTA1 flicker | 458 | 427 | 587 | 551 |
+| OTA1 white | 94 | 96 | 89 | 99 |
+| sampling switches and units (kT/C) | 20 | 20 | 30 | 30 |
+| input resistors, 1 kohm a side | 23 | 23 | 17 | 17 |
+| other phase 2 sources | 12 | 9 | 17 | 12 |
+| second integrator, preamplifier, reference resistors | 0.4 | 0.4 | 0.5 | 0.4 |
+| total | 608 | 575 | 740 | 709 |
+| SNR at -3 dBFS | 84.2 dB | 84.5 dB | 83.4 dB | 83.5 dB |
+
+OTA1's flicker noise, mostly its input pair's, dominates. It is 9 to 12 times the plan's budget of
+5e-11 V^2, and the total leaves about 3.4 dB over the specification's 80 dB at ss_hot before
+distortion and mismatch.
+
 ## Curves
 
 The model's output spectrum at typical comes from `make model` on a -3 dBFS sine of 65536
@@ -125,7 +170,8 @@ the feedback, so the loop gain falls there.
 ![Bode plot of OTA1's loop gain at typical](ota1_bode.png)
 
 The drawn quantizer core is written by layout/picture.py from the GDS that layout/quantizer.py
-draws, last at 3e05d5f. The transistor row and its bus are on the left and the common-centroid
-summation array on the right.
+draws, last at 3e05d5f (the third layout, 177.4 by 207.7 um). The common-centroid summation
+array is at the top, the threshold units sit in four groups under it, then the switch rows, and
+the comparator with the preamplifier's input capacitors is at the bottom.
 
 ![The drawn quantizer core](quantizer_layout.png)

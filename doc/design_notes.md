@@ -651,6 +651,18 @@ tt for two seeds, ngspice fell back to a transient operating point, which took 3
 against 1340 for the ramp and 1.5 us settle, and one seed stopped in it at node vcm. The ramp
 stays.
 
+**One schematic offset run stopped, and the testbench moved to KLU.** In the run of .ci/run at
+1048d9f, seed 6 at ss_cold stopped with a time step too small at 4.18331 us, the step-2 LCK rise
+of frame 13, at node vcm, with the sparse solver; it stops at the same point every time. This is
+the edge where the threshold-order count sets its second latch, and the same edge stopped a
+schematic offset run at ss_cold, seed 1, with the latch-input figure (above). Copies of the run ran through with KLU, with
+rshunt 1e12, with trtol 3 and with looser vntol and abstol, all with the same figure (0.06 step),
+and stopped at the same point with gmin 1e-11. So the stop again follows the exact sequence of
+time steps, not one setting. KLU changes only the linear solver's round-off, takes the same
+Newton iterations and about 2% less time, so the offset testbench selects it. The whole row then
+ran through, and 116 of 119 seeds gave the same figure (doc/verification.md). Like the
+whole-circuit stops, the cause is not found, and another seed may stop with KLU.
+
 ## CI time
 
 **CI needed about 800 CPU minutes at a673fd8.** With the whole-circuit runs at trtol 1 the dc row took
@@ -829,14 +841,13 @@ output mirrors follow SLOWQ, so the cell's own 6.9 uW stays the same in both mod
 row covers the DAC, the integrators and the two summers held at step 0. VREFN absorbs the charge
 that the units bring down from the input's level, so its share is negative (-0.69 and -0.17 uW).
 
-The power bench gave 234.97 uW in fast mode and 71.194 uW in slow mode for the whole modulator in
-the run of .ci/run at f2f064b (doc/verification.md). That record keeps analog_uw alone, without its
-split into supply_w and the references, so we compare analog power. The sum of the blocks is 8.5 uW
-(3.6%) lower in fast mode and 2.2 uW (3.0%) lower in slow mode. This difference is the switching
-that this testbench leaves out or holds still. It contains the quantizer's sequencer and threshold
-gating, the threshold units and the summation switches that they drive, the StrongARM's three
-decisions a frame with the SR latch, and the DAC bits that data-weighted averaging rotates, with
-the reference charge of the threshold units. The logic's bridges are ideal and count in neither
-figure. All of these follow the clock, and the difference falls by 3.9 times in slow mode, close
-to the frame rate's 4. The power bench's input (u = 0.025 FS) also differs slightly from the
-mid-scale input here.
+In the run of .ci/run at 1048d9f (doc/verification.md) the power bench gave 237.69 uW in fast
+mode and 71.87 uW in slow mode for the whole modulator, of which VDDA took 233.19 and 70.79 uW and
+the references 4.50 and 1.08 uW. The sum of the blocks' VDDA is 10.8 uW (4.6%) lower in fast mode
+and 2.7 uW (3.8%) lower in slow mode. This difference is the switching that this testbench leaves
+out or holds still. It contains the quantizer's sequencer and threshold gating, the threshold
+units and the summation switches that they drive, the StrongARM's three decisions a frame with the
+SR latch, and the DAC bits that data-weighted averaging rotates. The logic's bridges are ideal and
+count in neither figure. All of these follow the clock, and the difference falls by about 4 times
+in slow mode, as the frame rate does. The power bench's input (u = 0.025 FS) also differs slightly
+from the mid-scale input here.

@@ -8,11 +8,14 @@ The quantizer's core (preamplifier, latch, offset-storage and summation capacito
 switches) is drawn by layout/quantizer.py. `signoff run signoff/quantizer.toml` checks its DRC
 and LVS and runs comparator_offset_drawn on its extracted netlist, nominal at the four corners,
 with the sequencer, threshold gating and bias beside it as schematics. The modulator's rows in
-signoff/kouvel.toml still simulate the core's schematic, because an extracted offset run costs
-about twice a schematic one (2.1 to 2.4 against 1.0 to 1.6 CPU minutes in the run of .ci/run at
-f2f064b) and CI already misses its budget (signoff/pending, quantizer-layout). Every other block is simulated as its schematic with the kit's junction
-areas. The quantizer core's schematic no longer carries estimated wire loads, the other blocks
-do.
+signoff/kouvel.toml still simulate the core's schematic: an extracted offset run costs about 1.8
+times a schematic one (4.7 against 2.6 CPU minutes on average in the run of .ci/run at 1048d9f),
+and an extracted dc run about 1.4 times, while CI already runs over its time with the schematic
+(signoff/pending, quantizer-layout). `make extracted` runs the dc_accuracy and comparator_offset
+rows whole on the extracted core (benches/extracted.toml); what it has given so far is under
+"The rows on the extracted core" below. Every other block is simulated as its schematic with the
+kit's junction areas. The quantizer core's schematic no longer carries estimated wire loads, the
+other blocks do.
 
 ## Testbenches of the rows
 
@@ -321,7 +324,16 @@ One offset run stopped: ss_cold, seed 6 (schematic), at 4.18331 us, the step-2 L
 Scratch copies of its run folder (2026-12-25) ran through, each with the same figure of 0.06
 step, with KLU, with rshunt 1e12, with trtol 3, and with vntol 1e-5 and abstol 1e-11, and stopped
 at the same point with gmin 1e-11 and with every node saved. As in the design notes, a small
-change of the time steps moves the stop away. The offset testbench now selects KLU (next section).
+change of the time steps moves the stop away. The offset testbench now selects KLU.
+
+With KLU the whole comparator_offset row ran through on the schematic (`signoff sim
+signoff/kouvel.toml offset`, 120 runs, six at a time, 2026-12-25 14:00 to 14:56, with the deck
+as committed at 27924b8): 0.1854 step at worst (ff_cold, seed 2), 120 values from 0.06 to 0.1854,
+in 300 CPU minutes. Of the 119 seeds that gave a figure in both runs, 116 gave the same figure
+and three at ff_cold moved within the bracket's resolution of 0.02 step (seed 10 0.100 against
+0.121, seed 13 0.1280 against 0.1282, seed 2 0.18541 against 0.18542), and seed 6 at ss_cold read
+0.06. A paired run of tt, seed 1, on one core beside the same load took 59906 Newton iterations
+and 155 s with KLU against 59912 and 159 s with the sparse solver, with the same figure.
 
 The run at f2f064b had 119 rollbacks, as many as the run at a673fd8: 5 in the sine, 2 in the fast-mode power run, 112 in the dc runs (22 to 30 in each
 fast-mode run at ss_hot and ss_cold, 1 to 3 at tt and ff_cold, none in slow mode). No run stopped

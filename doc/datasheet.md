@@ -133,16 +133,16 @@ distortion and mismatch.
 ## Curves
 
 The model's output spectrum at typical comes from `make model` on a -3 dBFS sine of 65536
-samples in the fast mode (model/tt.params, plotted at 7fd2551). Only the first integrator's gain
-and input delay in that file are fitted to a transistor record. Every other parameter is nominal
-and there is no noise, so its 110 dB is the loop's own quantization noise, not a figure of the
-circuit.
+samples in the fast mode (model/tt.params, plotted at f45d55a): 84.8 dB SNDR and 99.6 dB SFDR in
+the 25 kHz band. The first integrator's gain and input delay in that file are fitted to a
+transistor record, and its input noise is the .noise estimate above; every other parameter is
+nominal, so the plot shows the loop with the circuit's noise but without mismatch or offsets.
 
 ![Output spectrum of the model at typical](model_spectrum.png)
 
 SNDR against input amplitude uses the same model and parameters in both modes, 16384 samples a
-point, from `make sndr-curve` at 5b772a6. The SNDR peaks at 112 dB near -3 dBFS (fast) and 114 dB
-at -1 dBFS (slow), and drops to 80 dB at 0 dBFS.
+point, from `make sndr-curve` at f45d55a. The SNDR rises 1 dB a dB up to 87.2 dB at -1 dBFS
+(fast; 87.1 dB slow) and falls to 82.7 dB at 0 dBFS, where the integrators reach their swing.
 
 ![SNDR of the model against input amplitude](sndr_amplitude.png)
 

@@ -142,7 +142,7 @@ nominal, so the plot shows the loop with the circuit's noise but without mismatc
 
 SNDR against input amplitude uses the same model and parameters in both modes, 16384 samples a
 point, from `make sndr-curve` at f45d55a. The SNDR rises 1 dB a dB up to 87.2 dB at -1 dBFS
-(fast; 87.1 dB slow) and falls to 82.7 dB at 0 dBFS, where the integrators reach their swing.
+(fast; 87.1 dB slow) and falls to 82.7 dB at 0 dBFS, where the loop nears overload.
 
 ![SNDR of the model against input amplitude](sndr_amplitude.png)
 

@@ -50,42 +50,37 @@ high and VALID low until CKS is corrected or RSTN falls.
 
 ## Performance
 
-The table is spec/table.md of `signoff run signoff/kouvel.toml` in the run of .ci/run of
-2026-12-25 at commit f2f064b, on the schematic (the drawn quantizer core is signed off on its own
-in signoff/quantizer.toml, which ended SIGNOFF PASS in the same run with comparator_offset_drawn at
-most 0.202 step on the extracted core, nominal at the four corners; the modulator's rows do not
-use its extracted netlist yet). Rows that
-are not met or not built stand in signoff/pending with their reasons.
+Worst figures over the corners that each row names (tt 1.2 V 27 C, ss_hot 1.08 V 85 C, ss_cold
+1.08 V -40 C, ff_cold 1.32 V -40 C), with the margin to the specification's limit and the run. "CI
+1048d9f" is the run of .ci/run at that commit on 2026-12-25 (doc/verification.md), and "offset
+27924b8" the whole comparator_offset row rerun with the KLU solver, after one seed of the CI run
+stopped. Rows marked open stand in signoff/pending with their reasons.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Transistors, schematic, typical, fast mode: a -3 dBFS, 25 kHz sine for 200 sampling cycles; a 16-code boxcar, aligned for its delay, follows the input | at most 3 | 1.6211 | % of FS, largest deviation | tt slow=0 | 1.6211 | 1.6211 | met on the schematic |
-| Transistors, extracted quantizer, every corner, both speeds: for DC inputs of -0.75 and +0.75 FS the mean of 64 codes lies within 1% of FS of the input | at most 1 | 0.1838 | % of FS | ss_hot slow=0 vin_fs=-0.75 | 0 | 0.1838 | met on the schematic |
-| Transistors, extracted quantizer, 30 fixed-seed mismatch runs per corner: comparator offset referred to the modulator input, untrimmed | at most 0.25 | 0.15782 | quantizer steps | ff_cold slow=0 sample 25 | 0.037655 | 0.15782 | met on the schematic |
-| Transistors, schematic, every corner, both speeds: the first OTA with its integrator load | at least 55 | 65.294 | dB | ss_hot slow=0 | 65.294 | 74.245 | met on the schematic |
-| Transistors, schematic, every corner, both speeds: the first OTA with its integrator load, differential loop | at least 60 | 78.461 | degrees | ff_cold slow=0 | 78.461 | 89.186 | met on the schematic |
-| Stability of the first OTA's switched-capacitor common-mode loop, in its integrating phase | at least 45 | 88.499 | degrees | tt slow=1 | 88.499 | 92.619 | met on the schematic |
-| Stability of the second OTA with its integrator load, differential loop | at least 60 | 80.901 | degrees | ff_cold slow=0 | 80.901 | 85.787 | met on the schematic |
-| Stability of the second OTA's switched-capacitor common-mode loop, in its integrating phase | at least 45 | 82.869 | degrees | ss_cold slow=0 | 82.869 | 87.219 | met on the schematic |
-| Stability of each preamplifier stage in its offset-storage loop, the worse of the two | at least 45 | 98.5 | degrees | ss_cold slow=0 | 98.5 | 108.47 | met on the schematic |
-| The self-biased current reference starts from a supply ramp: time from the supply's 90% point until every bias current is within 5% of its final value | at most 10 | 0.43855 | us | ff_cold slow=1 | 0.19393 | 0.43855 | met on the schematic |
-| Transistors, schematic, typical: analog power (analog supply and references, logic excluded), fast mode | at most 550 | 234.97 | uW | tt slow=0 | 234.97 | 234.97 | met on the schematic |
-| Transistors, schematic, typical: analog power (analog supply and references, logic excluded), slow mode | at most 200 | 71.194 | uW | tt slow=1 | 71.194 | 71.194 | met on the schematic |
-| Model, slow corner at 85 C, -3 dBFS input, data-weighted averaging on: peak SNDR in the 25 kHz band, each of 5 fixed-seed mismatch draws (comparator offset and DAC units from ngspice) | at least 80 |  | dB |  |  |  | not measured |
-| Model, slow corner at 85 C, -3 dBFS input, data-weighted averaging on: peak SNDR in the 6.25 kHz band, each of 5 fixed-seed mismatch draws (comparator offset and DAC units from ngspice) | at least 80 |  | dB |  |  |  | not measured |
-| The model's first-integrator peak against the transistor sine run's, same corner and stimulus | at most 20 |  | % |  |  |  | not measured |
-| Stretch, model only: SNDR in the 25 kHz band | at least 88 |  | dB |  |  |  | not measured (stretch) |
-| Stretch, model only: SNDR in the 6.25 kHz band | at least 88 |  | dB |  |  |  | not measured (stretch) |
-| Stretch, model only: SFDR with DAC unit mismatch, 25 kHz band | at least 95 |  | dB |  |  |  | not measured (stretch) |
-| Stretch, model only: SFDR with DAC unit mismatch, 6.25 kHz band | at least 95 |  | dB |  |  |  | not measured (stretch) |
-| Self-checking SystemVerilog bench of the logic around the modulator's model: failed checks | at most 0 |  |  |  |  |  | not measured |
-| Reset test in Icarus: outputs still unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| Stock OpenROAD flow, sg13g2_stdcell at 30 MHz, 5% derate: worst setup slack at the slow corner | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack at the slow corner | at least 0 |  | ns |  |  |  | not measured |
-| Worst setup slack at the fast corner | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack at the fast corner | at least 0 |  | ns |  |  |  | not measured |
-| The on-chip-variation derate that the flow's timing applied, early and late | at least 5 |  | % |  |  |  | not measured |
-| Routed with no violation: the detailed router's count after the last iteration | at most 0 |  |  |  |  |  | not measured |
+| row | limit | figure | margin | where | source, run |
+|---|---|---|---|---|---|
+| sine tracking, tt, fast, -3 dBFS 25 kHz | at most 3% of FS | 1.62% | 1.38% | tt, fast | schematic, CI 1048d9f |
+| dc accuracy, -0.75 and +0.75 FS, both speeds | at most 1% of FS | 0.184% | 0.816% | ss_hot, fast, -0.75 FS | schematic, CI 1048d9f (the row names the extracted core, open) |
+| comparator offset, 30 seeds a corner | at most 0.25 step | 0.185 step | 0.065 step | ff_cold, seed 2 | schematic, offset 27924b8 (the row names the extracted core, open) |
+| comparator offset of the drawn core, nominal | at most 0.25 step | 0.185 step | 0.065 step | tt and ff_cold | extracted, CI 1048d9f |
+| OTA1 gain with its integrator load | at least 55 dB | 65.3 dB | 10.3 dB | ss_hot, fast | schematic, CI 1048d9f |
+| OTA1 phase margin, differential | at least 60 degrees | 78.5 | 18.5 | ff_cold, fast | schematic, CI 1048d9f |
+| OTA1 common-mode loop margin | at least 45 degrees | 88.5 | 43.5 | tt, slow | schematic, CI 1048d9f |
+| OTA2 phase margin, differential | at least 60 degrees | 80.9 | 20.9 | ff_cold, fast | schematic, CI 1048d9f |
+| OTA2 common-mode loop margin | at least 45 degrees | 82.9 | 37.9 | ss_cold, fast | schematic, CI 1048d9f |
+| preamplifier offset-storage loop margin | at least 45 degrees | 98.5 | 53.5 | ss_cold, fast | schematic, CI 1048d9f |
+| bias start-up from a supply ramp | at most 10 us | 0.44 us | 9.56 us | ff_cold, slow | schematic, CI 1048d9f (VCMI's own settling is longer, design review L14) |
+| analog power, fast mode | at most 550 uW | 237.7 uW | 312.3 uW | tt | schematic, CI 1048d9f |
+| analog power, slow mode | at most 200 uW | 71.9 uW | 128.1 uW | tt | schematic, CI 1048d9f |
+| model SNDR, 25 kHz band, 5 seeds | at least 80 dB | not measured | | ss_hot | model (open) |
+| model SNDR, 6.25 kHz band, 5 seeds | at least 80 dB | not measured | | ss_hot | model (open) |
+| model against the sine run, first-integrator peak | at most 20% | not measured in CI; 5.03% on the CI run's record | | tt, fast | model and schematic (open until CI measures it) |
+| stretch: model SNDR, both bands | at least 88 dB | not measured | | ss_hot | model, gates nothing |
+| stretch: model SFDR with DAC mismatch, both bands | at least 95 dB | not measured | | ss_hot | model, gates nothing |
+| logic testbench around the model: failed checks | 0 | 0 | | | Icarus, CI 1048d9f |
+| logic reset: outputs unknown after reset | 0 | 0 | | | Icarus, CI 1048d9f |
+| logic setup slack, slow and fast standard-cell corners | at least 0 ns | 0.494 and 0.563 ns | | 30 MHz, 5% derate | OpenROAD, CI 1048d9f |
+| logic hold slack, slow and fast | at least 0 ns | 0.677 and 0.106 ns | | | OpenROAD, CI 1048d9f |
+| logic derate and route violations | at least 5%, 0 | 5%, 0 | | | OpenROAD, CI 1048d9f |
 
 ## Power by block
 

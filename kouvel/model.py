@@ -10,6 +10,7 @@ import argparse
 import os
 import subprocess
 import sys
+from dataclasses import dataclass
 
 import numpy
 
@@ -28,8 +29,18 @@ def sample_rate(slow):
     return CKL_HZ / (24 if slow else 6)
 
 
-def run_model(params, slow, folder, samples=SAMPLES, cycles=CYCLES):
-    """Codes, x1, inputs and times (ns) of the PH1 falls of one run, from the first valid frame on."""
+@dataclass
+class Record:
+    codes: numpy.ndarray
+    x1: numpy.ndarray
+    inputs: numpy.ndarray
+    times: numpy.ndarray     # ns, of the PH1 falls
+    valid: numpy.ndarray
+
+
+def run_record(params, slow, folder, samples=SAMPLES, cycles=CYCLES, stop_on_invalid=True):
+    """One run from the first valid frame on. With stop_on_invalid a frame with VALID low fails
+    the run; without it, such frames are recorded with whatever CODE holds."""
     os.makedirs(folder, exist_ok=True)
     codes_path = os.path.join(folder, "codes.txt")
     program = os.path.join(folder, "model.vvp")
@@ -40,15 +51,22 @@ def run_model(params, slow, folder, samples=SAMPLES, cycles=CYCLES):
         f"-Pmodel_tb.SLOW_MODE={int(slow)}",
         f"-Pmodel_tb.SAMPLES={samples}",
         f"-Pmodel_tb.CYCLES={cycles}",
+        f"-Pmodel_tb.STOP_ON_INVALID={int(stop_on_invalid)}",
     ] + [os.path.join(ROOT, source) for source in SOURCES]
     subprocess.run(compile_command, check=True, capture_output=True, text=True)
     run = subprocess.run(["vvp", "-n", program, "-none"], capture_output=True, text=True)
     if run.returncode != 0 or "FATAL" in run.stdout + run.stderr:
         raise RuntimeError(f"the model run failed:\n{run.stdout}{run.stderr}")
     table = numpy.loadtxt(codes_path, ndmin=2)
-    if table.shape != (samples, 4):
+    if table.shape != (samples, 5):
         raise RuntimeError(f"{codes_path} holds {table.shape[0]} codes, expected {samples}")
-    return table[:, 0].astype(int), table[:, 1], table[:, 2], table[:, 3]
+    return Record(table[:, 0].astype(int), table[:, 1], table[:, 2], table[:, 3], table[:, 4] > 0.5)
+
+
+def run_model(params, slow, folder, samples=SAMPLES, cycles=CYCLES):
+    """Codes, x1, inputs and times (ns) of the PH1 falls of one run, from the first valid frame on."""
+    record = run_record(params, slow, folder, samples, cycles)
+    return record.codes, record.x1, record.inputs, record.times
 
 
 def levels_of(codes):

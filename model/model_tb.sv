@@ -1,5 +1,5 @@
-// The model with a coherent sine: CODE, x1, the input and the time of each PH1 fall, a line a
-// frame, from the first valid frame on
+// The model with a coherent sine: CODE, x1, the input, the time of each PH1 fall and VALID, a
+// line a frame, from the first valid frame on
 `timescale 1ns/1fs
 
 module model_tb;
@@ -10,6 +10,7 @@ module model_tb;
   parameter integer SAMPLES = 65536;
   parameter integer CYCLES = 23;         // sine periods in the record
   parameter real AMPLITUDE = 0.7079458;  // -3 dBFS
+  parameter bit STOP_ON_INVALID = 1'b1;
 
   localparam real HALF_PERIOD = 50.0 / 3.0;
   localparam integer FRAME_CYCLES = SLOW_MODE ? 24 : 6;
@@ -61,8 +62,8 @@ module model_tb;
     sampled = vin;
     #10;
     if (start >= 0.0 && written < SAMPLES) begin
-      if (!VALID) $fatal(1, "model_tb: VALID low at sample %0d", written);
-      $fwrite(file, "%0d %.9e %.9e %.6f\n", CODE, x1, sampled, sampled_at);
+      if (!VALID && STOP_ON_INVALID) $fatal(1, "model_tb: VALID low at sample %0d", written);
+      $fwrite(file, "%0d %.9e %.9e %.6f %0d\n", CODE, x1, sampled, sampled_at, VALID);
       written++;
       if (written == SAMPLES) begin
         $fclose(file);

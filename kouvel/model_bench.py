@@ -36,7 +36,7 @@ RESET_RELEASE_S = 10e-9
 # them, then the frames that drive both integrators into their limits. IRST clears both
 # integrators in the phase 2 that ends a segment, so the steps of a segment end at its last
 # frame. The first step after IRST is left out of the fits, since it came out 2 to 3% short at
-# ss_hot and the loop meets such a step only at start-up. The levels start 2.2 us after the
+# ss_hot in fast mode and the loop meets such a step only at start-up. The levels start 2.2 us after the
 # clocks: a segment from 0.6 us on, while VCMI still settles, left 0.01 step rms in the fit.
 SEGMENTS = 3
 SEGMENT_FRAMES = 8

@@ -705,3 +705,102 @@ zero; the input is now set 0.3 step off the code's level.
 **The model read IRST in a race when RSTN fell with PH1 high.** The reset drops PH1 and raises IRST
 in the same instant, and the model copied IRST at PH1's fall. The testbench never relied on that
 frame, but the model now also clears both integrators whenever IRST is high at the end of phase 2.
+
+## Model parameters from the block decks
+
+The model's command testbench (benches/model.sh, which runs `python3 -m kouvel.model_bench`)
+simulates the blocks at the corner and seed that signoff gives it, writes one parameter file for
+each mode into its run folder, and runs the model on the -3 dBFS sine in both modes. Every
+parameter comes from a deck of that run:
+
+| parameter | deck | how |
+|---|---|---|
+| integ1_gain, integ1_leak, input_delay | benches/model_integrators.sp, each mode | fit of 18 x1 steps, read at TRK's fall |
+| integ2_gain, integ2_leak | the same run | fit of 18 x2 steps |
+| swing | the same run | the lower of the highest x1 and x2 while both are pushed up 2.5 steps a frame |
+| unit0 to unit16 | the same run | each unit's cmim as the kit's mismatch drew it (both sides, each over its own Ci1), mean 1 |
+| offset1 to offset17 | benches/offset.sp, fast mode | T(1), T(10), T(11), T(12) and T(17) closed by latch decisions; the others on the line between |
+| memory | benches/review/q_memory.sp, fast mode | minus memory_pct over 100 |
+| toggle_error | (fitted, not used) | 0 |
+| noise_rms | (not measured) | 0 |
+
+**The integrator deck runs open loop, in segments.** Both integrators sit with their DAC units,
+bootstrapped sampler, clock generator and bias cell, and the quantizer's Ck1 and Ck2 load x1 and
+x2 through switches while TRK is high. The DAC bits come from sources: they are the codes of an
+ideal loop on the same sine, rotated as DWA does, so x1 stays within about 1.5 steps and 3 to
+16 units change from one frame to the next. Without the loop an OTA offset piles
+up (1 mV is 0.01 step a frame on x1, and x2 sums that again), so IRST clears both integrators in
+the phase 2 that ends every eighth frame. The sine spans one period over the three segments,
+0.9 FS a microsecond at its steepest in fast mode, so a 5 ns input delay shows up as 0.04 step
+and not as the 0.005 step of a -3 dBFS, 25 kHz sine. A fast-mode run takes 40 frames and a slow-mode one
+32.
+
+**A start while VCMI still settled spoiled the fit.** With the levels starting 0.6 us after the
+clocks, the fit left 0.014 step rms at ss_hot, nearly all of it in the first segment (0.043 step
+on its second step). Without that segment the same record fitted to 0.0006 step. The levels
+now start 2.2 us after the clocks. The first step after each IRST is left out as well: it came
+out 2 to 3% short in fast mode (14% in the very first segment of the first cut) and 0.1 to 0.6%
+short in slow mode, and the loop meets such a step only at start-up.
+
+**One large push measures OTA1's slewing, not its swing.** The first cut drove x1 to its limit
+with steps of 8 to 12 steps a frame. From +10.9 steps, a frame with u - v of -11.5 steps moved
+x1 only to +8.05 steps, and the next one to -3.35 (ss_hot, scratch run), so OTA1 was still
+slewing a frame later. The swing frames now push both integrators up by about 2.5 steps a frame.
+At ss_hot (nominal devices) x1 stops at 9.8 steps in fast mode and 10.3 in slow mode, and x2
+above that, far beyond the 1 to 2 steps of normal operation.
+
+**The bench agrees with review L13 at typical and reads 0.3% high at ss_hot.** Fast mode,
+nominal devices, `signoff sim signoff/kouvel.toml model --corner tt,ss_hot --samples 0` (one
+corner at a time, 2026-12-25, schematic):
+
+| corner | integ1_gain, bench | L13 fit | input delay, bench | L13 fit | fit residual, bench |
+|---|---|---|---|---|---|
+| tt | 1.0028 | 1.0024 | 3.38 ns | 3.6 ns | 0.0004 step |
+| ss_hot | 0.9933 | 0.9907 | 5.06 ns | 5.6 ns | 0.0013 step |
+
+In slow mode the bench gives 1.0038 and 3.45 ns at tt and 1.0022 and 5.47 ns at ss_hot. The L13
+figures come from whole-circuit sine records, and the bench differs from them where OTA1 is
+slowest. At ss_hot in fast mode x1 is still moving when TRK falls: after Ck1 and C2s have loaded it, x1
+at TRK's fall lies up to 0.0027 step (0.0013 rms) from where it stands 10 ns before phase 1
+ends, against 0.00007 step in slow mode (nominal record). That read error follows x1 itself, so
+it lands in the fitted gain and in the residual, whose 0.0013 step rms it matches, and the
+bench's Ck1 is a lumped capacitor on VCMI where the real one charges the summing node. The input
+delay comes 0.2 ns (tt) and 0.5 ns (ss_hot) short. The bench's sine moves eight times faster than
+the record's, so its delay is the better determined one, but the bench also leaves out the
+feedforward switches that sample the same input. Neither cause was tested on its own. At 0.3%
+in gain and 0.5 ns in delay the model's SNDR does not move (the loop runs from 0.3 to 1.10 with
+no overload, below).
+
+**The toggle term is fitted but not used.** The fit has a term in the number of DAC units that
+change, which the sampler testbench's scatter and review L13 point to. At ss_hot (nominal, fast)
+it reads 1.0e-4 +- 1.3e-4 step a unit, at tt 2.4e-5 +- 3.7e-5, against 1.0e-5 +- 0.7e-5 in
+review L13. The bench's error is larger than the whole effect, and a value of 1e-4 step (1.2e-5
+of FS) would by itself take the SNDR to about 78 dB (L13's loop model), so toggle_error stays 0
+and the fitted figure is printed beside it.
+
+**Five thresholds are measured and twelve set between them.** A copy of the offset testbench with
+all 17 thresholds in its turn took 6.9 CPU seconds a frame at ss_hot (scratch run, CI busy), and
+five thresholds already take 11 to 20 frames, so all 17 would cost 5 to 8 CPU minutes a sample on
+their own. The bench runs benches/offset.sp as it stands and sets T(2) to T(9) and T(13) to T(16)
+on the straight line between their measured neighbours. What one threshold has of its own comes
+from its threshold units, 0.52% a unit (1.93 um cmim), about 0.005 step a unit and 0.015 step
+over the 8 units between neutral and the outermost threshold. That is under the testbench's own
+0.04-step bracket, and the model hardly notices offsets at all: 0.5 step on T(9) alone gives
+105.7 dB.
+
+**Offsets and memory come from fast mode.** Offset storage takes out the preamplifier's offset in
+both modes, and the slow mode gives the preamplifier four times the time at a quarter of the
+current, so both decks run once, in fast mode, for both parameter files. They cost about 2.3
+and 1.0 CPU minutes a sample at ss_hot, and a second mode would add that again.
+
+**An overload is measured, not stopped.** model_tb stopped at the first frame with VALID low, so
+a loop that overloaded gave no figure at all. It now takes STOP_ON_INVALID, which the bench turns
+off: the frames with VALID low stay in the record with whatever CODE holds, the figure is that of
+the code stream as delivered, and the bench prints how many frames it lost
+(invalid_frames_fast, invalid_frames_slow). `make model` and the tests keep the stop.
+
+**The loop overloads once the first integrator's gain passes about 1.1.** In model runs with the
+other parameters nominal and a 5.6 ns input delay, a gain of 0.3 to 1.10 gives 100 to 111 dB,
+1.12 loses 14 frames in fast mode (90.2 dB), 1.15 loses 63 (64.9 dB) and 1.19 loses 245 (56.0 dB).
+Ci1 therefore must not come out more than about 9% below the 17 units it integrates. The
+planted fault tests/faults/integ1_ci_small.patch draws Ci1 33.46 um square instead of 36.46.

@@ -750,8 +750,8 @@ At ss_hot (nominal devices) x1 stops at 9.8 steps in fast mode and 10.3 in slow 
 above that, far beyond the 1 to 2 steps of normal operation.
 
 **The bench agrees with review L13 at typical and reads 0.3% high at ss_hot.** Fast mode,
-nominal devices, `signoff sim signoff/kouvel.toml model --corner tt,ss_hot --samples 0` (one
-corner at a time, 2026-12-25, schematic):
+nominal devices, `signoff sim signoff/kouvel.toml model --corner tt --samples 0 -j 1` and the
+same at ss_hot (2026-12-25, schematic decks):
 
 | corner | integ1_gain, bench | L13 fit | input delay, bench | L13 fit | fit residual, bench |
 |---|---|---|---|---|---|
@@ -790,8 +790,9 @@ over the 8 units between neutral and the outermost threshold. That is under the 
 
 **Offsets and memory come from fast mode.** Offset storage takes out the preamplifier's offset in
 both modes, and the slow mode gives the preamplifier four times the time at a quarter of the
-current, so both decks run once, in fast mode, for both parameter files. They cost about 2.3
-and 1.0 CPU minutes a sample at ss_hot, and a second mode would add that again.
+current, so both decks run once, in fast mode, for both parameter files. They cost 1.6 to 2.8
+and about 1.4 CPU minutes a sample at ss_hot (doc/verification.md), and a second mode would add
+that again.
 
 **An overload is measured, not stopped.** model_tb stopped at the first frame with VALID low, so
 a loop that overloaded gave no figure at all. It now takes STOP_ON_INVALID, which the bench turns

@@ -25,6 +25,7 @@ do.
 | preamp_ac | preamp_storage_pm | each preamp stage in its offset-storage loop, the worse margin |
 | offset | comparator_offset, comparator_offset_drawn | quantizer in its real sequence, 30 mismatch seeds a corner, five comparisons bisected in turn, two rounds each (T(10), T(12) and T(11) on the path from code 9, T(1) and T(17) on the paths from codes 0 and 17), the flip on the line through the last two points, worst kept in steps at the input |
 | startup | bias_startup | bias block and its loads from a 0 to VDD supply ramp, time from the 90% point until every output is within 5% |
+| model | model_sndr_fast, model_sndr_slow and the four model stretch rows | command testbench, one run a seed at ss_hot: block decks at that corner and seed, then the real-number model on a -3 dBFS sine for 65536 samples in each mode, SNDR and SFDR from `kouvel.spectrum` (below) |
 
 The whole-circuit testbenches share benches/modulator.inc. The input comes through 1 kohm a side
 and VREFP, VREFN and VCM through 50 ohm. The supply ramps in 0.5 us and RSTN rises at 0.508 us, away
@@ -56,6 +57,46 @@ three rounds (`signoff sim signoff/kouvel.toml offset --samples 2`, seeds 1 and 
 | ff_cold, 2 | 0.1028 | 0.0985 | 0.0043 |
 
 A run takes about 50000 Newton iterations with two rounds against 72000 with three.
+
+## Model testbench
+
+benches/model.sh runs `python3 -m kouvel.model_bench` once a seed. It simulates three decks at
+the row's corner and seed, with signoff's header and the cells' netlist: benches/model_integrators.sp
+in each mode (both integrators open loop with their DAC units, sampler, clock generator and bias),
+benches/offset.sp and benches/review/q_memory.sp in fast mode. From them it writes a parameter
+file for each mode (the design notes, 'Model parameters from the block decks', give each
+parameter's source), runs the model in Icarus on the -3 dBFS sine and prints the SNDR and SFDR in
+that mode's band. A deck that stops, a figure that a deck does not print and a record that
+breaks off all fail the run. A model run that overloads is measured, and the bench prints how many
+frames had VALID low. The noise is not in the model yet (noise_rms is 0), so these figures hold
+quantization noise, DAC unit mismatch, comparator offsets, memory and the integrators' gain,
+leak and swing, and no thermal or flicker noise.
+
+`signoff sim signoff/kouvel.toml model --corner ss_hot --samples 5 -j 1` (2026-12-25, decks on
+the schematic, figures from the model, other jobs running on the machine) met both rows and the
+four stretch rows:
+
+| seed | integ1_gain, fast | input delay, fast | DAC unit sigma | largest offset | SNDR fast | SFDR fast | SNDR slow | SFDR slow | CPU |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | 0.9934 | 5.18 ns | 0.079% | 0.065 step | 109.31 dB | 117.94 dB | 111.01 dB | 119.63 dB | 8.7 min |
+| 2 | 0.9932 | 5.17 ns | 0.055% | 0.145 step | 110.21 dB | 122.02 dB | 110.45 dB | 120.77 dB | 10.1 min |
+| 3 | 0.9931 | 4.99 ns | 0.085% | 0.065 step | 110.55 dB | 121.20 dB | 110.93 dB | 120.91 dB | 8.7 min |
+| 4 | 0.9936 | 5.08 ns | 0.051% | 0.065 step | 110.62 dB | 120.43 dB | 110.41 dB | 120.59 dB | 7.8 min |
+| 5 | 0.9926 | 5.15 ns | 0.060% | 0.065 step | 111.57 dB | 120.96 dB | 110.08 dB | 120.54 dB | 7.5 min |
+
+No run lost a frame to VALID low. CPU is ngspice's and Icarus's time for the whole sample: each
+integrator deck took 2.1 to 2.8 minutes, the offset deck 1.6 to 2.8, q_memory about 1.4 and the
+model's two runs about 0.35. The slow-mode integrator fit gave 1.002 to 1.003. At
+seed 2 q_memory printed memory_decision_ok = 0: that seed's latch flips about 0.1 step from
+T(11) (the offset deck read 0.093), so both of q_memory's inputs, 0.05 step either side of the
+threshold, fall on one side of the decision. The memory parameter comes from the latch input and
+does not use the decisions.
+
+The row adds about 45 CPU minutes to CI, and its planted fault (integ1_ci_small, which reruns the
+row's five samples with Ci1 drawn 33.46 um) about as much again. In a patched copy, nominal
+devices at ss_hot (`signoff sim`, 2026-12-25), the fault gave a fitted gain of 1.178 and
+57.1 dB fast (189 frames with VALID low) and 55.1 dB slow. The planted fault was not run through
+`signoff run`'s faults check.
 
 ## Design-review testbenches
 
@@ -290,12 +331,12 @@ same offset table. signoff/kouvel.toml was not rerun there.
 
 ## What is not verified yet
 
-The items of signoff/pending are not built or not met. In short: the real-number model and its
-rows, the logic's signoff bench, reset test and OpenROAD flow, the modulator's rows on the
+The items of signoff/pending are not built or not met. In short: the model's agreement row, the logic's signoff bench, reset test and OpenROAD flow, the modulator's rows on the
 extracted quantizer core, the threshold order
 of review L5 and the decision-based offset figure of L9 in the rows, CI's 75-minute budget, the
-planted faults that need the model and the logic bench, a clean operating point of the
-whole-circuit decks, the sampler's scatter, and a .noise estimate. q_codes was rerun with the
+model fault's run through signoff's faults check, a clean operating point of the
+whole-circuit decks, the sampler's scatter, and a .noise estimate, which the model also lacks
+(noise_rms is 0). q_codes was rerun with the
 sequencer that the design has now only at tt and q_memory not at all, the speed-toggle and
 overload testbenches were not rerun after the logic's speed-change rules, the crossings were rerun only for ota1_ac and
 ota2_ac, and the logic went through Yosys's generic synthesis (625 cells, no latch) but not

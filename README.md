@@ -30,9 +30,14 @@ comparator_offset runs (ss_cold, seed 6) stopped with a time step too small, so 
 value. The offset testbench now selects the KLU solver, and the comparator_offset row below is
 `signoff sim signoff/kouvel.toml offset` with the deck as committed at 27924b8, all 120 runs
 (doc/verification.md); .ci/run was not run again. Rows that are not met or not built stand in
-signoff/pending with their reasons, and the model's rows are not measured yet. The commits after
-1048d9f add the noise and power-by-block testbenches, the model's agreement with the sine run in
-kouvel.sine_post, the datasheet's curves and documents; make test passes at the last of them.
+signoff/pending with their reasons. The commits after 1048d9f add the model's command testbench,
+the noise and power-by-block testbenches, the model's agreement with the sine run in
+kouvel.sine_post, the datasheet's curves and documents, and make test passes at the last of them.
+The model's rows were measured after the CI run with `signoff sim signoff/kouvel.toml model
+--corner ss_hot` at fc83deb (5 seeds): 83.03 to 83.99 dB in the 25 kHz band and 83.17 to 84.15 dB
+in the 6.25 kHz band, met, with SFDR of 95.86 dB and more, and model_agreement reads 5.03% when
+kouvel.sine_post is run on the CI run's tt sine record (doc/verification.md). The table below
+still shows them as not measured.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -65,9 +70,11 @@ kouvel.sine_post, the datasheet's curves and documents; make test passes at the 
 | Routed with no violation: the detailed router's count after the last iteration | at most 0 | 0 |  | tt | 0 | 0 | met |
 
 The dc_accuracy and comparator_offset rows name the extracted quantizer, and they still run on
-its schematic in CI, because an extracted run costs about 1.8 (offset) and 1.4 (dc) times a
-schematic one and CI is already over its time (signoff/pending, quantizer-layout). `make
-extracted` runs both rows on the extracted core (doc/verification.md). The drawn core's own
+its schematic in CI, because an extracted offset run costs about 1.8 times a schematic one and
+CI is already over its time (signoff/pending, quantizer-layout). `make extracted` runs both rows
+on the extracted core: at tt, dc_accuracy holds (0.1838% of FS) and comparator_offset misses (8
+of 30 seeds over 0.25 step, up to the search edge of 0.32), because the drawn comparator's gain
+at LCK is too low (doc/verification.md). The drawn core's own
 configuration, signoff/quantizer.toml, ended SIGNOFF PASS in the same CI run: zero DRC errors, an
 LVS match, a caught layout fault and this table for its row on the extracted netlist:
 

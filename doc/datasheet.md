@@ -3,10 +3,10 @@
 Kouvel converts a differential voltage of up to +-0.8 V (FS, the DAC reference span) into 18-level
 codes at 5 MHz (fast mode) or 1.25 MHz (slow mode), for a decimation filter outside this IP. The
 specification's target is 80 dB SNDR in a 25 kHz band (6.25 kHz in slow mode), judged on the
-real-number model at the slow corner at 85 C over 5 mismatch draws. That model testbench is not
-finished, so no SNDR is claimed here. At typical the model gives 84.8 dB at -3 dBFS in the fast
-mode with the first integrator fitted to a transistor record and the in-band noise estimated from
-.noise (below); its offsets and DAC units are still nominal. Figures below come from the schematic
+real-number model at the slow corner at 85 C over 5 mismatch draws. With its parameters from the
+block testbenches at that corner and each seed, and the in-band noise estimated from .noise
+(below), the model gives 83.0 to 84.0 dB (25 kHz band) and 83.2 to 84.2 dB (6.25 kHz band) at
+-3 dBFS; the noise estimate, mostly OTA1's flicker noise, sets that figure. Figures below come from the schematic
 through ngspice unless they say extracted or model, with the run named beside each.
 
 ## Operating conditions
@@ -71,11 +71,11 @@ stopped. Rows marked open stand in signoff/pending with their reasons.
 | bias start-up from a supply ramp | at most 10 us | 0.44 us | 9.56 us | ff_cold, slow | schematic, CI 1048d9f (VCMI's own settling is longer, design review L14) |
 | analog power, fast mode | at most 550 uW | 237.7 uW | 312.3 uW | tt | schematic, CI 1048d9f |
 | analog power, slow mode | at most 200 uW | 71.9 uW | 128.1 uW | tt | schematic, CI 1048d9f |
-| model SNDR, 25 kHz band, 5 seeds | at least 80 dB | not measured | | ss_hot | model (open) |
-| model SNDR, 6.25 kHz band, 5 seeds | at least 80 dB | not measured | | ss_hot | model (open) |
-| model against the sine run, first-integrator peak | at most 20% | not measured in CI; 5.03% on the CI run's record | | tt, fast | model and schematic (open until CI measures it) |
-| stretch: model SNDR, both bands | at least 88 dB | not measured | | ss_hot | model, gates nothing |
-| stretch: model SFDR with DAC mismatch, both bands | at least 95 dB | not measured | | ss_hot | model, gates nothing |
+| model SNDR, 25 kHz band, 5 seeds | at least 80 dB | 83.03 dB | 3.03 dB | ss_hot, seed 2 | model from schematic block decks, `signoff sim` at fc83deb, not yet in CI |
+| model SNDR, 6.25 kHz band, 5 seeds | at least 80 dB | 83.17 dB | 3.17 dB | ss_hot, seed 2 | model, the same run |
+| model against the sine run, first-integrator peak | at most 20% | 5.03% | 14.97% | tt, fast | model and schematic: kouvel.sine_post on the tt record of CI 1048d9f, not yet in CI |
+| stretch: model SNDR, both bands | at least 88 dB | 83.03 and 83.17 dB | missed by 5 dB | ss_hot, seed 2 | model, the same run; gates nothing |
+| stretch: model SFDR with DAC mismatch, both bands | at least 95 dB | 95.86 and 95.92 dB | 0.9 dB | ss_hot, seed 2 | model, the same run; gates nothing |
 | logic testbench around the model: failed checks | 0 | 0 | | | Icarus, CI 1048d9f |
 | logic reset: outputs unknown after reset | 0 | 0 | | | Icarus, CI 1048d9f |
 | logic setup slack, slow and fast standard-cell corners | at least 0 ns | 0.494 and 0.563 ns | | 30 MHz, 5% derate | OpenROAD, CI 1048d9f |

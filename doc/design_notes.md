@@ -868,7 +868,7 @@ parameter comes from a deck of that run:
 | offset1 to offset17 | benches/offset.sp, fast mode | T(1), T(10), T(11), T(12) and T(17) closed by latch decisions; the others on the line between |
 | memory | benches/review/q_memory.sp, fast mode | minus memory_pct over 100 |
 | toggle_error | (fitted, not used) | 0 |
-| noise_rms | (not measured) | 0 |
+| noise_rms | benches/noise.sp, both modes in one run | noise_rms_fs of the mode, an estimate from .noise |
 
 **The integrator deck runs open loop, in segments.** Both integrators sit with their DAC units,
 bootstrapped sampler, clock generator and bias cell, and the quantizer's Ck1 and Ck2 load x1 and

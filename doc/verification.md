@@ -9,9 +9,10 @@ switches) is drawn by layout/quantizer.py. `signoff run signoff/quantizer.toml` 
 and LVS and runs comparator_offset_drawn on its extracted netlist, nominal at the four corners,
 with the sequencer, threshold gating and bias beside it as schematics. The modulator's rows in
 signoff/kouvel.toml still simulate the core's schematic: an extracted offset run costs about 1.8
-times a schematic one (4.7 against 2.6 CPU minutes on average in the run of .ci/run at 1048d9f),
-and an extracted dc run about 1.4 times, while CI already runs over its time with the schematic
-(signoff/pending, quantizer-layout). `make extracted` runs the dc_accuracy and comparator_offset
+times a schematic one (5.0 against 2.8 CPU minutes on average at tt), which would add about 260
+CPU minutes to CI while it already runs over its time with the schematic, and comparator_offset
+misses on the extracted core (below; signoff/pending, quantizer-layout). An extracted dc run
+costs about the same as a schematic one. `make extracted` runs the dc_accuracy and comparator_offset
 rows whole on the extracted core (benches/extracted.toml); what it has given so far is under
 "The rows on the extracted core" below. Every other block is simulated as its schematic with the
 kit's junction areas. The quantizer core's schematic no longer carries estimated wire loads, the
@@ -71,13 +72,25 @@ file for each mode (the design notes, 'Model parameters from the block decks', g
 parameter's source), runs the model in Icarus on the -3 dBFS sine and prints the SNDR and SFDR in
 that mode's band. A deck that stops, a figure that a deck does not print and a record that
 breaks off all fail the run. A model run that overloads is measured, and the bench prints how many
-frames had VALID low. The noise is not in the model yet (noise_rms is 0), so these figures hold
-quantization noise, DAC unit mismatch, comparator offsets, memory and the integrators' gain,
-leak and swing, and no thermal or flicker noise.
+frames had VALID low. The noise comes from benches/noise.sp, run at the same corner and seed: the
+white input noise a sample with the .noise estimate's in-band power (an estimate, design notes 'In-band
+noise').
 
-`signoff sim signoff/kouvel.toml model --corner ss_hot --samples 5 -j 1` (2026-12-25, decks on
-the schematic, figures from the model, other jobs running on the machine) met both rows and the
-four stretch rows:
+`signoff sim signoff/kouvel.toml model --corner ss_hot --samples 5 -j 2` at fc83deb (2026-12-25
+15:23 to 15:53, decks on the schematic, figures from the model, with the noise) met both rows and
+the two SFDR stretch rows, and missed the two SNDR stretch rows (88 dB):
+
+| seed | integ1_gain, fast | input delay, fast | noise_rms, fast | SNDR fast | SFDR fast | SNDR slow | SFDR slow | CPU |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 0.9934 | 5.18 ns | 3.41e-4 FS | 83.96 dB | 98.48 dB | 84.13 dB | 98.83 dB | 10.1 min |
+| 2 | 0.9932 | 5.17 ns | 3.38e-4 FS | 83.03 dB | 95.86 dB | 83.17 dB | 95.92 dB | 10.3 min |
+| 3 | 0.9931 | 4.99 ns | 3.38e-4 FS | 83.33 dB | 97.06 dB | 83.49 dB | 97.23 dB | 9.9 min |
+| 4 | 0.9936 | 5.08 ns | 3.36e-4 FS | 83.99 dB | 97.32 dB | 84.13 dB | 97.37 dB | 10.2 min |
+| 5 | 0.9926 | 5.15 ns | 3.31e-4 FS | 83.92 dB | 98.10 dB | 84.15 dB | 98.12 dB | 8.7 min |
+
+The earlier run of the same testbench without the noise (`-j 1`, before the noise deck was
+joined) gave 109.3 to 111.6 dB SNDR and 117.9 to 122.0 dB SFDR over the same seeds, so the
+noise estimate sets the SNDR:
 
 | seed | integ1_gain, fast | input delay, fast | DAC unit sigma | largest offset | SNDR fast | SFDR fast | SNDR slow | SFDR slow | CPU |
 |---|---|---|---|---|---|---|---|---|---|
@@ -88,18 +101,45 @@ four stretch rows:
 | 5 | 0.9926 | 5.15 ns | 0.060% | 0.065 step | 111.57 dB | 120.96 dB | 110.08 dB | 120.54 dB | 7.5 min |
 
 No run lost a frame to VALID low. CPU is ngspice's and Icarus's time for the whole sample: each
-integrator deck took 2.1 to 2.8 minutes, the offset deck 1.6 to 2.8, q_memory about 1.4 and the
-model's two runs about 0.35. The slow-mode integrator fit gave 1.002 to 1.003. At
+integrator deck took 2.1 to 2.8 minutes, the offset deck 1.6 to 2.8, q_memory about 1.4, the noise
+deck about 0.6 and the model's two runs about 0.35. The slow-mode integrator fit gave 1.002 to 1.003. At
 seed 2 q_memory printed memory_decision_ok = 0: that seed's latch flips about 0.1 step from
 T(11) (the offset deck read 0.093), so both of q_memory's inputs, 0.05 step either side of the
 threshold, fall on one side of the decision. The memory parameter comes from the latch input and
 does not use the decisions.
 
-The row adds about 45 CPU minutes to CI, and its planted fault (integ1_ci_small, which reruns the
+The row adds about 48 CPU minutes to CI, and its planted fault (integ1_ci_small, which reruns the
 row's five samples with Ci1 drawn 33.46 um) about as much again. In a patched copy, nominal
 devices at ss_hot (`signoff sim`, 2026-12-25), the fault gave a fitted gain of 1.178 and
 57.1 dB fast (189 frames with VALID low) and 55.1 dB slow. The planted fault was not run through
 `signoff run`'s faults check.
+
+## The rows on the extracted core
+
+`make extracted` runs dc_accuracy and comparator_offset with the quantizer core's extracted
+netlist (third layout, 1942 wiring capacitors) in place of its schematic, every other block as
+its schematic. So far it has run at tt only (`signoff sim benches/extracted.toml dc offset
+--corner tt -j 6`, 2026-12-25 14:57 to 15:47, at 27924b8's decks, with KLU in the offset deck;
+signoff's summary calls the rows "on the schematic" because the other blocks are). ss_hot, ss_cold
+and ff_cold were not run.
+
+| row at tt | extracted core | schematic core, same decks |
+|---|---|---|
+| dc_accuracy, fast mode, -0.75 and +0.75 FS | 0% and 0% of FS | 0% and 0% (run of .ci/run at 1048d9f) |
+| dc_accuracy, slow mode, -0.75 and +0.75 FS | 0.1838% and 0.1838% of FS | 0% and 0% |
+| dc runs, CPU minutes | 30.2, 30.2, 33.8 and 33.8 (368585 to 416839 iterations) | 36.3, 36.4, 40.5 and 39.9 (375472 to 424493) |
+| x1 and x2 peaks, fast mode | 1.13 and 1.37 steps | 1.02 and 0.58 steps |
+| comparator_offset, 30 seeds | 0.032 to 0.32 step, 8 seeds over 0.25: missed | 0.06 to 0.145 step |
+| offset runs, CPU minutes | 2.8 to 7.3, 5.0 on average (150 in all) | 1.8 to 4.2, 2.8 on average (the KLU run in the notes below, same decks) |
+
+The dc row holds on the extracted core at tt, both speeds. A dc run costs no more than on the
+schematic; the x2 peak is more than twice the schematic's, which the design notes do not explain
+yet. comparator_offset misses: the latch flips between -23 and +28 mV of latch input over the 30
+seeds, and the drawn core's latch input moves only 0.06 to 0.2 V a step (0.3 to 0.6 V on the
+schematic), so the StrongARM's own mismatch reaches up to a third of a step at the input. Seven
+seeds ended at the search range's edge of 0.32 step, so for them 0.32 is a lower bound. This is
+the drawn comparator's low gain at LCK that leaves one wrong decision in q_codes
+(signoff/pending, quantizer-extracted-decisions and quantizer-layout).
 
 ## Design-review testbenches
 

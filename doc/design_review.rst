@@ -543,3 +543,29 @@ L6 to L8 asked, and the drawn core met its own row at the four corners.
      - tests/test_model.py recovers gain 0.9907 and 5.6 ns from the model's own codes. The tt
        sine record of the run of .ci/run at 1048d9f gives a gain of 1.00269 and 3.608 ns
        (``kouvel.sine_post``'s fit), against 1.0024 and 3.6 ns in model/tt.params.
+
+Repairs of the same round:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Case
+     - Fix
+     - Covered by
+   * - One schematic offset run (ss_cold, seed 6) stopped with a time step too small in the
+       run of .ci/run at 1048d9f, so comparator_offset gave no value.
+     - The offset testbench selects KLU, which changes only the solver's round-off. The cause
+       of the stop is not found.
+     - The whole row with KLU (``signoff sim``, 120 runs, 2026-12-25): no stop, 116 of 119
+       seeds with the same figure, worst 0.1854 step (doc/verification.md).
+   * - On the extracted core comparator_offset misses at tt: 8 of 30 seeds over 0.25 step,
+       because the drawn comparator's gain at LCK is about a third of the schematic's.
+     - Not fixed. The comparator's wiring is where the fix lies (signoff/pending,
+       quantizer-layout and quantizer-extracted-decisions).
+     - ``make extracted`` at tt (doc/verification.md); the other corners were not run.
+   * - The model testbench's SNDR held no noise.
+     - It runs benches/noise.sp at the same corner and seed and takes the .noise estimate as
+       the model's input noise.
+     - ``signoff sim signoff/kouvel.toml model --corner ss_hot``, 5 seeds: 83.03 to 84.15 dB
+       against 109.3 to 111.6 dB without the noise (doc/verification.md).

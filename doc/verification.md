@@ -427,13 +427,15 @@ CMP itself is not recorded, so this was not checked on the waveform.
 
 ## What is not verified yet
 
-The items of signoff/pending are not built or not met. In short: the model's agreement row, the logic's signoff bench, reset test and OpenROAD flow, the modulator's rows on the
-extracted quantizer core, the threshold order
-of review L5 and the decision-based offset figure of L9 in the rows, CI's 75-minute budget, the
-model fault's run through signoff's faults check, a clean operating point of the
-whole-circuit decks, the sampler's scatter, and a .noise estimate, which the model also lacks
-(noise_rms is 0). q_codes was rerun with the
-sequencer that the design has now only at tt and q_memory not at all, the speed-toggle and
-overload testbenches were not rerun after the logic's speed-change rules, the crossings were rerun only for ota1_ac and
-ota2_ac, and the logic went through Yosys's generic synthesis (625 cells, no latch) but not
-through the flow. OTA2's offset and the OTAs' swing were not simulated on their own.
+The items of signoff/pending are not built or not met. In short: the modulator's rows on the
+extracted quantizer core (comparator_offset misses there at tt, and only tt was run), the drawn
+comparator's one wrong decision in q_codes, CI's time (125 minutes against 120 and its aim of 75),
+three parts of the model's parameters, a clean operating point of the whole-circuit decks, and the
+sampler's scatter. No .ci/run has run since 1048d9f: the model testbench, the KLU offset deck
+and model_agreement in kouvel.sine_post were run with `signoff sim` and the tests, not in CI,
+and CI would now take longer still. q_memory was not rerun with the sequencer that the design has
+now, the speed-toggle and overload testbenches were not rerun after the logic's speed-change
+rules, the crossings were rerun only for ota1_ac and ota2_ac, the noise estimate ran only at tt
+and ss_hot with nominal devices (and inside the model testbench at ss_hot with mismatch), and the
+power split only at tt. OTA2's offset and the OTAs' swing were not simulated on their own, except
+the swing that the model testbench reads.

@@ -112,7 +112,7 @@ The row adds about 48 CPU minutes to CI, and its planted fault (integ1_ci_small,
 row's five samples with Ci1 drawn 33.46 um) about as much again. In a patched copy, nominal
 devices at ss_hot (`signoff sim`, 2026-12-25), the fault gave a fitted gain of 1.178 and
 57.1 dB fast (189 frames with VALID low) and 55.1 dB slow. `signoff run signoff/kouvel.toml
---only faults` (2026-12-25, at 3cd0fc2) applied it to a copy: model_sndr_fast read 57.52, 56.93 and
+--only faults` (2026-12-25, at fc83deb) applied it to a copy: model_sndr_fast read 57.52, 56.93 and
 60.76 dB at ss_hot, seeds 1, 2 and 4 (182, 140 and 84 frames with VALID low), so the row fails
 under the fault. The check then starts a clean run of every row, whole-circuit sine and dc runs
 included, and it was stopped there for the session's time, so the faults check did not finish.

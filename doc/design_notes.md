@@ -600,6 +600,14 @@ about 0.12 step at the sum. So the drawn comparator's own offset takes most of q
 margin, and the fix lies in the comparator's wiring, not in the threshold order
 (signoff/pending, quantizer-extracted-decisions).
 
+**comparator_offset misses on the extracted core.** `make extracted` at tt (2026-12-25) read 0.032
+to 0.32 step over 30 seeds, 8 over the 0.25 limit and seven at the search edge, where the schematic
+core reads at most 0.145. The latch flips between -23 and +28 mV of latch input over the seeds.
+On the schematic the preamplifier's gain at LCK (about 25) divides that to under 0.1 step, on the
+drawn core (about 7) it does not, so the cause is the same as that of the wrong decision above:
+the preamplifier's outputs are loaded by the comparator's wiring. Not fixed yet; the comparator's
+tracks and the latch inputs are where the fix lies (signoff/pending, quantizer-layout).
+
 ## Offset from the latch decision
 
 **The offset figure left the latch out (review L9).** benches/review/offset_decision.sp closed

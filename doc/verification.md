@@ -137,7 +137,8 @@ and ff_cold were not run.
 
 The dc row holds on the extracted core at tt, both speeds. A dc run costs no more than on the
 schematic; the x2 peak is more than twice the schematic's, which the design notes do not explain
-yet. comparator_offset misses: the latch flips between -23 and +28 mV of latch input over the 30
+yet. The two fast-mode runs had 19 and 16 d_cosim rollbacks, all at CKL falling edges, where the
+logic reads no input, and no run stopped. comparator_offset misses: the latch flips between -23 and +28 mV of latch input over the 30
 seeds, and the drawn core's latch input moves only 0.06 to 0.2 V a step (0.3 to 0.6 V on the
 schematic), so the StrongARM's own mismatch reaches up to a third of a step at the input. Seven
 seeds ended at the search range's edge of 0.32 step, so for them 0.32 is a lower bound. This is

@@ -14,7 +14,7 @@ XSCHEM_HOME := $(abspath build/xschem-home)
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile cells/xschemrc \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all cells logic layout test model sine curves sndr-curve ota1-bode offset-histogram review \
+.PHONY: all cells logic layout test check-integ1 model sine curves sndr-curve ota1-bode offset-histogram review \
 	crossings extracted speed-toggle overload clean
 all: cells logic layout
 
@@ -56,6 +56,11 @@ build/python-packages:
 test: all build/python-packages
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 	$(MAKE) --no-print-directory test-logic
+
+# The first integrator's gain on its transistors at typical, about a CPU minute (kouvel.integ1_check);
+# the planted fault integ1_ci_small is aimed at it
+check-integ1: cells
+	$(PYTHON) -m kouvel.integ1_check
 
 # The main job: the real-number model at typical on a -3 dBFS sine, with a plot of its spectrum
 model: build/python-packages

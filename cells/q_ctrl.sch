@@ -169,7 +169,7 @@ C {lab_pin.sym} 1000 610 0 0 {name=l106 lab=VDDA}
 C {lab_pin.sym} 1000 690 0 0 {name=l107 lab=VSSA}
 C {lab_pin.sym} 960 650 0 0 {name=l108 lab=CA1}
 C {lab_pin.sym} 1040 650 0 0 {name=l109 lab=CA1B}
-T {latch clock, and a reset pulse of about 2 ns after each LCK fall} 0 740 0 0 0.2 0.2 {}
+T {latch clock, and a reset pulse of about 3 ns after each LCK fall} 0 740 0 0 0.2 0.2 {}
 C {q_inv.sym} 0 800 0 0 {name=XI6}
 C {lab_pin.sym} 0 760 0 0 {name=l110 lab=VDDA}
 C {lab_pin.sym} 0 840 0 0 {name=l111 lab=VSSA}
@@ -180,26 +180,11 @@ C {lab_pin.sym} 200 760 0 0 {name=l114 lab=VDDA}
 C {lab_pin.sym} 200 840 0 0 {name=l115 lab=VSSA}
 C {lab_pin.sym} 160 800 0 0 {name=l116 lab=LCKB}
 C {lab_pin.sym} 240 800 0 0 {name=l117 lab=LCKI}
-C {q_dly.sym} 0 950 0 0 {name=XD4}
+C {q_dlyl.sym} 0 950 0 0 {name=XD4}
 C {lab_pin.sym} 0 910 0 0 {name=l118 lab=VDDA}
 C {lab_pin.sym} 0 990 0 0 {name=l119 lab=VSSA}
 C {lab_pin.sym} -40 950 0 0 {name=l120 lab=LCK}
-C {lab_pin.sym} 40 950 0 0 {name=l121 lab=LD1}
-C {q_dly.sym} 200 950 0 0 {name=XD5}
-C {lab_pin.sym} 200 910 0 0 {name=l122 lab=VDDA}
-C {lab_pin.sym} 200 990 0 0 {name=l123 lab=VSSA}
-C {lab_pin.sym} 160 950 0 0 {name=l124 lab=LD1}
-C {lab_pin.sym} 240 950 0 0 {name=l125 lab=LD2}
-C {q_dly.sym} 400 950 0 0 {name=XD6}
-C {lab_pin.sym} 400 910 0 0 {name=l126 lab=VDDA}
-C {lab_pin.sym} 400 990 0 0 {name=l127 lab=VSSA}
-C {lab_pin.sym} 360 950 0 0 {name=l128 lab=LD2}
-C {lab_pin.sym} 440 950 0 0 {name=l129 lab=LD3}
-C {q_dly.sym} 600 950 0 0 {name=XD7}
-C {lab_pin.sym} 600 910 0 0 {name=l130 lab=VDDA}
-C {lab_pin.sym} 600 990 0 0 {name=l131 lab=VSSA}
-C {lab_pin.sym} 560 950 0 0 {name=l132 lab=LD3}
-C {lab_pin.sym} 640 950 0 0 {name=l133 lab=LCKD}
+C {lab_pin.sym} 40 950 0 0 {name=l121 lab=LCKD}
 C {q_nand2.sym} 800 950 0 0 {name=XA9}
 C {lab_pin.sym} 800 910 0 0 {name=l134 lab=VDDA}
 C {lab_pin.sym} 800 990 0 0 {name=l135 lab=VSSA}
@@ -306,27 +291,12 @@ C {lab_pin.sym} 400 1690 0 0 {name=l267 lab=VSSA}
 C {lab_pin.sym} 360 1650 0 0 {name=l268 lab=THE}
 C {lab_pin.sym} 440 1650 0 0 {name=l269 lab=THEB}
 T {more preamplifier reset} 0 1720 0 0 0.3 0.3 {}
-T {RST is also held from DONE to the end of the pulse after the third decision, over the swing of the units, and for about 2 ns after APPLY rises, which clears what the plate moves at APPLY leave in the first decision.} 0 1750 0 0 0.2 0.2 {}
-C {q_dly.sym} 0 1800 0 0 {name=XD8}
+T {RST is also held from DONE to the end of the pulse after the third decision, over the swing of the units, and for about 3 ns after APPLY rises, which clears what the plate moves at APPLY leave in the first decision.} 0 1750 0 0 0.2 0.2 {}
+C {q_dlyl.sym} 0 1800 0 0 {name=XD8}
 C {lab_pin.sym} 0 1760 0 0 {name=l270 lab=VDDA}
 C {lab_pin.sym} 0 1840 0 0 {name=l271 lab=VSSA}
 C {lab_pin.sym} -40 1800 0 0 {name=l272 lab=APPLYN}
-C {lab_pin.sym} 40 1800 0 0 {name=l273 lab=AD1}
-C {q_dly.sym} 200 1800 0 0 {name=XD9}
-C {lab_pin.sym} 200 1760 0 0 {name=l274 lab=VDDA}
-C {lab_pin.sym} 200 1840 0 0 {name=l275 lab=VSSA}
-C {lab_pin.sym} 160 1800 0 0 {name=l276 lab=AD1}
-C {lab_pin.sym} 240 1800 0 0 {name=l277 lab=AD2}
-C {q_dly.sym} 400 1800 0 0 {name=XD10}
-C {lab_pin.sym} 400 1760 0 0 {name=l278 lab=VDDA}
-C {lab_pin.sym} 400 1840 0 0 {name=l279 lab=VSSA}
-C {lab_pin.sym} 360 1800 0 0 {name=l280 lab=AD2}
-C {lab_pin.sym} 440 1800 0 0 {name=l281 lab=AD3}
-C {q_dly.sym} 600 1800 0 0 {name=XD11}
-C {lab_pin.sym} 600 1760 0 0 {name=l282 lab=VDDA}
-C {lab_pin.sym} 600 1840 0 0 {name=l283 lab=VSSA}
-C {lab_pin.sym} 560 1800 0 0 {name=l284 lab=AD3}
-C {lab_pin.sym} 640 1800 0 0 {name=l285 lab=APPLYND}
+C {lab_pin.sym} 40 1800 0 0 {name=l273 lab=APPLYND}
 C {q_nand2.sym} 800 1800 0 0 {name=XA11}
 C {lab_pin.sym} 800 1760 0 0 {name=l286 lab=VDDA}
 C {lab_pin.sym} 800 1840 0 0 {name=l287 lab=VSSA}

@@ -61,6 +61,7 @@ class BenchError(RuntimeError):
 @dataclass
 class Timing:
     slow: bool
+    levels_start: float = LEVELS_START_S
 
     @property
     def step(self):
@@ -82,7 +83,7 @@ class Timing:
 
     @property
     def first_level(self):
-        return math.ceil((LEVELS_START_S - CLOCK_START_S) / self.frame - 1e-9)
+        return math.ceil((self.levels_start - CLOCK_START_S) / self.frame - 1e-9)
 
 
 # Codes and DAC bits of the integrator testbench
@@ -127,20 +128,20 @@ class Plan:
         return AMPLITUDE_FS * math.sin(2 * math.pi * self.frequency * (instant - start))
 
 
-def integrator_plan(slow):
-    timing = Timing(slow)
+def integrator_plan(slow, segments=SEGMENTS, swing_frames=SWING_FRAMES, levels_start=LEVELS_START_S):
+    timing = Timing(slow, levels_start)
     first = timing.first_level
-    level_frames = SEGMENTS * SEGMENT_FRAMES
+    level_frames = segments * SEGMENT_FRAMES
     plan = Plan(timing, 1 / (level_frames * timing.frame))
     index = first
-    for _ in range(SEGMENTS):
+    for _ in range(segments):
         frames = list(range(index, index + SEGMENT_FRAMES))
         inputs = [plan.input_at(timing.fall(frame)) for frame in frames]
         previous = plan.input_at(timing.fall(index - 1))
         plan.codes.update(zip(frames, ideal_codes(inputs, previous)))
         plan.segments.append(frames)
         index += SEGMENT_FRAMES
-    plan.swing = list(range(index, index + SWING_FRAMES))
+    plan.swing = list(range(index, index + swing_frames))
     for frame in plan.swing:
         level = plan.input_at(timing.fall(frame)) - SWING_PUSH * STEP_FS
         plan.codes[frame] = min(max(round((17 * level + 17) / 2), 0), 17)

@@ -118,6 +118,11 @@ The tests (measurement code, the model against the loop's equations, the logic's
 
     make test
 
+The first integrator's gain on its transistors at typical, about a CPU minute, the short bench at
+which the planted fault integ1_ci_small is aimed:
+
+    make check-integ1
+
 `make extracted` runs the dc_accuracy and comparator_offset rows on the drawn core's extracted
 netlist, which CI's time does not hold (doc/verification.md).
 

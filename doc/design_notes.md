@@ -687,6 +687,49 @@ machine's state, not the decks (doc/verification.md); the drawn core's row took 
 its offset runs took 2.1 to 2.4 minutes (2.7 to 3.3 at a673fd8). The budget is still missed by about 80
 CPU minutes and 7 minutes.
 
+**One slow delay pair in place of four.** The sequencer's two reset delays, LCK to LCKD (the
+latch's reset pulse after each decision, and DONE in step 3) and APPLYN to APPLYND (the reset
+for about 3 ns after APPLY rises), were each four q_dly pairs of 0.8 um inverters, so every LCK
+edge and APPLY's rise switched eight slow nodes one after another, and ngspice followed each with
+its own run of short steps. Time points of a scratch 20-frame dc run at tt, fast, +0.75 FS
+(CI's deck of the run at 9dcb525, trtol 1, 2026-12-25), counted in the twelve half periods of CKL
+of a frame after reset release, were 8, 163, 9, 165, 89, 98, 90, 94, 111, 146, 8 and 8 (990 a frame;
+the LCK edges are the fifth to tenth, TRK's fall and APPLY's rise the fourth); with each chain a
+single pair of 1.6 um inverters they were 9, 163, 8, 147, 66, 82, 67, 79, 92, 141, 8 and 8 (870),
+and the run took 90000 Newton iterations against 102938, with the same code at every TRK fall and
+x1 within 2.7 uV. A fast restoring inverter in the three remaining q_dly and in the clock
+generator's four delay pairs took 2% more off (87115), and was not adopted: it moves the
+integrators' phase timing for little. The design's pair (q_dlyl: PMOS 0.6/2 um, NMOS 0.3/2.6 um,
+the NMOS longer so that the rising delay is not the shorter) gives 2.8 ns rising and 3.2 ns
+falling at tt and 1.9 to 4.6 ns over the four corners, against 2.6 to 2.7 ns and 1.8 to 4.0 ns for
+the four pairs (a scratch delay bench of both, nominal, loaded by two NAND2 inputs each), so each
+pulse is a little longer and nothing in the order of the sequence moves. q_codes reads 0 wrong
+decisions of 84 at tt and ss_cold on the schematic with it (`signoff sim signoff/kouvel.toml
+q_codes --corner tt,ss_cold`, 2026-12-25). The netlist has 24 transistors fewer, so every mismatch
+draw after the quantizer's control follows a new order and each seed of the offset rows is a new
+draw of the same devices: at tt, seeds 1 to 4 read 0.14, 0.105, 0.10 and 0.145 step against
+0.065, 0.145, 0.105 and 0.06 before, with 11 to 18 frames a run and about 14% fewer iterations a
+frame (`signoff sim signoff/kouvel.toml offset --corner tt --samples 4`). The whole rows' figures
+and CPU minutes are in doc/verification.md.
+
+**The offset testbench at reltol 1e-3 stopped even with KLU.** With `.option klu reltol=1e-3` in
+benches/offset.sp (new sequencer, scratch `signoff sim` at tt, 2026-12-25), seeds 1 and 3 stopped
+with a time step too small at node vcm (two stops in each log: seed 1 at 2.30 and 1.75 us, seed 3
+at 2.59 and 1.82 us), as runs had with the sparse solver (above), so the offset
+testbench stays at the configuration's reltol of 1e-4.
+
+**The model's planted fault is aimed at a short bench.** integ1_ci_small (Ci1 drawn 33.46 um
+square) first failed model_sndr_fast, which reruns the model testbench's 5 samples at ss_hot
+after every row, about 10 minutes on five cores at the end of CI. It is now aimed at
+kouvel.integ1_check (`make check-integ1`): the model testbench's own integrator deck at tt, nominal,
+two segments of eight frames from 1.2 us, fitted for the gain, the input's delay and a constant.
+It reads 1.00212 (residual 0.0014 step rms; review L13's fit of a sine record gave 1.0024) in about
+a CPU minute, and 1.18914 on the patched copy, where it fails; in `signoff run --only faults` the
+clean copy passed and the patched one failed with its message (2026-12-25, scratch run stopped
+once the check began a clean run of every row). The model testbench reads the same gain at each
+corner and seed, and the model's SNDR rows fell to 56.9 to 60.8 dB on the patched copy (seeds 1,
+2 and 4 at fc83deb, doc/verification.md).
+
 **Neither the bias loop nor its resistors start the stops.** At every stop of this kind the
 log ends with the kit's vmax warning from both bias resistors, so the bias loop was tried first
 (scratch runs with `signoff sim`, one ngspice thread each, 2026-12-24):

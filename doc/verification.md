@@ -108,14 +108,24 @@ T(11) (the offset deck read 0.093), so both of q_memory's inputs, 0.05 step eith
 threshold, fall on one side of the decision. The memory parameter comes from the latch input and
 does not use the decisions.
 
-The row adds about 48 CPU minutes to CI, and its planted fault (integ1_ci_small, which reruns the
-row's five samples with Ci1 drawn 33.46 um) about as much again. In a patched copy, nominal
+The row adds about 48 CPU minutes to CI. Its planted fault (integ1_ci_small, Ci1 drawn 33.46 um)
+first failed the row itself, which reran the row's five samples, about as much again, after every
+other row. In a patched copy, nominal
 devices at ss_hot (`signoff sim`, 2026-12-25), the fault gave a fitted gain of 1.178 and
 57.1 dB fast (189 frames with VALID low) and 55.1 dB slow. `signoff run signoff/kouvel.toml
 --only faults` (2026-12-25, at fc83deb) applied it to a copy: model_sndr_fast read 57.52, 56.93 and
 60.76 dB at ss_hot, seeds 1, 2 and 4 (182, 140 and 84 frames with VALID low), so the row fails
 under the fault. The check then starts a clean run of every row, whole-circuit sine and dc runs
 included, and it was stopped there for the session's time, so the faults check did not finish.
+
+The fault is now aimed at a short bench, kouvel.integ1_check (`make check-integ1`): the model
+testbench's integrator deck at typical, nominal, two segments of eight frames, fitted for the first
+integrator's gain. It reads 1.00212 on the design (residual 0.0014 step rms, 66 s of ngspice) and
+1.18914 on a patched copy, where it fails with 'first integrator gain 1.1891, not within 2% of
+Cs/Ci1 = 1'. In `signoff run signoff/kouvel.toml --only faults` (2026-12-25, working tree before
+the commit that aims it) the clean copy passed and the patched one failed with that message; the
+check then began its clean run of every row and was stopped, as before. CI's faults check, which
+takes the rows from the same run, is recorded with the run of .ci/run below.
 
 ## The rows on the extracted core
 

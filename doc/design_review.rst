@@ -570,14 +570,15 @@ Repairs of the same round:
      - ``signoff sim signoff/kouvel.toml model --corner ss_hot``, 5 seeds: 83.03 to 84.15 dB
        against 109.3 to 111.6 dB without the noise (doc/verification.md).
    * - The sequencer's two reset delays were four q_dly pairs each, so every LCK edge and
-       APPLY's rise switched eight slow nodes in turn; about 13% of each whole-circuit frame's
-       Newton iterations went to following them, in a CI that runs over its time.
+       APPLY's rise switched eight slow nodes in turn, and ngspice followed each with its own
+       short steps, in a CI that runs over its time.
      - One pair of long inverters (q_dlyl) for each delay, a little longer than the four pairs
        at every corner (2.8 and 3.2 ns at tt against 2.6 and 2.7), with the sequence's order
        unchanged (doc/design_notes.md, 'One slow delay pair in place of four').
-     - A paired 20-frame dc run at tt (same codes, x1 within 2.7 uV, 90000 against 102938
-       iterations); q_codes on the schematic at tt and ss_cold, 0 wrong; every row in the run of
-       .ci/run recorded in doc/verification.md.
+     - The four dc runs at tt (fast mode: the same code at all 73 TRK falls as CI's runs at
+       9dcb525, x1 within 3.8 uV, 8% fewer Newton iterations); q_codes, 0 wrong at tt and ss_cold
+       on the schematic and 1 at tt (the same case as before) on the extracted core; every row in
+       the run of .ci/run recorded in doc/verification.md.
    * - The planted fault of the model (integ1_ci_small) reran the model testbench's 5 samples
        after every row, about 10 minutes at the end of CI.
      - It is aimed at kouvel.integ1_check, the model testbench's integrator deck at tt for about a

@@ -703,9 +703,19 @@ integrators' phase timing for little. The design's pair (q_dlyl: PMOS 0.6/2 um, 
 the NMOS longer so that the rising delay is not the shorter) gives 2.8 ns rising and 3.2 ns
 falling at tt and 1.9 to 4.6 ns over the four corners, against 2.6 to 2.7 ns and 1.8 to 4.0 ns for
 the four pairs (a scratch delay bench of both, nominal, loaded by two NAND2 inputs each), so each
-pulse is a little longer and nothing in the order of the sequence moves. q_codes reads 0 wrong
+pulse is a little longer and nothing in the order of the sequence moves. With that pair the whole
+dc runs at tt, fast mode (`signoff sim signoff/kouvel.toml dc --corner tt`, 2026-12-25) gave the
+same code at all 73 TRK falls as CI's runs at 9dcb525, x1 within 3.8 uV, in 346910 and 346332
+Newton iterations against 377452 and 375472 (-0.75 and +0.75 FS): 8% fewer iterations, and each
+3% cheaper for the 24 transistors fewer. The longer pair saves less than the 1.6 um one of the
+scratch run, whose pulses (1.7 to 2.1 ns at tt) were shorter than the four pairs'; shorter pulses
+were not taken, since the latch's and preamplifier's reset would have less time than before. q_codes reads 0 wrong
 decisions of 84 at tt and ss_cold on the schematic with it (`signoff sim signoff/kouvel.toml
-q_codes --corner tt,ss_cold`, 2026-12-25). The netlist has 24 transistors fewer, so every mismatch
+q_codes --corner tt,ss_cold`, 2026-12-25), and on the extracted core (signoff/quantizer.toml) 1
+wrong at tt, the same case 2 as before (the second frame's first decision at T(4)), and 0 at
+ss_cold. comparator_offset_drawn, nominal on the extracted core, reads 0.185, 0.105, 0.143 and
+0.185 step at tt, ss_hot, ss_cold and ff_cold (0.105 to 0.185 before), in 4.1 to 5.1 CPU minutes
+a run. The netlist has 24 transistors fewer, so every mismatch
 draw after the quantizer's control follows a new order and each seed of the offset rows is a new
 draw of the same devices: at tt, seeds 1 to 4 read 0.14, 0.105, 0.10 and 0.145 step against
 0.065, 0.145, 0.105 and 0.06 before, with 11 to 18 frames a run and about 14% fewer iterations a

@@ -543,6 +543,17 @@ L6 to L8 asked, and the drawn core met its own row at the four corners.
      - tests/test_model.py recovers gain 0.9907 and 5.6 ns from the model's own codes. The tt
        sine record of the run of .ci/run at 1048d9f gives a gain of 1.00269 and 3.608 ns
        (``kouvel.sine_post``'s fit), against 1.0024 and 3.6 ns in model/tt.params.
+   * - L14
+     - VCMI settles in microseconds, not in the 0.44 us that bias_startup reports: the start-up
+       testbench loads it with 2 pF and the OTAs' gates, where the circuit hangs the
+       integrators' top plates, the summation and the offset storage on it every phase.
+     - start-up row reads far too fast; records start in a transient
+     - Not built yet: VCMI's real load in the start-up testbench and a VCMI that settles before
+       the loop starts (signoff/pending, startup-vcmi-load).
+     - Measured so far: ``python3 -m kouvel.vcmi`` on the dc records of the run of .ci/run at
+       aa7064a. VCMI comes within 1 mV of its final value (0.202 V at ss_cold to 0.325 V at
+       ss_hot) 8.6 to 18.2 us into the runs; at the first averaged code it is 97 to 123 mV away
+       in fast mode and 1.6 to 21 mV in slow mode (doc/verification.md).
 
 Repairs of the same round:
 
@@ -577,11 +588,13 @@ Repairs of the same round:
        unchanged (doc/design_notes.md, 'One slow delay pair in place of four').
      - The four dc runs at tt (fast mode: the same code at all 73 TRK falls as CI's runs at
        9dcb525, x1 within 3.8 uV, 8% fewer Newton iterations); q_codes, 0 wrong at tt and ss_cold
-       on the schematic and 1 at tt (the same case as before) on the extracted core; every row in
-       the run of .ci/run recorded in doc/verification.md.
+       on the schematic and 1 at tt (the same case as before) on the extracted core; the run of
+       .ci/run at aa7064a: every row met but one dc run (ss_cold, slow, +0.75 FS), which stopped
+       with a time step too small and stands open in signoff/pending; 7 to 9% fewer iterations
+       in every whole-circuit run, 108 minutes in all (doc/verification.md).
    * - The planted fault of the model (integ1_ci_small) reran the model testbench's 5 samples
        after every row, about 10 minutes at the end of CI.
      - It is aimed at kouvel.integ1_check, the model testbench's integrator deck at tt for about a
        CPU minute, which reads the first integrator's gain: 1.002 clean, 1.189 with the fault.
-     - tests/test_integ1_check.py; the faults check of the run of .ci/run recorded in
-       doc/verification.md.
+     - tests/test_integ1_check.py; the faults check of the run of .ci/run at aa7064a, three of
+       three faults caught in 111 s (doc/verification.md).

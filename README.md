@@ -23,27 +23,21 @@ quantizer needs a single StrongARM latch.
 ## Results
 
 The modulator's table is spec/table.md of `signoff run signoff/kouvel.toml` in the run of .ci/run
-on 2026-12-25 at commit 1048d9f (clean clone, shared/ beside it, empty HOME, eight cores), on the
-schematic, with one row taken from a later run. That CI run took 125 minutes, over CI's 120
-(signoff/pending, ci-time), and signoff/kouvel.toml ended SIGNOFF FAIL: one of the 120
-comparator_offset runs (ss_cold, seed 6) stopped with a time step too small, so the row gave no
-value. The offset testbench now selects the KLU solver, and the comparator_offset row below is
-`signoff sim signoff/kouvel.toml offset` with the deck as committed at 27924b8, all 120 runs
-(doc/verification.md); .ci/run was not run again. Rows that are not met or not built stand in
-signoff/pending with their reasons. The commits after 1048d9f add the model's command testbench,
-the noise and power-by-block testbenches, the model's agreement with the sine run in
-kouvel.sine_post, the datasheet's curves and documents, and make test passes at the last of them.
-The model's rows were measured after the CI run with `signoff sim signoff/kouvel.toml model
---corner ss_hot` at fc83deb (5 seeds): 83.03 to 83.99 dB in the 25 kHz band and 83.17 to 84.15 dB
-in the 6.25 kHz band, met, with SFDR of 95.86 dB and more, and model_agreement reads 5.03% when
-kouvel.sine_post is run on the CI run's tt sine record (doc/verification.md). The table below
-still shows them as not measured.
+on 2026-12-25 at commit aa7064a (clean clone, shared/ beside it, empty HOME, eight cores), on the
+schematic. That run took 108 minutes, within CI's 120, and signoff/kouvel.toml ended SIGNOFF FAIL
+for one reason: the dc run at ss_cold, slow mode, +0.75 FS stopped with a time step too small, so
+dc_accuracy had no value there; the other 15 dc runs met the row, and so did every other row. The
+stop repeats, and it now stands in signoff/pending (kouvel:spec:dc_accuracy), with which the same
+runs end SIGNOFF OPEN; the commit that adds that row (56921b0) was not yet through .ci/run when
+this was written. The dc_accuracy line below shows the 15 runs that gave a value. Rows that are not
+met or not built stand in signoff/pending with their reasons (doc/verification.md, Simulation
+time, gives the run's CPU minutes).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Transistors, schematic, typical, fast mode: a -3 dBFS, 25 kHz sine for 200 sampling cycles; a 16-code boxcar, aligned for its delay, follows the input | at most 3 | 1.6211 | % of FS, largest deviation | tt slow=0 | 1.6211 | 1.6211 | met on the schematic |
-| Transistors, extracted quantizer, every corner, both speeds: for DC inputs of -0.75 and +0.75 FS the mean of 64 codes lies within 1% of FS of the input | at most 1 | 0.1838 | % of FS | ss_hot slow=0 vin_fs=-0.75 | 0 | 0.1838 | met on the schematic |
-| Transistors, extracted quantizer, 30 fixed-seed mismatch runs per corner: comparator offset referred to the modulator input, untrimmed | at most 0.25 | 0.1854 | quantizer steps | ff_cold slow=0 sample 2 | 0.06 | 0.1854 | met on the schematic |
+| Transistors, extracted quantizer, every corner, both speeds: for DC inputs of -0.75 and +0.75 FS the mean of 64 codes lies within 1% of FS of the input | at most 1 | 0.1838 | % of FS | ss_hot slow=0 vin_fs=-0.75 | 0 | 0.1838 | no value: 1 of 16 runs stopped (signoff/pending); the other 15 met on the schematic |
+| Transistors, extracted quantizer, 30 fixed-seed mismatch runs per corner: comparator offset referred to the modulator input, untrimmed | at most 0.25 | 0.185 | quantizer steps | ff_cold slow=0 sample 7 | 0.025 | 0.185 | met on the schematic |
 | Transistors, schematic, every corner, both speeds: the first OTA with its integrator load | at least 55 | 65.294 | dB | ss_hot slow=0 | 65.294 | 74.245 | met on the schematic |
 | Transistors, schematic, every corner, both speeds: the first OTA with its integrator load, differential loop | at least 60 | 78.461 | degrees | ff_cold slow=0 | 78.461 | 89.186 | met on the schematic |
 | Stability of the first OTA's switched-capacitor common-mode loop, in its integrating phase | at least 45 | 88.499 | degrees | tt slow=1 | 88.499 | 92.619 | met on the schematic |
@@ -51,15 +45,15 @@ still shows them as not measured.
 | Stability of the second OTA's switched-capacitor common-mode loop, in its integrating phase | at least 45 | 82.869 | degrees | ss_cold slow=0 | 82.869 | 87.219 | met on the schematic |
 | Stability of each preamplifier stage in its offset-storage loop, the worse of the two | at least 45 | 98.5 | degrees | ss_cold slow=0 | 98.5 | 108.47 | met on the schematic |
 | The self-biased current reference starts from a supply ramp: time from the supply's 90% point until every bias current is within 5% of its final value | at most 10 | 0.43855 | us | ff_cold slow=1 | 0.19393 | 0.43855 | met on the schematic |
-| Transistors, schematic, typical: analog power (analog supply and references, logic excluded), fast mode | at most 550 | 237.69 | uW | tt slow=0 | 237.69 | 237.69 | met on the schematic |
-| Transistors, schematic, typical: analog power (analog supply and references, logic excluded), slow mode | at most 200 | 71.872 | uW | tt slow=1 | 71.872 | 71.872 | met on the schematic |
-| Model, slow corner at 85 C, -3 dBFS input, data-weighted averaging on: peak SNDR in the 25 kHz band, each of 5 fixed-seed mismatch draws (comparator offset and DAC units from ngspice) | at least 80 |  | dB |  |  |  | not measured |
-| Model, slow corner at 85 C, -3 dBFS input, data-weighted averaging on: peak SNDR in the 6.25 kHz band, each of 5 fixed-seed mismatch draws (comparator offset and DAC units from ngspice) | at least 80 |  | dB |  |  |  | not measured |
-| The model's first-integrator peak against the transistor sine run's, same corner and stimulus | at most 20 |  | % |  |  |  | not measured |
-| Stretch, model only: SNDR in the 25 kHz band | at least 88 |  | dB |  |  |  | not measured (stretch) |
-| Stretch, model only: SNDR in the 6.25 kHz band | at least 88 |  | dB |  |  |  | not measured (stretch) |
-| Stretch, model only: SFDR with DAC unit mismatch, 25 kHz band | at least 95 |  | dB |  |  |  | not measured (stretch) |
-| Stretch, model only: SFDR with DAC unit mismatch, 6.25 kHz band | at least 95 |  | dB |  |  |  | not measured (stretch) |
+| Transistors, schematic, typical: analog power (analog supply and references, logic excluded), fast mode | at most 550 | 236.66 | uW | tt slow=0 | 236.66 | 236.66 | met on the schematic |
+| Transistors, schematic, typical: analog power (analog supply and references, logic excluded), slow mode | at most 200 | 71.623 | uW | tt slow=1 | 71.623 | 71.623 | met on the schematic |
+| Model, slow corner at 85 C, -3 dBFS input, data-weighted averaging on: peak SNDR in the 25 kHz band, each of 5 fixed-seed mismatch draws (comparator offset and DAC units from ngspice) | at least 80 | 83.07 | dB | ss_hot sample 2 | 83.07 | 84.04 | met on the schematic |
+| Model, slow corner at 85 C, -3 dBFS input, data-weighted averaging on: peak SNDR in the 6.25 kHz band, each of 5 fixed-seed mismatch draws (comparator offset and DAC units from ngspice) | at least 80 | 83.23 | dB | ss_hot sample 2 | 83.23 | 84.21 | met on the schematic |
+| The model's first-integrator peak against the transistor sine run's, same corner and stimulus | at most 20 | 5.032 | % | tt slow=0 | 5.032 | 5.032 | met on the schematic |
+| Stretch, model only: SNDR in the 25 kHz band | at least 88 | 83.07 | dB | ss_hot sample 2 | 83.07 | 84.04 | missed on the schematic (stretch) |
+| Stretch, model only: SNDR in the 6.25 kHz band | at least 88 | 83.23 | dB | ss_hot sample 2 | 83.23 | 84.21 | missed on the schematic (stretch) |
+| Stretch, model only: SFDR with DAC unit mismatch, 25 kHz band | at least 95 | 95.83 | dB | ss_hot sample 2 | 95.83 | 98.66 | met on the schematic (stretch) |
+| Stretch, model only: SFDR with DAC unit mismatch, 6.25 kHz band | at least 95 | 96.06 | dB | ss_hot sample 2 | 96.06 | 98.91 | met on the schematic (stretch) |
 | Self-checking SystemVerilog bench of the logic around the modulator's model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Reset test in Icarus: outputs still unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Stock OpenROAD flow, sg13g2_stdcell at 30 MHz, 5% derate: worst setup slack at the slow corner | at least 0 | 0.4938 | ns | tt | 0.4938 | 0.4938 | met |
@@ -123,6 +117,10 @@ which the planted fault integ1_ci_small is aimed:
 
     make check-integ1
 
+VCMI's settling in the dc records of a finished run (design review L14):
+
+    python3 -m kouvel.vcmi RUN_FOLDER/spec/dc/*/dc.dat
+
 `make extracted` runs the dc_accuracy and comparator_offset rows on the drawn core's extracted
 netlist, which CI's time does not hold (doc/verification.md).
 
@@ -130,10 +128,9 @@ CI (`.ci/run`) builds everything, runs `make test`, then `signoff run` on every 
 signoff/: the modulator's on every core and the drawn core's beside it on two. It prints each
 configuration's report and time, every ten minutes how many simulation runs of each testbench
 have started and ended, and for each whole-circuit run its count of d_cosim rollback and
-time-step messages. With every locked row on transistors its work was about 630 CPU minutes and
-82 minutes in the run at f2f064b, and 807 and 104 at a673fd8 on a slower machine state
-(doc/verification.md, Simulation time), so the budget of 75 minutes is not met (signoff/pending,
-ci-time). Both make targets
+time-step messages. With every locked row on transistors its work was about 845 CPU minutes and
+108 minutes in the run at aa7064a (doc/verification.md, Simulation time), within CI's 120 but
+not the budget of 75 minutes (signoff/pending, ci-time). Both make targets
 install the Python packages they use (pytest and matplotlib, from PyPI) before anything long
 starts.
 

@@ -51,36 +51,35 @@ high and VALID low until CKS is corrected or RSTN falls.
 ## Performance
 
 Worst figures over the corners that each row names (tt 1.2 V 27 C, ss_hot 1.08 V 85 C, ss_cold
-1.08 V -40 C, ff_cold 1.32 V -40 C), with the margin to the specification's limit and the run. "CI
-1048d9f" is the run of .ci/run at that commit on 2026-12-25 (doc/verification.md), and "offset
-27924b8" the whole comparator_offset row rerun with the KLU solver, after one seed of the CI run
-stopped. Rows marked open stand in signoff/pending with their reasons.
+1.08 V -40 C, ff_cold 1.32 V -40 C), with the margin to the specification's limit and the run.
+"CI aa7064a" is the run of .ci/run at that commit on 2026-12-25 (doc/verification.md). Rows
+marked open stand in signoff/pending with their reasons.
 
 | row | limit | figure | margin | where | source, run |
 |---|---|---|---|---|---|
-| sine tracking, tt, fast, -3 dBFS 25 kHz | at most 3% of FS | 1.62% | 1.38% | tt, fast | schematic, CI 1048d9f |
-| dc accuracy, -0.75 and +0.75 FS, both speeds | at most 1% of FS | 0.184% | 0.816% | ss_hot, fast, -0.75 FS | schematic, CI 1048d9f (the row names the extracted core, open) |
-| comparator offset, 30 seeds a corner | at most 0.25 step | 0.185 step | 0.065 step | ff_cold, seed 2 | schematic, offset 27924b8 (the row names the extracted core, open) |
-| comparator offset of the drawn core, nominal | at most 0.25 step | 0.185 step | 0.065 step | tt and ff_cold | extracted, CI 1048d9f |
-| OTA1 gain with its integrator load | at least 55 dB | 65.3 dB | 10.3 dB | ss_hot, fast | schematic, CI 1048d9f |
-| OTA1 phase margin, differential | at least 60 degrees | 78.5 | 18.5 | ff_cold, fast | schematic, CI 1048d9f |
-| OTA1 common-mode loop margin | at least 45 degrees | 88.5 | 43.5 | tt, slow | schematic, CI 1048d9f |
-| OTA2 phase margin, differential | at least 60 degrees | 80.9 | 20.9 | ff_cold, fast | schematic, CI 1048d9f |
-| OTA2 common-mode loop margin | at least 45 degrees | 82.9 | 37.9 | ss_cold, fast | schematic, CI 1048d9f |
-| preamplifier offset-storage loop margin | at least 45 degrees | 98.5 | 53.5 | ss_cold, fast | schematic, CI 1048d9f |
-| bias start-up from a supply ramp | at most 10 us | 0.44 us | 9.56 us | ff_cold, slow | schematic, CI 1048d9f (VCMI's own settling is longer, design review L14) |
-| analog power, fast mode | at most 550 uW | 237.7 uW | 312.3 uW | tt | schematic, CI 1048d9f |
-| analog power, slow mode | at most 200 uW | 71.9 uW | 128.1 uW | tt | schematic, CI 1048d9f |
-| model SNDR, 25 kHz band, 5 seeds | at least 80 dB | 83.03 dB | 3.03 dB | ss_hot, seed 2 | model from schematic block decks, `signoff sim` at fc83deb, not yet in CI |
-| model SNDR, 6.25 kHz band, 5 seeds | at least 80 dB | 83.17 dB | 3.17 dB | ss_hot, seed 2 | model, the same run |
-| model against the sine run, first-integrator peak | at most 20% | 5.03% | 14.97% | tt, fast | model and schematic: kouvel.sine_post on the tt record of CI 1048d9f, not yet in CI |
-| stretch: model SNDR, both bands | at least 88 dB | 83.03 and 83.17 dB | missed by 5 dB | ss_hot, seed 2 | model, the same run; gates nothing |
-| stretch: model SFDR with DAC mismatch, both bands | at least 95 dB | 95.86 and 95.92 dB | 0.9 dB | ss_hot, seed 2 | model, the same run; gates nothing |
-| logic testbench around the model: failed checks | 0 | 0 | | | Icarus, CI 1048d9f |
-| logic reset: outputs unknown after reset | 0 | 0 | | | Icarus, CI 1048d9f |
-| logic setup slack, slow and fast standard-cell corners | at least 0 ns | 0.494 and 0.563 ns | | 30 MHz, 5% derate | OpenROAD, CI 1048d9f |
-| logic hold slack, slow and fast | at least 0 ns | 0.677 and 0.106 ns | | | OpenROAD, CI 1048d9f |
-| logic derate and route violations | at least 5%, 0 | 5%, 0 | | | OpenROAD, CI 1048d9f |
+| sine tracking, tt, fast, -3 dBFS 25 kHz | at most 3% of FS | 1.62% | 1.38% | tt, fast | schematic, CI aa7064a |
+| dc accuracy, -0.75 and +0.75 FS, both speeds | at most 1% of FS | 0.184% | 0.816% | ss_hot, fast, -0.75 FS | schematic, CI aa7064a, 15 of 16 runs: ss_cold, slow, +0.75 FS stopped with a time step too small (open); the row names the extracted core (open) |
+| comparator offset, 30 seeds a corner | at most 0.25 step | 0.185 step | 0.065 step | ff_cold, seed 7 | schematic, CI aa7064a (the row names the extracted core, open) |
+| comparator offset of the drawn core, nominal | at most 0.25 step | 0.185 step | 0.065 step | tt | extracted, CI aa7064a |
+| OTA1 gain with its integrator load | at least 55 dB | 65.3 dB | 10.3 dB | ss_hot, fast | schematic, CI aa7064a |
+| OTA1 phase margin, differential | at least 60 degrees | 78.5 | 18.5 | ff_cold, fast | schematic, CI aa7064a |
+| OTA1 common-mode loop margin | at least 45 degrees | 88.5 | 43.5 | tt, slow | schematic, CI aa7064a |
+| OTA2 phase margin, differential | at least 60 degrees | 80.9 | 20.9 | ff_cold, fast | schematic, CI aa7064a |
+| OTA2 common-mode loop margin | at least 45 degrees | 82.9 | 37.9 | ss_cold, fast | schematic, CI aa7064a |
+| preamplifier offset-storage loop margin | at least 45 degrees | 98.5 | 53.5 | ss_cold, fast | schematic, CI aa7064a |
+| bias start-up from a supply ramp | at most 10 us | 0.44 us | 9.56 us | ff_cold, slow | schematic, CI aa7064a (VCMI itself comes within 1 mV of its final value only 8.6 to 18.2 us into the dc runs of the same CI, design review L14) |
+| analog power, fast mode | at most 550 uW | 236.7 uW | 313.3 uW | tt | schematic, CI aa7064a |
+| analog power, slow mode | at most 200 uW | 71.6 uW | 128.4 uW | tt | schematic, CI aa7064a |
+| model SNDR, 25 kHz band, 5 seeds | at least 80 dB | 83.07 dB | 3.07 dB | ss_hot, seed 2 | model from schematic block decks, CI aa7064a |
+| model SNDR, 6.25 kHz band, 5 seeds | at least 80 dB | 83.23 dB | 3.23 dB | ss_hot, seed 2 | model, CI aa7064a |
+| model against the sine run, first-integrator peak | at most 20% | 5.03% | 14.97% | tt, fast | model and schematic, CI aa7064a |
+| stretch: model SNDR, both bands | at least 88 dB | 83.07 and 83.23 dB | missed by 4.9 dB | ss_hot, seed 2 | model, CI aa7064a; gates nothing |
+| stretch: model SFDR with DAC mismatch, both bands | at least 95 dB | 95.83 and 96.06 dB | 0.8 dB | ss_hot, seed 2 | model, CI aa7064a; gates nothing |
+| logic testbench around the model: failed checks | 0 | 0 | | | Icarus, CI aa7064a |
+| logic reset: outputs unknown after reset | 0 | 0 | | | Icarus, CI aa7064a |
+| logic setup slack, slow and fast standard-cell corners | at least 0 ns | 0.494 and 0.563 ns | | 30 MHz, 5% derate | OpenROAD, CI aa7064a |
+| logic hold slack, slow and fast | at least 0 ns | 0.677 and 0.106 ns | | | OpenROAD, CI aa7064a |
+| logic derate and route violations | at least 5%, 0 | 5%, 0 | | | OpenROAD, CI aa7064a |
 
 ## Power by block
 

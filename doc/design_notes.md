@@ -722,6 +722,18 @@ draw of the same devices: at tt, seeds 1 to 4 read 0.14, 0.105, 0.10 and 0.145 s
 frame (`signoff sim signoff/kouvel.toml offset --corner tt --samples 4`). The whole rows' figures
 and CPU minutes are in doc/verification.md.
 
+**A dc run stopped at trtol 1 after the sequencer changed.** In the run of .ci/run at aa7064a
+the dc run at ss_cold, slow mode, +0.75 FS stopped with a time step of 2.5e-21 s at 10.158 us, 8 ns
+after a PH1 fall, with the kit's vmax warnings from both bias resistors just before: the signature
+of the stops at trtol 7 (above). Run again from its run folder it stopped on the same time point.
+It is the first whole-circuit run to stop at trtol 1 in the CI runs and scratch runs on record;
+the same case ran through at 9dcb525 with the four delay pairs (0% of FS). The delay pair changes
+no decision in the tt runs (same codes at every TRK fall), so the stop follows the step sequence,
+not the circuit's behaviour, as the stops at trtol 7 did. Its cause is still not found; the row's
+point stands in signoff/pending with the other 15 runs' figures. A copy of the run with a largest
+step of 1.99 ns instead of 2 ns, and a copy of the -0.75 FS case beside it, were started and
+stopped unfinished for the session's time.
+
 **The offset testbench at reltol 1e-3 stopped even with KLU.** With `.option klu reltol=1e-3` in
 benches/offset.sp (new sequencer, scratch `signoff sim` at tt, 2026-12-25), seeds 1 and 3 stopped
 with a time step too small at node vcm (two stops in each log: seed 1 at 2.30 and 1.75 us, seed 3

@@ -205,6 +205,106 @@ The common-mode loops keep at least 82 degrees at every crossing.
 
 ## Simulation time
 
+The run of .ci/run at aa7064a (2026-12-25 19:37 to 21:25, clean clone, shared/ beside it, empty
+HOME, eight cores, nothing else running) took 6457 s, 108 minutes: build and tests under a minute,
+signoff/kouvel.toml 6429 s on eight cores, and signoff/quantizer.toml 543 s beside it on two.
+The drawn core's configuration ended SIGNOFF PASS. The modulator's ended SIGNOFF FAIL: every row
+was met but dc_accuracy, where the run at ss_cold, slow mode, +0.75 FS stopped with a time step
+too small at 10.158 us and gave no value; the other 15 dc runs met the row (0.1838% of FS at
+worst, ss_hot, fast). The stop repeats: the same deck, run again from its run folder, stopped at
+the same time point (2026-12-25 21:32). It now stands in signoff/pending (kouvel:spec:dc_accuracy),
+under which signoff counts that item open, so that the same runs should end SIGNOFF OPEN; the run
+of .ci/run at 56921b0, which adds that row, is not recorded here. The faults check passed all three planted faults in 111 s.
+CPU minutes are ngspice's analysis time summed over the runs, one thread a run (the model
+testbench's own count of ngspice and Icarus time):
+
+| configuration, testbench | runs | CPU minutes | one run |
+|---|---|---|---|
+| kouvel, dc (schematic, trtol 1) | 16 | 447 | 27.2 to 32.6 minutes (fast mode 27.2 to 28.6, slow 29.2 to 32.6), and 5.3 for the run that stopped |
+| kouvel, offset (decision figure, schematic, KLU) | 120 | 244 | 1.2 to 3.5 minutes; 11 to 23 frames, 13.7 on average |
+| kouvel, sine (schematic, trtol 1) | 1 | 75 | 75 minutes |
+| kouvel, model (ngspice and Icarus) | 5 | 42 | about 8.4 minutes |
+| kouvel, power (schematic, trtol 1) | 2 | 12 | 5.5 and 6.1 minutes |
+| quantizer, offset (nominal, extracted core, KLU) | 4 | 16 | 3.1 to 4.4 minutes |
+| flow, logic testbenches, block testbenches, the three planted faults | | about 9 | the flow about 5 minutes, the faults 111 s |
+
+That is about 845 CPU minutes, against a budget of about 550, so the aim of 75 minutes is missed
+(signoff/pending, ci-time), but the run took 108 minutes against CI's 120, where the run of CI at
+9dcb525 below ran out of time. The dc run at tt, fast, +0.75 FS took 346332 Newton iterations in
+1684 s, 4.9 ms an iteration, against 375472 at 4.7 ms in CI's run at 9dcb525. What this round
+changed:
+
+- The sequencer's one delay pair for each reset delay (doc/design_notes.md, 'One slow delay pair
+  in place of four') took 7 to 9% off every whole-circuit run's Newton iterations (dc fast
+  330904 to 361969 against 361460 to 393004; dc slow 377982 to 412018 against 408469 to 441341;
+  the sine 982552 against 1067341), and 24 of the 879 transistors out of each iteration. The
+  offset row took 244 CPU minutes against 270 with 13.7 frames a run on average against 13.2,
+  since every seed is a new mismatch draw.
+- The model's planted fault now runs a one-minute integrator check instead of the model
+  testbench's five samples, so the faults check took 111 s, where CI's run at 9dcb525 ran out of
+  time in it.
+- The model testbench took 42 CPU minutes against 56.
+
+The whole-circuit runs had 236 d_cosim rollbacks: 35 in the sine, 4 in the fast-mode power run,
+197 in the dc runs (39 to 52 in each fast-mode run at ss_hot and ss_cold, 6 and 8 at tt, 1 and 2
+at ff_cold, none in slow mode). .ci/run read each against the CKL phase and the saved CMP: 224
+came at CKL falling edges, where the logic reads no input, and 12 at rising edges (5, 4, 2 and
+1 in four fast-mode dc runs), at all of which CMP had held its value since the decision before,
+so the logic read the same CMP. The stopped run had none before its stop.
+
+VCMI in the dc records of this run (`python3 -m kouvel.vcmi` on each dc.dat, read at PH1's falls;
+the stopped run's record is left out), design review L14. In fast mode the first averaged code
+comes 1.84 us after reset release, while VCMI is still 97 to 123 mV from its final value, and it
+moves by that much over the 64 averaged codes; in slow mode it is 1.6 to 21 mV away. The rows are
+met all the same (the x1-step fit of L14 gives -0.0097 step a volt of VCMI at tt), but the
+records do not start in steady state, and VCMI's settling before the loop starts is not built
+yet (signoff/pending, startup-vcmi-load):
+
+| run | VCMI at the end (V) | within 1 mV from (us) | first averaged code (us) | VCMI there less the end (mV) | spread over the averaged codes (mV) |
+|---|---|---|---|---|---|
+| ff_cold_slow_0_vin_fs_-0.75 | 0.2951 | 9.35 | 2.35 | -103.10 | 103.16 |
+| ff_cold_slow_0_vin_fs_0.75 | 0.2951 | 9.55 | 2.35 | -103.09 | 103.16 |
+| ff_cold_slow_1_vin_fs_-0.75 | 0.2946 | 15.75 | 7.75 | -10.70 | 10.73 |
+| ff_cold_slow_1_vin_fs_0.75 | 0.2946 | 15.75 | 7.75 | -10.67 | 10.69 |
+| ss_cold_slow_0_vin_fs_-0.75 | 0.2023 | 11.15 | 2.35 | +96.77 | 96.86 |
+| ss_cold_slow_0_vin_fs_0.75 | 0.2023 | 11.15 | 2.35 | +97.20 | 97.30 |
+| ss_cold_slow_1_vin_fs_-0.75 | 0.2021 | 8.55 | 7.75 | +1.57 | 2.46 |
+| ss_hot_slow_0_vin_fs_-0.75 | 0.3245 | 12.35 | 2.35 | -123.40 | 123.50 |
+| ss_hot_slow_0_vin_fs_0.75 | 0.3245 | 12.35 | 2.35 | -123.39 | 123.43 |
+| ss_hot_slow_1_vin_fs_-0.75 | 0.3250 | 18.15 | 7.75 | -20.88 | 20.93 |
+| ss_hot_slow_1_vin_fs_0.75 | 0.3250 | 18.15 | 7.75 | -20.83 | 20.88 |
+| tt_slow_0_vin_fs_-0.75 | 0.2933 | 10.95 | 2.35 | -112.06 | 112.26 |
+| tt_slow_0_vin_fs_0.75 | 0.2933 | 10.95 | 2.35 | -112.04 | 112.26 |
+| tt_slow_1_vin_fs_-0.75 | 0.2932 | 16.55 | 7.75 | -14.78 | 14.80 |
+| tt_slow_1_vin_fs_0.75 | 0.2932 | 16.55 | 7.75 | -14.77 | 14.80 |
+
+### The runs at 9dcb525 and 1048d9f
+
+CI's own run of the commit 9dcb525 (2026-12-25 16:20 to 18:20, on this kind of machine) stopped
+at CI's 7200 s. signoff/quantizer.toml ended SIGNOFF PASS. In signoff/kouvel.toml every
+[[spec]] row was met (23 of 23 items, 6790 s), the model's rows among them for the first time in
+CI: model_sndr_fast 83.03 to 83.99 dB and model_sndr_slow 83.17 to 84.15 dB at ss_hot over the
+five seeds, model_agreement 5.026%; no run stopped with a time step too small, the offset row
+included (KLU). The faults check then began the planted fault integ1_ci_small, which reran the
+model testbench's five samples, and CI's time ran out there. Its logs give these CPU minutes
+(ngspice's analysis time, one thread a run; the model testbench's own count of ngspice and Icarus
+time):
+
+| configuration, testbench | runs | CPU minutes | one run |
+|---|---|---|---|
+| kouvel, dc (schematic, trtol 1) | 16 | 458 | 25.4 to 33.2 minutes (fast mode 25.4 to 29.7, slow 27.2 to 33.2) |
+| kouvel, offset (decision figure, schematic, KLU) | 120 | 270 | 11 to 21 frames, 13.2 on average |
+| kouvel, sine (schematic, trtol 1) | 1 | 74 | 74 minutes |
+| kouvel, model (ngspice and Icarus) | 5 | 56 | 10.8 to 11.7 minutes |
+| kouvel, power (schematic, trtol 1) | 2 | 15 | 7.0 and 7.7 minutes |
+| quantizer, offset (nominal, extracted core) | 4 | 16 | 3.5 to 4.6 minutes |
+| flow, logic testbenches, block testbenches | | about 7 | |
+
+That is about 896 CPU minutes. The machine ran the dc run at tt, fast, +0.75 FS at 4.7 ms a
+Newton iteration (375472 in 1780 s), against 5.8 ms in the run at 1048d9f. The whole-circuit runs
+had 150 d_cosim rollbacks, as at 1048d9f (25 in the sine, 5 in power, 120 in the dc runs), and no
+stop.
+
 The run of .ci/run at 1048d9f (2026-12-25 11:48 to 13:53, clean clone, shared/ beside it, empty
 HOME, eight cores) took 7503 s, 125 minutes: build and tests about a minute,
 signoff/kouvel.toml 7479 s on eight cores, and signoff/quantizer.toml 622 s beside it on two.
@@ -441,15 +541,17 @@ CMP itself is not recorded, so this was not checked on the waveform.
 
 ## What is not verified yet
 
-The items of signoff/pending are not built or not met. In short: the modulator's rows on the
-extracted quantizer core (comparator_offset misses there at tt, and only tt was run), the drawn
-comparator's one wrong decision in q_codes, CI's time (125 minutes against 120 and its aim of 75),
-three parts of the model's parameters, a clean operating point of the whole-circuit decks, and the
-sampler's scatter. No .ci/run has run since 1048d9f: the model testbench, the KLU offset deck
-and model_agreement in kouvel.sine_post were run with `signoff sim` and the tests, not in CI,
-and CI would now take longer still. q_memory was not rerun with the sequencer that the design has
-now, the speed-toggle and overload testbenches were not rerun after the logic's speed-change
-rules, the crossings were rerun only for ota1_ac and ota2_ac, the noise estimate ran only at tt
-and ss_hot with nominal devices (and inside the model testbench at ss_hot with mismatch), and the
-power split only at tt. OTA2's offset and the OTAs' swing were not simulated on their own, except
-the swing that the model testbench reads.
+The items of signoff/pending are not built or not met. In short: the dc run at ss_cold, slow
+mode, +0.75 FS, which stops with a time step too small since the sequencer's delay pair changed
+the step sequence; the modulator's rows on the extracted quantizer core (comparator_offset
+misses there at tt, and only tt was run); the drawn comparator's one wrong decision in q_codes;
+CI's aim of 75 minutes (108 against CI's 120 at aa7064a); three parts of the model's parameters;
+a clean operating point of the whole-circuit decks; the sampler's scatter; and VCMI, whose load
+the start-up testbench leaves out and which still settles while the loop runs (review L14).
+The run of .ci/run at 56921b0, which adds only that pending row, kouvel.vcmi and its test to
+aa7064a, was started at 21:33 and is not recorded here. q_memory and the speed-toggle and
+overload testbenches were not rerun with the sequencer that the design has now (q_codes was), the
+crossings were rerun only for ota1_ac and ota2_ac, the noise estimate ran only at tt and ss_hot
+with nominal devices (and inside the model testbench at ss_hot with mismatch), and the power split
+only at tt. OTA2's offset and the OTAs' swing were not simulated on their own, except the swing
+that the model testbench reads.

@@ -168,7 +168,7 @@ benches/crossings.toml.
 | sw_res | resistance of the boosted unit switch and of a 1u/2u transmission gate over 0.2 to 1.0 V | at ss_cold at most 2.05 kohm and 23.5 kohm; the boosted gate keeps 0.93 V over its source |
 | q_latch | StrongARM and SR latch with a 1 mV input, delay from LCK to CMP, bias from the bias cell | resolves at tt and ss_cold, 0.85 ns and 2.54 ns (2026-12-24; 1.74 ns at ss_cold with the former ideal 5 uA) |
 | q_memory | preamp memory after a 2-step threshold change, bias from the bias cell | at most 0.28% at LCK (ss_cold, fast), limit 1% |
-| q_codes | the three decisions with x1, x2 and u held, last codes 3 and 14, T(2) and T(16), IOS 0.5 ns late and early, thresholds held to mid step 4, bias from the bias cell; also on the extracted core through signoff/quantizer.toml | on the third layout with the counting sequencer of the design (2026-12-25): 1 wrong of 84 on the extracted core at tt (the second frame's first decision at T(4)) and 0 at ss_cold; on the second layout with the same sequencer 4 wrong at tt, 0 at ss_cold, and 0 on the schematic at tt (2026-12-24) |
+| q_codes | the three decisions with x1, x2 and u held, last codes 3 and 14, T(2) and T(16), IOS 0.5 ns late and early, thresholds held to mid step 4, bias from the bias cell; also on the extracted core through signoff/quantizer.toml | on the third layout with the counting sequencer of the design (2026-12-25): 1 wrong of 84 on the extracted core at tt (the second frame's first decision at T(4)) and 0 at ss_cold, and the same with its one-pair reset delays (0 at tt and ss_cold on the schematic); on the second layout with the same sequencer 4 wrong at tt, 0 at ss_cold, and 0 on the schematic at tt (2026-12-24) |
 | sampler | charge of one sample against input level through integ1, the DAC at the nearest code | -88 dBc fitted third harmonic at ss_hot, fast; the scatter of single levels is open (design notes) |
 | noise | in-band noise at the input, an estimate from .noise in each phase of the integrators, both modes | 6.1e-10 V^2 fast and 5.7e-10 slow at tt (84.2 and 84.5 dB below a -3 dBFS sine), 7.4e-10 and 7.1e-10 at ss_hot (83.4 and 83.5 dB), three quarters of it OTA1's flicker (2026-12-25, design notes) |
 | ota1_offset | OTA1 in its integrating phase, unity differential feedback around VCMI, 30 seeds at ss_cold | -2.58 to +1.88 mV, sigma 1.02 mV (2026-12-24); a whole dc run at the worst seed read 0.1838% of FS (design notes) |

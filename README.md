@@ -28,8 +28,10 @@ schematic. That run took 108 minutes, within CI's 120, and signoff/kouvel.toml e
 for one reason: the dc run at ss_cold, slow mode, +0.75 FS stopped with a time step too small, so
 dc_accuracy had no value there; the other 15 dc runs met the row, and so did every other row. The
 stop repeats, and it now stands in signoff/pending (kouvel:spec:dc_accuracy), with which the same
-runs end SIGNOFF OPEN; the commit that adds that row (56921b0) was not yet through .ci/run when
-this was written. The dc_accuracy line below shows the 15 runs that gave a value. Rows that are not
+runs end SIGNOFF OPEN. The run of .ci/run at 56921b0 (2026-12-25 21:33, clean clone, empty HOME,
+eight cores) took 6572 s, 110 minutes, and ended with exit 0: signoff/kouvel.toml SIGNOFF OPEN after
+6545 s, signoff/quantizer.toml SIGNOFF PASS after 527 s. The dc_accuracy line below shows the 15
+runs that gave a value. Rows that are not
 met or not built stand in signoff/pending with their reasons (doc/verification.md, Simulation
 time, gives the run's CPU minutes).
 

@@ -740,6 +740,10 @@ with a time step too small at node vcm (two stops in each log: seed 1 at 2.30 an
 at 2.59 and 1.82 us), as runs had with the sparse solver (above), so the offset
 testbench stays at the configuration's reltol of 1e-4.
 
+**KLU did not speed up the integrator deck.** With `.option klu` in benches/model_integrators.sp
+the short integrator check read the same gain (1.00212) in 67 s against 66 s with the sparse
+solver (scratch run, 2026-12-25), so the deck keeps the sparse solver.
+
 **The model's planted fault is aimed at a short bench.** integ1_ci_small (Ci1 drawn 33.46 um
 square) first failed model_sndr_fast, which reruns the model testbench's 5 samples at ss_hot
 after every row, about 10 minutes on five cores at the end of CI. It is now aimed at

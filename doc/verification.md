@@ -213,8 +213,10 @@ was met but dc_accuracy, where the run at ss_cold, slow mode, +0.75 FS stopped w
 too small at 10.158 us and gave no value; the other 15 dc runs met the row (0.1838% of FS at
 worst, ss_hot, fast). The stop repeats: the same deck, run again from its run folder, stopped at
 the same time point (2026-12-25 21:32). It now stands in signoff/pending (kouvel:spec:dc_accuracy),
-under which signoff counts that item open, so that the same runs should end SIGNOFF OPEN; the run
-of .ci/run at 56921b0, which adds that row, is not recorded here. The faults check passed all three planted faults in 111 s.
+under which signoff counts that item open. The run of .ci/run at 56921b0 (2026-12-25 21:33, clean
+clone, empty HOME, eight cores) took 6572 s, 110 minutes, and ended with exit 0: signoff/kouvel.toml
+SIGNOFF OPEN after 6545 s, signoff/quantizer.toml SIGNOFF PASS after 527 s. The faults check passed
+all three planted faults in 111 s.
 CPU minutes are ngspice's analysis time summed over the runs, one thread a run (the model
 testbench's own count of ngspice and Icarus time):
 
@@ -548,8 +550,8 @@ misses there at tt, and only tt was run); the drawn comparator's one wrong decis
 CI's aim of 75 minutes (108 against CI's 120 at aa7064a); three parts of the model's parameters;
 a clean operating point of the whole-circuit decks; the sampler's scatter; and VCMI, whose load
 the start-up testbench leaves out and which still settles while the loop runs (review L14).
-The run of .ci/run at 56921b0, which adds only that pending row, kouvel.vcmi and its test to
-aa7064a, was started at 21:33 and is not recorded here. q_memory and the speed-toggle and
+The run of .ci/run at 56921b0, which adds that pending row, kouvel.vcmi and its test, ended SIGNOFF
+OPEN and exit 0 in 110 minutes (Simulation time). q_memory and the speed-toggle and
 overload testbenches were not rerun with the sequencer that the design has now (q_codes was), the
 crossings were rerun only for ota1_ac and ota2_ac, the noise estimate ran only at tt and ss_hot
 with nominal devices (and inside the model testbench at ss_hot with mismatch), and the power split

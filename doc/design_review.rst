@@ -598,3 +598,7 @@ Repairs of the same round:
        CPU minute, which reads the first integrator's gain: 1.002 clean, 1.189 with the fault.
      - tests/test_integ1_check.py; the faults check of the run of .ci/run at aa7064a, three of
        three faults caught in 111 s (doc/verification.md).
+   * - The datasheet gave comparator offset as met with 0.065 step of margin (schematic); the
+       row names the extracted core, which misses it at tt.
+     - The row gives the extracted miss, no margin, and the corners not run.
+     - Reading the datasheet.

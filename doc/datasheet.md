@@ -59,7 +59,7 @@ marked open stand in signoff/pending with their reasons.
 |---|---|---|---|---|---|
 | sine tracking, tt, fast, -3 dBFS 25 kHz | at most 3% of FS | 1.62% | 1.38% | tt, fast | schematic, CI aa7064a |
 | dc accuracy, -0.75 and +0.75 FS, both speeds | at most 1% of FS | 0.184% | 0.816% | ss_hot, fast, -0.75 FS | schematic, CI aa7064a, 15 of 16 runs: ss_cold, slow, +0.75 FS stopped with a time step too small (open); the row names the extracted core (open) |
-| comparator offset, 30 seeds a corner | at most 0.25 step | 0.185 step | 0.065 step | ff_cold, seed 7 | schematic, CI aa7064a (the row names the extracted core, open) |
+| comparator offset, 30 seeds a corner | at most 0.25 step | missed on the extracted core: 8 of 30 seeds over 0.25 step at tt, seven at the 0.32-step search edge (make extracted, 2026-12-25); 0.185 step on the schematic | none | tt on the extracted core; ff_cold, seed 7 on the schematic | extracted core at tt, make extracted (2026-12-25); schematic, CI aa7064a; ss_hot, ss_cold and ff_cold were not run extracted (open) |
 | comparator offset of the drawn core, nominal | at most 0.25 step | 0.185 step | 0.065 step | tt | extracted, CI aa7064a |
 | OTA1 gain with its integrator load | at least 55 dB | 65.3 dB | 10.3 dB | ss_hot, fast | schematic, CI aa7064a |
 | OTA1 phase margin, differential | at least 60 degrees | 78.5 | 18.5 | ff_cold, fast | schematic, CI aa7064a |
@@ -149,7 +149,8 @@ sine_tracking judges (`make sine`).
 The comparator offset histogram holds comparator_offset's 30 seeds at each corner, fast mode, on
 the quantizer core's schematic, from the run of .ci/run at 1048d9f (`make offset-histogram`). The
 largest offsets are 0.145 step at tt and ss_hot, 0.105 at ss_cold and 0.185 at ff_cold, against a
-limit of 0.25. Most seeds fall on a few values between 0.06 and 0.145 step. In that run seed 6
+limit of 0.25. These are the schematic's offsets; on the extracted core the row is missed (see the
+table). Most seeds fall on a few values between 0.06 and 0.145 step. In that run seed 6
 at ss_cold stopped with a time step too small, so the row gave no value and ss_cold shows 29
 seeds, read from the runs' logs.
 

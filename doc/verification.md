@@ -216,7 +216,14 @@ the same time point (2026-12-25 21:32). It now stands in signoff/pending (kouvel
 under which signoff counts that item open. The run of .ci/run at 56921b0 (2026-12-25 21:33, clean
 clone, empty HOME, eight cores) took 6572 s, 110 minutes, and ended with exit 0: signoff/kouvel.toml
 SIGNOFF OPEN after 6545 s, signoff/quantizer.toml SIGNOFF PASS after 527 s. The faults check passed
-all three planted faults in 111 s.
+all three planted faults in 111 s. The run of .ci/run at 94fa73e, which changes only the datasheet
+and the review table (2026-12-26 09:24, clean clone, shared/ beside it, empty HOME, eight cores,
+nothing else running), ended with exit 0 in 6791 s, 113 minutes, with the same outcome: the same
+dc run stopped at 10.158 us, the faults check passed three of three in 128 s, and the same 236
+rollbacks came. Its runs took the same Newton iterations (346332 in the dc run at tt, fast, +0.75
+FS) at 5.3 ms an iteration against 4.9, so the same work took more CPU minutes: dc 467 (6.3 in
+the stopped run), offset 254, sine 81, model 50, power 12 and the drawn core 16, against 447, 244,
+75, 42, 12 and 16 at aa7064a.
 CPU minutes are ngspice's analysis time summed over the runs, one thread a run (the model
 testbench's own count of ngspice and Icarus time):
 
